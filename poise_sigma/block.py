@@ -1,0 +1,25 @@
+"""A drawn cell together with the subcircuit written from the same parameters."""
+
+import dataclasses
+from pathlib import Path
+
+import klayout.db as db
+
+
+@dataclasses.dataclass
+class Block:
+    name: str
+    cell: db.Cell
+    ports: list
+    netlist: str
+    pins: dict = dataclasses.field(default_factory=dict)
+
+    def write(self, folder):
+        folder = Path(folder)
+        (folder / "gds").mkdir(parents=True, exist_ok=True)
+        (folder / "spice").mkdir(parents=True, exist_ok=True)
+        gds = folder / "gds" / f"{self.name}.gds"
+        self.cell.write(str(gds))
+        spice = folder / "spice" / f"{self.name}.spice"
+        spice.write_text(self.netlist)
+        return gds, spice
