@@ -1,0 +1,94 @@
+"""The comparator bench's measurements, held against a stand-in of known offset and delays."""
+
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from poise_sigma import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "comparator.sp"
+STANDIN = ROOT / "tests" / "cases" / "comparator_standin.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
+KNOWN = {"OFFSET": "0.007", "CLOCKED": "digital_clock", "CLOCK_DELAY": "2.0n", "RISE_DELAY": "1.0n", "FALL_DELAY": "2.0n"}
+
+
+def standin(folder, **changes):
+    text = STANDIN.read_text()
+    for key, value in (KNOWN | changes).items():
+        text = text.replace(key, value)
+    path = Path(folder) / "standin.spice"
+    path.write_text(text)
+    return path
+
+
+def run_standin(tmp_path, **changes):
+    return ngspice.run(DECK, standin(tmp_path, **changes), tmp_path / "run")
+
+
+def test_known_delays_and_offset(tmp_path):
+    found = run_standin(tmp_path)
+    assert found["resolve_rise_ns"][0] == pytest.approx(3.0, rel=0.05)
+    assert found["resolve_fall_ns"][0] == pytest.approx(4.0, rel=0.05)
+    assert found["resolve_ns"] == pytest.approx([3.0, 4.0], rel=0.05)
+    assert found["offset_mv"][0] == pytest.approx(7.0, abs=0.01)
+    assert all(abs(tau) < 5 for tau in found["tau_ps"])
+
+
+def test_slower_fall_is_reported_as_fall(tmp_path):
+    found = run_standin(tmp_path, RISE_DELAY="2.0n", FALL_DELAY="1.0n", OFFSET="-0.012")
+    assert found["resolve_rise_ns"][0] == pytest.approx(4.0, rel=0.05)
+    assert found["resolve_fall_ns"][0] == pytest.approx(3.0, rel=0.05)
+    assert found["offset_mv"][0] == pytest.approx(-12.0, abs=0.01)
+
+
+def test_falling_clock_edge_gives_another_answer(tmp_path):
+    try:
+        found = run_standin(tmp_path, CLOCKED="inverted_clock")
+    except ngspice.SimulationError:
+        return
+    assert not any(value == pytest.approx(3.0, rel=0.05) for value in found.get("resolve_ns", []))
+
+
+def test_swapped_outputs_fail(tmp_path):
+    text = standin(tmp_path).read_text().replace("[q qb] level", "[qb q] level")
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(text)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(DECK, swapped, tmp_path / "run")
+
+
+def test_offset_just_inside_search_range(tmp_path):
+    found = run_standin(tmp_path, OFFSET="0.099")
+    assert found["offset_mv"][0] == pytest.approx(99.0, abs=0.01)
+
+
+def test_offset_just_past_search_range_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        run_standin(tmp_path, OFFSET="0.101")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(DECK, tmp_path / "absent.spice", tmp_path / "run")
+
+
+def test_garbled_netlist_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(standin(tmp_path).read_text().replace(".ends", ""))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(DECK, garbled, tmp_path / "run")
+
+
+def test_extracted_with_unequal_latch_outputs_reports_a_time(tmp_path):
+    """0.5 fF more on one latch output moves the trip point; the bench must still measure both signs."""
+    assert EXTRACTED.is_file(), "run 'make extracted' first: the extracted comparator is missing"
+    plain = ngspice.run(DECK, EXTRACTED, tmp_path / "plain")
+    text = EXTRACTED.read_text()
+    loaded = tmp_path / "loaded.spice"
+    loaded.write_text(text.replace("\n.ends", "\nCunequal latch_p VSS 0.5f\n.ends", 1))
+    found = ngspice.run(DECK, loaded, tmp_path / "loaded")
+    assert len(found["resolve_ns"]) == 2 and all(math.isfinite(value) and value > 0 for value in found["resolve_ns"])
+    assert abs(found["offset_mv"][0] - plain["offset_mv"][0]) > 0.2
