@@ -29,6 +29,8 @@ VIA = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -124,6 +126,17 @@ MET2_VIA2_END = Rule(0.085, "via2.5", "met2 enclosure of via2 on one of two adja
 
 MET3_VIA2_ENCLOSURE = Rule(0.065, "m3.4", "met3 enclosure of via2")
 MET3_AREA = Rule(0.240, "m3.6", "met3 area in um2")
+MET3_WIDTH = Rule(0.300, "m3.1", "met3 width")
+MET3_SPACE = Rule(0.300, "m3.2", "met3 spacing")
+
+VIA3_SIZE = Rule(0.200, "via3.1", "via3 width and length")
+MET3_VIA3_ENCLOSURE = Rule(0.060, "via3.4", "met3 enclosure of via3")
+MET3_VIA3_END = Rule(0.090, "via3.5", "met3 enclosure of via3 on one of two adjacent sides")
+
+MET4_WIDTH = Rule(0.300, "m4.1", "met4 width")
+MET4_SPACE = Rule(0.300, "m4.2", "met4 spacing")
+MET4_VIA3_ENCLOSURE = Rule(0.065, "m4.3", "met4 enclosure of via3")
+MET4_AREA = Rule(0.240, "m4.4a", "met4 area in um2")
 
 RULES = {key: value for key, value in dict(globals()).items() if isinstance(value, Rule)}
 
