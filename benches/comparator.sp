@@ -18,10 +18,11 @@ VINP inp 0 PWL(0 {vdd/2+trip+first} 55n {vdd/2+trip+first} 56n {vdd/2+trip+secon
 
 XDUT inp inn clk q qb vdd vss comparator
 
-* feedback driver on Q, DOUT buffer on QB
-XDRIVEP feedback q vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15
+* feedback driver on Q, DOUT buffer on QB, on a supply of their own so that i(vdd) is the comparator's
+VLOAD load 0 {vdd}
+XDRIVEP feedback q load load sky130_fd_pr__pfet_01v8 w=4.5 l=0.15
 XDRIVEN feedback q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XBUFFERP dout qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XBUFFERP dout qb load load sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XBUFFERN dout qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 .control
@@ -109,6 +110,13 @@ print resolve_ns
 let resolve_ns = resolve_fall_ns
 print resolve_ns
 print resolve_rise_ns resolve_fall_ns
+
+* supply current over the sequence, and while holding a decision
+meas tran supply_average avg i(vdd) from=25n to=400n
+meas tran supply_holding avg i(vdd) from=40n to=49n
+let idd_ua = -supply_average * 1e6
+let holding_ua = -supply_holding * 1e6
+print idd_ua holding_ua
 
 * regeneration time constant from 1 mV against 10 mV
 let tau_ps = (rise_near - rise_tenfold) / ln(10) * 1e12

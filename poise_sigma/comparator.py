@@ -12,7 +12,7 @@ NAME = "comparator"
 PORTS = ["INP", "INN", "CLK", "Q", "QB", "VDD", "VSS"]
 
 # sizes
-INPUT = dict(model="nfet_01v8", w=0.5, l=4, fingers=4)
+INPUT = dict(model="nfet_01v8", w=0.75, l=2, fingers=4)
 LATCH = dict(model="pfet_01v8", w=0.42, l=0.15, fingers=4)
 PRECHARGE = dict(model="pfet_01v8", w=0.42, l=0.15, fingers=1)
 TAIL = dict(model="nfet_01v8", w=0.5, l=0.15, fingers=4)
@@ -90,14 +90,16 @@ def unique(blocks):
 
 # Layout
 
-PITCH = 850        # between via stacks beside a cell
-EDGE = 600         # from a cell's edge to its first via stack
-GAP = 700          # between a cell's last via stack and the next cell
-TRACK = 900        # between met3 trunks in the channel
-TRUNK = 500        # met3 trunk and pad size
+PITCH = 700        # between via stacks beside a cell
+EDGE = 450         # from a cell's edge to its first via stack
+GAP = 800          # from a cell's last via stack to the next cell
+TRACK = 700        # between met3 trunks in the channel
+TRUNK = 400        # met3 trunk width
+OVERHANG = 350     # of a trunk past its outer stubs, enough for m3.6 on a trunk of one stub
+PAD = (400, 600)   # met3 pad of a via stack, long enough for m3.6
 STUB = 400         # met4 stub width
-MARGIN = 600       # inside a guard ring's clear area
-CHANNEL = 1200     # from a row to the first or last trunk
+MARGIN = 500       # inside a guard ring's clear area
+CHANNEL = 800      # from a row to the first or last trunk
 
 
 @dataclasses.dataclass
@@ -129,11 +131,11 @@ def free_column(x, taken):
     return x
 
 
-def plan_row(blocks, parts, taken=()):
+def plan_row(blocks, parts, taken=(), start=0):
     """Cells from x = 0 with their via stacks beside each: ([(part, dx)], pins at row height 0, extent).
 
     A stack never shares a column with one in taken, so that the two rows' met4 stubs can't meet."""
-    placed, pins, x, extent = [], [], 0, None
+    placed, pins, x, extent = [], [], start, None
     for part in parts:
         block = blocks[part.name]
         bbox = box_nm(block.cell.dbbox())
@@ -146,7 +148,7 @@ def plan_row(blocks, parts, taken=()):
             column = free_column(column, taken)
             pins.append(Pin(part.nets[port], column, (strap[1] + strap[3]) // 2, part.row))
             column += PITCH
-        x = column - PITCH + GAP + TRUNK
+        x = column - PITCH + GAP
         extent = bounding(cell if extent is None else bounding(extent, cell), (cell[2], cell[1], column, cell[3]))
     return placed, pins, extent
 
@@ -168,12 +170,12 @@ def bounding(first, second):
     return (min(first[0], second[0]), min(first[1], second[1]), max(first[2], second[2]), max(first[3], second[3]))
 
 
-def stack(canvas, x, y, top):
+def stack(canvas, x, y, top, pad=PAD):
     """Via stack from met1 at (x, y) up to met3, or to met4 when top is MET4."""
     canvas.box(tech.VIA, centred(x, y, nm(tech.VIA_SIZE)))
     canvas.box(tech.MET2, centred(x, y, 400))
     canvas.box(tech.VIA2, centred(x, y, nm(tech.VIA2_SIZE)))
-    canvas.box(tech.MET3, centred(x, y, TRUNK))
+    canvas.box(tech.MET3, centred(x, y, *pad))
     if top == tech.MET4:
         canvas.box(tech.VIA3, centred(x, y, nm(tech.VIA3_SIZE)))
 
@@ -183,7 +185,7 @@ def tracks(spans):
     found, ends = {}, []
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
         for index, end in enumerate(ends):
-            if low > end + nm(tech.MET3_SPACE) + TRUNK:
+            if low > end + nm(tech.MET3_SPACE) + 2 * OVERHANG:
                 ends[index] = high
                 found[net] = index
                 break
@@ -215,12 +217,12 @@ def route(canvas, pins, channel_bottom):
     for net, found in by_net.items():
         y = channel_bottom + TRUNK // 2 + placed[net] * TRACK
         low, high = spans[net]
-        trunks[net] = (low - TRUNK // 2, y - TRUNK // 2, high + TRUNK // 2, y + TRUNK // 2)
+        trunks[net] = (low - OVERHANG, y - TRUNK // 2, high + OVERHANG, y + TRUNK // 2)
         canvas.box(tech.MET3, trunks[net])
         for pin in found:
             if pin.y is None:
                 canvas.box(tech.MET1, centred(pin.x, y, 320, TRUNK))
-                stack(canvas, pin.x, y, tech.MET3)
+                stack(canvas, pin.x, y, tech.MET3, (PAD[0], TRUNK))
                 pin.y = y
                 continue
             stack(canvas, pin.x, pin.y, tech.MET4)
@@ -244,13 +246,15 @@ def comparator(layout=None):
 
     # columns: both rows, the n-well ring's VDD stack and the substrate ring's VSS side
     n_placed, n_pins, n_extent = plan_row(blocks, [part for part in PARTS if part.row == "n"])
-    p_placed, p_pins, p_extent = plan_row(blocks, [part for part in PARTS if part.row == "p"], [pin.x for pin in n_pins])
+    # The latch sits over the input pair's stacks, to keep the two latch nodes short.
+    latch_start = n_placed[0][1] + nm(blocks["input"].cell.dbbox().right) - nm(blocks["latch"].cell.dbbox().width())
+    p_placed, p_pins, p_extent = plan_row(blocks, [part for part in PARTS if part.row == "p"], [pin.x for pin in n_pins], latch_start)
     well_sample = guard.guard_ring(layout, "ntap", 1, 1)
     substrate_sample = guard.guard_ring(layout, "ptap", 1, 1)
     well_left = p_extent[0] - MARGIN
     vdd_side = box_nm(well_sample.pins["VDD"][0])
     vdd_pin = Pin("VDD", free_column(well_left + vdd_side[0] + 800, [pin.x for pin in n_pins + p_pins]), None, "p")
-    clear_left = min(n_extent[0], well_left + nm(well_sample.cell.dbbox().left)) - MARGIN - 1500
+    clear_left = min(n_extent[0], well_left + nm(well_sample.cell.dbbox().left)) - MARGIN
     vss_side = box_nm(substrate_sample.pins["VSS"][2])
     vss_pin = Pin("VSS", clear_left + (vss_side[0] + vss_side[2]) // 2, None, "n")
     pins = n_pins + p_pins + [vdd_pin, vss_pin]
@@ -276,7 +280,7 @@ def comparator(layout=None):
 
     # substrate ring round everything
     outer_top = inner[1] + nm(well.cell.dbbox().top)
-    clear = (clear_left, n_extent[1] - MARGIN, max(n_extent[2], inner[2] + nm(well.cell.dbbox().right)) + MARGIN, outer_top + MARGIN)
+    clear = (clear_left, n_extent[1] - MARGIN, max(n_extent[2], inner[0] + nm(well.cell.dbbox().right)) + MARGIN, outer_top + MARGIN)
     substrate = guard.guard_ring(layout, "ptap", (clear[2] - clear[0]) / 1000, (clear[3] - clear[1]) / 1000)
     top.insert(db.CellInstArray(substrate.cell.cell_index(), db.Trans(db.Point(clear[0], clear[1]))))
 
@@ -286,7 +290,7 @@ def comparator(layout=None):
     # port labels
     for port in ("INP", "INN", "CLK", "Q", "QB"):
         x0, y0, x1, y1 = trunks[port]
-        canvas.label(tech.MET3, port, x0 + TRUNK // 2, (y0 + y1) // 2)
+        canvas.label(tech.MET3, port, x0 + OVERHANG, (y0 + y1) // 2)
     canvas.label(tech.MET1, "VDD", vdd_pin.x, vdd_pin.y)
     canvas.label(tech.MET1, "VSS", vss_pin.x, vss_pin.y)
 
