@@ -1,0 +1,82 @@
+Design review
+=============
+
+This table follows each finding of the plan's review ("Design review of the plan") and the two cases of the
+second review, through to the circuit, bench or test that answers it. A part that is not built yet names the
+work that will build it; its row on signoff/pending keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - CI on two cores at nine corners with a 30-sample Monte Carlo overruns 100 core-minutes when records
+       are counted in time rather than in clock periods.
+     - high
+     - Records are counted in clock periods. The comparator bench is 9 decisions of 50 ns after a 16-step
+       bisection of one decision each, so its cost stays far below the loop benches.
+     - Wall times of the comparator bench at tt_27 and ss_m40 and of the whole ``make test`` in
+       doc/comparator.rst, with a timed ``.ci/run`` pinned to two cores. The loop benches are not built yet
+       (the modulator).
+   * - R2
+     - sndr from power-on with every decimated word in the FFT reads 8 to 10 dB.
+     - high
+     - Not built yet. The sizing study fixes the warm-up words and the sndr bench drops them.
+     - Not built yet (sizing as code, record lengths; the FFT script's fill-word test).
+   * - R3
+     - Rin and Rfb drawn 0.69 um wide give a 30-sample gain error near the 2 % row.
+     - high
+     - Not built yet. The resistor pair is drawn 5.73 um wide.
+     - Not built yet (resistor pairs and MiM arrays, the ratio Monte Carlo; the gain bench).
+   * - R4
+     - The first plan's converter ripple is ten times the 20 mV row.
+     - medium
+     - Not built yet. See also C2, which finds the plan's own fix short by a factor of two.
+     - Not built yet (the converter bench at tt_27, ss_m40 and ff_125).
+   * - R5
+     - Transmission gates at VOUT sized at tt leave VOUT at 0.58 V at ss_m40.
+     - medium
+     - Not built yet. The VOUT switches are NMOS sized at ss_m40.
+     - Not built yet (switch cells; the converter bench).
+   * - R6
+     - A signed 22-bit sinc3 word wraps at full scale, and a masked model wraps with it.
+     - medium
+     - Not built yet. Words are unsigned and the model uses Python integers.
+     - Not built yet (sizing as code, the sinc3 model tests; the decimator).
+   * - R7
+     - A bench that applies 1 mV about VCM fails its measure once the extracted comparator has a few mV of
+       systematic offset.
+     - medium
+     - The comparator bench finds the trip point by a 16-step bisection at each corner (alterparam keeps the
+       sample), prints it as comparator.offset_mv, and applies 1 mV past it after 100 mV the other way, for
+       both signs.
+     - tests/test_comparator_bench.py: the extracted comparator with 0.5 fF added to one latch output
+       reports both resolve times, and a stand-in of known offset and delays gives its offset and its 3.0 ns
+       and 4.0 ns back within 5 %.
+   * - R8
+     - The numpy loop fed R from geometry and a sheet resistance at ss_m40 and ff_125 shows up to 6 dB of
+       false SNDR gap.
+     - medium
+     - Not built yet. R and C for the loop come from ngspice at the corner.
+     - Not built yet (sizing as code; the sndr bench's model gap).
+   * - C1
+     - The converter's phases come from XSPICE models and d_dac bridges, so the bench leaves out the
+       generator's and gate inverters' current. A converter at 67 % on the chip reads 72 % on the bench.
+     - medium (stretch row, and no cell makes the phases)
+     - Not built yet. The phase and non-overlap generator is a transistor cell inside the converter,
+       supplied from VIN, and the bench drives only its clock input (doc/converter.rst).
+     - Not built yet (the converter's efficiency bench).
+   * - C2
+     - Four cells a quarter period apart change phase in pairs, so VOUT is refreshed every 12.5 ns and the
+       ripple is 20.8 mV by the plan's own formula, not 10 mV.
+     - medium (stretch row)
+     - Not built yet. The cells are driven an eighth of a period apart (doc/converter.rst).
+     - Not built yet (the converter's ripple bench, held against I x T / (8 C)).
+
+Both cases of the second review held for the plan when worked by hand; neither needed a simulation, because
+the converter is not drawn yet.

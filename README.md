@@ -1,0 +1,47 @@
+# poise-sigma
+
+poise-sigma is a Python library of SKY130 layout primitives, drawn with klayout.db, and the blocks of a
+sensor interface built from them: a passive second-order sigma-delta modulator after Roy and Baker ("A Passive
+2nd-Order Sigma-Delta Modulator for Low-Power Analog-to-Digital Conversion"), moved to 1.8 V and a 20 MHz clock
+for a 20 kHz band, with a sinc3 decimator, and a 2:1 switched-capacitor step-down converter beside it.
+
+Each primitive is a function that draws a cell and writes its SPICE subcircuit from the same parameters. The
+blocks are assembled from the primitives, so every layout and netlist is built from source.
+
+## Status
+
+| Part | State |
+|---|---|
+| MOS primitives: multi-finger device, input pair, cross-coupled pair, guard rings | built |
+| clocked comparator (layout, schematic, bench) | built, signed off at all nine corners after extraction |
+| switch cells, resistor pair, MiM array, primitive grid | not built yet |
+| modulator loop, decimator, converter, views | not built yet |
+
+signoff/pending lists every open item with its reason. doc/comparator.rst describes the comparator and
+doc/design_review.rst the project's review of the plan.
+
+## Set-up
+
+The project needs a machine with the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and the
+sign-off command `signoff` on the path. `signoff` is the project's sign-off: it runs DRC, LVS, extraction and the
+benches over the specification's corners. Only a run whose last line reads `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that every failure is still on signoff/pending.
+
+On a fresh machine, two commands build and test everything:
+
+```
+make          # every GDS and SPICE netlist into build/, in a virtual environment .venv
+make test     # unit tests, then signoff run signoff/modulator.toml
+```
+
+`.ci/run` installs the Debian packages it needs, runs `make test` and prints signoff/pending.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| poise_sigma/ | technology table, drawing helpers, primitives, comparator |
+| benches/ | ngspice benches, run by signoff on the extracted cells |
+| signoff/ | the locked specification, the project's configurations and the open list |
+| tests/ | unit tests; tests/cases holds inputs written here |
+| doc/ | design notes |
