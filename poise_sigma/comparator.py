@@ -82,10 +82,7 @@ def schematic(blocks):
 
 
 def unique(blocks):
-    seen = {}
-    for block in blocks:
-        seen.setdefault(block.name, block)
-    return list(seen.values())
+    return list({block.name: block for block in blocks}.values())
 
 
 # Layout
@@ -107,7 +104,6 @@ class Pin:
     net: str
     x: int
     y: int
-    row: str
 
 
 def box_nm(dbox):
@@ -132,7 +128,7 @@ def free_column(x, taken):
 
 
 def plan_row(blocks, parts, taken=(), start=0):
-    """Cells from x = 0 with their via stacks beside each: ([(part, dx)], pins at row height 0, extent).
+    """Cells from x = start with their via stacks beside each: ([(part, dx)], pins at row height 0, extent).
 
     A stack never shares a column with one in taken, so that the two rows' met4 stubs can't meet."""
     placed, pins, x, extent = [], [], start, None
@@ -146,7 +142,7 @@ def plan_row(blocks, parts, taken=(), start=0):
         for port in (port for port in block.ports if port != "B"):
             strap = moved(box_nm(block.pins[port][0]), dx, 0)
             column = free_column(column, taken)
-            pins.append(Pin(part.nets[port], column, (strap[1] + strap[3]) // 2, part.row))
+            pins.append(Pin(part.nets[port], column, (strap[1] + strap[3]) // 2))
             column += PITCH
         x = column - PITCH + GAP
         extent = bounding(cell if extent is None else bounding(extent, cell), (cell[2], cell[1], column, cell[3]))
@@ -253,10 +249,10 @@ def comparator(layout=None):
     substrate_sample = guard.guard_ring(layout, "ptap", 1, 1)
     well_left = p_extent[0] - MARGIN
     vdd_side = box_nm(well_sample.pins["VDD"][0])
-    vdd_pin = Pin("VDD", free_column(well_left + vdd_side[0] + 800, [pin.x for pin in n_pins + p_pins]), None, "p")
+    vdd_pin = Pin("VDD", free_column(well_left + vdd_side[0] + 800, [pin.x for pin in n_pins + p_pins]), None)
     clear_left = min(n_extent[0], well_left + nm(well_sample.cell.dbbox().left)) - MARGIN
     vss_side = box_nm(substrate_sample.pins["VSS"][2])
-    vss_pin = Pin("VSS", clear_left + (vss_side[0] + vss_side[2]) // 2, None, "n")
+    vss_pin = Pin("VSS", clear_left + (vss_side[0] + vss_side[2]) // 2, None)
     pins = n_pins + p_pins + [vdd_pin, vss_pin]
     spans = {}
     for pin in pins:
