@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "comparator.sp"
 STANDIN = ROOT / "tests" / "cases" / "comparator_standin.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
-KNOWN = {"OFFSET": "0.007", "CLOCKED": "digital_clock", "CLOCK_DELAY": "2.0n", "RISE_DELAY": "1.0n", "FALL_DELAY": "2.0n"}
+KNOWN = {"OFFSET": "0.007", "CLOCKED": "digital_clock", "CLOCK_DELAY": "2.0n", "RISE_DELAY": "1.0n", "FALL_DELAY": "2.0n",
+         "CURRENT": "5u"}
 
 
 def standin(folder, **changes):
@@ -35,6 +36,13 @@ def test_known_delays_and_offset(tmp_path):
     assert found["resolve_ns"] == pytest.approx([3.0, 4.0], rel=0.05)
     assert found["offset_mv"][0] == pytest.approx(7.0, abs=0.01)
     assert all(abs(tau) < 5 for tau in found["tau_ps"])
+
+
+def test_known_supply_current(tmp_path):
+    """The stand-in draws 5 uA while CLK is high, which is 200 ns of the 375 ns window."""
+    found = run_standin(tmp_path)
+    assert found["holding_ua"][0] == pytest.approx(5.0, rel=0.01)
+    assert found["idd_ua"][0] == pytest.approx(5.0 * 200 / 375, rel=0.02)
 
 
 def test_slower_fall_is_reported_as_fall(tmp_path):

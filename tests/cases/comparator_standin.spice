@@ -9,4 +9,5 @@ Aout [digital_q digital_qb] [q qb] level
 .model level dac_bridge(out_low=0 out_high=1.8 t_rise=1p t_fall=1p)
 Ainvert digital_clock inverted_clock invert
 .model invert d_inverter(rise_delay=1p fall_delay=1p)
+Bholding vdd vss I = (v(clk) > 0.9) ? CURRENT : 0
 .ends
