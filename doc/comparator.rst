@@ -230,4 +230,7 @@ The comparator bench at one corner on one core, extraction included, measured wi
    * - ss_m40
      - 78
 
-MAKETEST
+The whole of ``.ci/run`` in a fresh clone at commit fa18899, pinned to two cores with ``taskset -c 0,1``
+and an empty HOME, took 569 s: the virtual environment, the build, signoff's extraction, 86 unit tests in
+201 s and ``signoff run signoff/modulator.toml`` with its nine comparator runs in 352 s. That leaves most of
+the 60 minutes of CI for the loop benches.

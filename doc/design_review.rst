@@ -20,8 +20,8 @@ work that will build it; its row on signoff/pending keeps it open.
      - high
      - Records are counted in clock periods. The comparator bench is 9 decisions of 50 ns after a 16-step
        bisection of one decision each, so its cost stays far below the loop benches.
-     - Wall times of the comparator bench at tt_27 and ss_m40 and of the whole ``make test`` in
-       doc/comparator.rst, with a timed ``.ci/run`` pinned to two cores. The loop benches are not built yet
+     - Wall times of the comparator bench at tt_27 and ss_m40 on one core (73 s and 78 s) and of a whole
+       ``.ci/run`` pinned to two cores (569 s) in doc/comparator.rst. The loop benches are not built yet
        (the modulator).
    * - R2
      - sndr from power-on with every decimated word in the FFT reads 8 to 10 dB.
