@@ -18,8 +18,9 @@ work that will build it; its row on signoff/pending keeps it open.
      - CI on two cores at nine corners with a 30-sample Monte Carlo overruns 100 core-minutes when records
        are counted in time rather than in clock periods.
      - high
-     - Records are counted in clock periods. The comparator bench is 9 decisions of 50 ns after a 16-step
-       bisection of one decision each, so its cost stays far below the loop benches.
+     - Records are counted in clock periods. The comparator bench runs 18 single decisions of one period
+       (two end checks and a 16-step bisection) and then a sequence of eight periods, 26 periods in all
+       against the plan's 40.
      - Wall times of the comparator bench at tt_27 and ss_m40 on one core (73 s and 78 s) and of a whole
        ``.ci/run`` pinned to two cores (569 s) in doc/comparator.rst. The loop benches are not built yet
        (the modulator).
