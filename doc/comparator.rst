@@ -129,8 +129,9 @@ ln 10. The bench also prints the mean supply current over the sequence (idd_ua) 
 (holding_ua).
 
 tests/test_comparator_bench.py runs the bench on a stand-in comparator of known offset (7 mV), known delays
-(3.0 ns rising, 4.0 ns falling) and a known supply current (5 uA while CLK is high), and requires the delays
-back within 5 % and the currents within 2 %. A stand-in that decides on the
+(3.0 ns rising and 4.0 ns falling at 1 mV, each 1.0 ns less above 5 mV of overdrive, so tau is 1.0 ns / ln 10
+= 434 ps) and a known supply current (5 uA while CLK is high). It requires the delays back within 5 % and
+tau and the currents within 2 %. A stand-in that decides on the
 falling clock edge, one with Q and QB swapped, and offsets just inside and just outside the ±100 mV search
 must not give those answers. The same file runs the bench on the extracted comparator with 0.5 fF added to
 latch_p, and requires both resolve times and a moved trip point. Run by hand on the same netlist at commit

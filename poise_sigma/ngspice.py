@@ -1,6 +1,5 @@
 """Running a bench deck in ngspice by hand, for tests and studies outside sign-off."""
 
-import math
 import os
 import re
 import subprocess
@@ -32,11 +31,14 @@ def prepare(deck, cells, process="tt", temperature=27, extra=""):
     The passive corners are not swapped here: the comparator has no resistor or capacitor of the kit."""
     text = Path(deck).read_text()
     lines = text.split("\n")
+    includes = [line for line in lines if re.match(r"(?i)\.include\s", line)]
+    if len(includes) != 1:
+        raise SimulationError(f"{deck} must include its cells exactly once, not {len(includes)} times")
     body = []
     for line in lines[1:]:
         if re.match(r"(?i)\.lib\s", line):
             continue
-        if re.match(r"(?i)\.include\s", line):
+        if line in includes:
             body.append(f".include {Path(cells).resolve()}")
             continue
         body.append(line)
@@ -63,6 +65,7 @@ def run(deck, cells, folder, process="tt", temperature=27, extra="", timeout=600
 
 
 def figures(text):
+    """{name: [values]} of the lines 'name = number'. A nan or inf is kept, so that no caller takes it for absent."""
     found = {}
     for line in text.split("\n"):
         match = FIGURE.match(line)
@@ -71,6 +74,5 @@ def figures(text):
                 value = float(match.group(2))
             except ValueError:
                 continue
-            if math.isfinite(value):
-                found.setdefault(match.group(1).lower(), []).append(value)
+            found.setdefault(match.group(1).lower(), []).append(value)
     return found

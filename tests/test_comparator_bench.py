@@ -12,8 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "comparator.sp"
 STANDIN = ROOT / "tests" / "cases" / "comparator_standin.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
-KNOWN = {"OFFSET": "0.007", "CLOCKED": "digital_clock", "CLOCK_DELAY": "2.0n", "RISE_DELAY": "1.0n", "FALL_DELAY": "2.0n",
-         "CURRENT": "5u"}
+KNOWN = {"OFFSET": "0.007", "CLOCKED": "digital_clock", "CLOCK_DELAY": "2.0n", "FAST_DELAY": "1.0n",
+         "RISE_DELAY": "1.0n", "FALL_DELAY": "2.0n", "CURRENT": "5u"}
+# 1 mV takes the 2.0 ns flip-flop and 10 mV the 1.0 ns one
+TAU_PS = 1000 / math.log(10)
 
 
 def standin(folder, **changes):
@@ -35,7 +37,7 @@ def test_known_delays_and_offset(tmp_path):
     assert found["resolve_fall_ns"][0] == pytest.approx(4.0, rel=0.05)
     assert found["resolve_ns"] == pytest.approx([3.0, 4.0], rel=0.05)
     assert found["offset_mv"][0] == pytest.approx(7.0, abs=0.01)
-    assert all(abs(tau) < 5 for tau in found["tau_ps"])
+    assert found["tau_ps"] == pytest.approx([TAU_PS, TAU_PS], rel=0.02)
 
 
 def test_known_supply_current(tmp_path):
@@ -81,6 +83,17 @@ def test_offset_just_past_search_range_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(DECK, tmp_path / "absent.spice", tmp_path / "run")
+
+
+def test_deck_without_its_cells_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(line for line in DECK.read_text().split("\n") if not line.startswith(".include")))
+    with pytest.raises(ngspice.SimulationError, match="exactly once"):
+        ngspice.run(deck, standin(tmp_path), tmp_path / "run")
+
+
+def test_nan_figure_is_kept():
+    assert math.isnan(ngspice.figures("resolve_ns = nan\n")["resolve_ns"][0])
 
 
 def test_garbled_netlist_fails(tmp_path):
