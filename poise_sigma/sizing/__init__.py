@@ -1,0 +1,1 @@
+"""Loop model, sinc3 model, spectrum code and the sizing study of the modulator."""
