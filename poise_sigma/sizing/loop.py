@@ -180,15 +180,17 @@ class Record:
     bits: np.ndarray          # decisions, 1 where Y was above the trip point (DOUT), (batch, periods)
     means: dict               # time average of each node over the record, (batch,)
     names: list
+    trace: np.ndarray = None  # Y at each decision, (batch, periods), where asked for
 
 
-def simulate(loops, periods, vin, start="mid", averages_from=0):
+def simulate(loops, periods, vin, start="mid", averages_from=0, trace=False):
     """Run a batch of loops for `periods` clock periods.
 
     vin is a number, a sequence with one number per loop, or a function of time (seconds, an array of
     shape (periods, 2) holding the middle of each part of a period) returning an array that broadcasts
     to (batch, periods, 2). start is "mid" (every node at VDD/2, feedback low) or "zero" (power-on).
-    The time averages of the nodes are taken from period `averages_from` on."""
+    The time averages of the nodes are taken from period `averages_from` on. With trace, the record
+    keeps Y at every decision."""
     if isinstance(loops, Loop):
         loops = [loops]
     if not loops or not all(isinstance(loop, Loop) for loop in loops):
@@ -246,6 +248,7 @@ def simulate(loops, periods, vin, start="mid", averages_from=0):
     state = np.zeros((batch, n)) if start == "zero" else np.repeat((vdd / 2)[:, None], n, axis=1)
     high = np.zeros(batch, dtype=bool)
     bits = np.zeros((batch, periods), dtype=np.uint8)
+    kept = np.zeros((batch, periods)) if trace else None
     integral = np.zeros((batch, n))
     sources = np.zeros((batch, 3))
     sources[:, SUPPLY] = vdd
@@ -254,6 +257,8 @@ def simulate(loops, periods, vin, start="mid", averages_from=0):
         reference = state[:, vcm_node] + trip if vcm_node is not None else trip
         decision = state[:, y] > reference
         bits[:, k] = decision
+        if trace:
+            kept[:, k] = state[:, y]
         for part in (0, 1):
             if spans[part] <= 0:
                 continue
@@ -269,7 +274,7 @@ def simulate(loops, periods, vin, start="mid", averages_from=0):
 
     duration = (periods - averages_from) * period
     means = {name: integral[:, i] / duration for i, name in enumerate(names)}
-    return Record(bits=bits, means=means, names=names)
+    return Record(bits=bits, means=means, names=names, trace=kept)
 
 
 def expm(matrix):

@@ -63,6 +63,9 @@ MARGIN_GAIN_PCT = 0.5
 MARGIN_SUPPLY_UA = 10.0
 MARGIN_AREA_UM2 = 10000.0
 
+# what the gain bench must resolve
+GAIN_RESOLUTION_PCT = 0.1
+
 
 @dataclass(frozen=True)
 class Candidate:
@@ -288,12 +291,15 @@ def passes(worst, rows):
 
 
 def choose(table_of_worst, rows):
-    """The passing candidate of least gain budget, then least area."""
-    passing = [(worst["gain_budget_pct"], worst["area_um2"], label) for label, worst in table_of_worst.items()
-               if passes(worst, rows)]
+    """Among the passing candidates whose gain budget lies within the gain bench's resolution of the
+    least, the one of least area."""
+    passing = {label: worst for label, worst in table_of_worst.items() if passes(worst, rows)}
     if not passing:
         raise ValueError("no candidate keeps its margins under every row")
-    return min(passing)[2]
+    least = min(worst["gain_budget_pct"] for worst in passing.values())
+    near = [(worst["area_um2"], label) for label, worst in passing.items()
+            if worst["gain_budget_pct"] <= least + GAIN_RESOLUTION_PCT]
+    return min(near)[1]
 
 
 CANDIDATES = [Candidate(r1, c1, r2, c2) for r1, c1, r2, c2 in itertools.product(
@@ -309,3 +315,492 @@ def commit():
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
     return head + (" with uncommitted changes" if dirty else "")
+
+
+# record lengths of the benches
+
+OFFSETS_MV = (-20.0, -13.0, -6.0, 1.0)
+PHASES = (0.0, 0.5 * math.pi, math.pi, 1.5 * math.pi)
+GAIN_RATIOS = (64, 96, 128, 192, 256)
+SETTLE_STEP = 16
+
+
+def warmup(candidate, case_list, table):
+    """Words until the short-form record settles, from power-on, over trip points and start phases.
+
+    Also the short-form SNDR with the warm-up words dropped and with every word kept."""
+    words_total = DROPPED_WORDS + SHORT_WORDS
+    periods = words_total * sinc3.RATIO
+    frequency = SHORT_TONE_BIN * WORD_RATE / SHORT_WORDS
+    variants = [(case, offset, phase) for case in case_list for offset in OFFSETS_MV for phase in PHASES]
+    loops = [loop_at(candidate, case, table, offset=offset / 1000) for case, offset, _ in variants]
+    phases = np.array([phase for _, _, phase in variants])[:, None, None]
+
+    def source(t):
+        return VDD / 2 + VDD / 4 * np.sin(2 * np.pi * frequency * t[None] + phases)
+
+    record = simulate(loops, periods, source, start="zero")
+    found = []
+    for index, (case, offset, phase) in enumerate(variants):
+        words = sinc3.words(record.bits[index])
+        settle = spectrum.settle_words(words, SHORT_TONE_BIN / SHORT_WORDS)
+        kept = spectrum.analyse(words[:SHORT_WORDS], SHORT_TONE_BIN, band_bins(SHORT_WORDS))
+        dropped = spectrum.analyse(words[DROPPED_WORDS:], SHORT_TONE_BIN, band_bins(SHORT_WORDS))
+        found.append({"corner": case.corner, "view": case.view, "offset_mv": offset, "phase_rad": phase,
+                      "settle_words": settle, "sndr_kept_db": kept["sndr_db"],
+                      "sndr_dropped_db": dropped["sndr_db"]})
+    return found
+
+
+def gain_record(candidate, case_list, table, long_periods=20000, long_settle=2000):
+    """Settling and window of the gain bench: for each sinc3 ratio, the least number of settling
+    periods after which the sinc3-weighted means at 25 % and 75 % of VDD give the gain within
+    GAIN_RESOLUTION_PCT of the long-run gain, at every case and trip point."""
+    variants = [(case, offset) for case in case_list for offset in OFFSETS_MV]
+    loops = [loop_at(candidate, case, table, offset=offset / 1000) for case, offset in variants]
+    inputs = (0.25 * VDD, 0.75 * VDD)
+    batch = [loop for loop in loops for _ in inputs]
+    levels = [value for _ in loops for value in inputs]
+    record = simulate(batch, long_periods, levels, start="mid", averages_from=long_settle)
+    density = record.bits.astype(float)
+    long_gain = (density[1::2, long_settle:].mean(axis=1) - density[0::2, long_settle:].mean(axis=1)) * 2
+
+    results = {}
+    for ratio in GAIN_RATIOS:
+        window = 3 * ratio - 2
+        least = None
+        for settle in range(0, long_periods // 4, SETTLE_STEP):
+            worst = 0.0
+            for index in range(len(loops)):
+                low = sinc3.mean(record.bits[2 * index, settle:settle + window], ratio)
+                high = sinc3.mean(record.bits[2 * index + 1, settle:settle + window], ratio)
+                worst = max(worst, abs((high - low) * 2 - long_gain[index]) * 100)
+            if worst <= GAIN_RESOLUTION_PCT:
+                least = (settle, worst)
+                break
+        results[ratio] = {"window_periods": window, "settle_periods": least[0] if least else None,
+                          "worst_pct": least[1] if least else None}
+    return results
+
+
+# confirmation against ngspice and the derivation
+
+PAPER = dict(rin=50e3, rfb=50e3, c1=10e-12, r2=1e6, c2=10e-12, vdd=5.0, clock=10e6)
+PAPER_FILTER = (16e3, 0.33)
+PAPER_RAMP = 10e-3
+
+
+def paper_numpy(delay, periods, vdd=PAPER["vdd"], ramp=PAPER_RAMP):
+    loop = Loop(**PAPER, delay=delay)
+    record = simulate(loop, periods, lambda t: vdd * np.clip(t / ramp, 0, 1), start="mid")
+    filtered = lowpass(record.bits[0].astype(float) * vdd, 1 / PAPER["clock"], *PAPER_FILTER)
+    return record.bits[0], filtered
+
+
+def compare_paper(ngspice_run, delay):
+    """The filtered ramps of ngspice and of the numpy loop at the ngspice sample times, and the
+    largest difference in percent of VDD. Both filters start at the first level, at rest."""
+    bits = np.asarray(ngspice_run["bits"], dtype=float)
+    times = np.asarray(ngspice_run["times"], dtype=float)
+    values = np.asarray(ngspice_run["filtered"], dtype=float)
+    if bits.size == 0 or times.size == 0 or times.size != values.size:
+        raise ValueError("the ngspice run holds no bits or no filtered samples")
+    period = 1 / PAPER["clock"]
+    ours_bits, ours = paper_numpy(delay, bits.size)
+    index = np.clip(np.round(times / period).astype(int) - 1, 0, bits.size - 1)
+    difference = 100 * (ours[index] - values) / PAPER["vdd"]
+    ngspice_python = lowpass(bits * PAPER["vdd"], period, *PAPER_FILTER)[index]
+    return {
+        "worst_pct": float(np.max(np.abs(difference))),
+        "filter_check_pct": float(np.max(np.abs(100 * (ngspice_python - values) / PAPER["vdd"]))),
+        "density_ngspice": float(bits.mean()), "density_numpy": float(ours_bits.mean()),
+        "times": times, "ngspice": values, "numpy": ours[index],
+    }
+
+
+def quantizer_gain(loop, periods=2 ** 15, settle=2048):
+    """Effective gain of the comparator in the loop, k = E[v y] / E[y^2], with v the output about
+    mid-scale and y the comparator's input about its trip point, at mid-scale input."""
+    record = simulate(loop, periods, [loop.vdd / 2], start="mid", averages_from=settle, trace=True)
+    y = record.trace[0, settle:] - loop.vdd / 2 - loop.offset
+    v = (record.bits[0, settle:].astype(float) - 0.5) * loop.vdd
+    return float(np.dot(v, y) / np.dot(y, y))
+
+
+def derived_at(loop, k, frequencies):
+    """|STF| and |NTF| of the full circuit with quantizer gain k, |STF| of the paper's method (k = 1)
+    and of the paper's equation 6, at the given frequencies."""
+    from . import derivation as d
+
+    values = d.values(loop.rin, loop.c1, loop.r2, loop.c2, rfb=loop.rfb)
+    stf_full, ntf_full, _ = d.solve_output(separate_node=False)
+    stf_method, ntf_method, _ = d.ours()
+    stf_paper, ntf_paper, _ = d.paper()
+    functions = {
+        "stf_full": stf_full.subs(d.gain, k), "ntf_full": ntf_full.subs(d.gain, k),
+        "stf_method": stf_method, "ntf_method": ntf_method, "stf_paper": stf_paper, "ntf_paper": ntf_paper,
+    }
+    return {name: [abs(d.evaluate(expression, values, f)) for f in frequencies]
+            for name, expression in functions.items()}
+
+
+STF_BINS = (7, 33, 66, 164, 328)   # of a 2^16-period record at 20 MHz: 2.1 to 100 kHz
+
+
+def transfer_check(loop, periods=2 ** 16, settle=4096, amplitude=0.05):
+    """The loop's measured |STF| at a few frequencies and its noise density in octave bands,
+    against the derived functions with the measured quantizer gain."""
+    fs = loop.clock
+    frequencies = [m * fs / periods for m in STF_BINS]
+    phases = np.zeros(len(frequencies))
+    tones = np.array(frequencies)[:, None, None]
+
+    def source(t):
+        return loop.vdd / 2 + amplitude * loop.vdd * np.sin(2 * np.pi * tones * t[None] + phases[:, None, None])
+
+    # A DC input at mid-scale idles at half the clock, so the noise is taken from the lowest tone's run.
+    record = simulate([loop] * len(frequencies), periods + settle, source, start="mid",
+                      averages_from=settle, trace=True)
+    stf = []
+    n = np.arange(periods)
+    for index, m in enumerate(STF_BINS):
+        v = (record.bits[index, settle:].astype(float) - 0.5) * loop.vdd
+        # the decision at edge k stands for the input at about that edge
+        component = 2 * abs(np.dot(v, np.exp(-2j * np.pi * m * n / periods))) / periods
+        stf.append(component / (amplitude * loop.vdd))
+
+    y = record.trace[0, settle:] - loop.vdd / 2 - loop.offset
+    v = (record.bits[0, settle:].astype(float) - 0.5) * loop.vdd
+    k = float(np.dot(v, y) / np.dot(y, y))
+    error = v - k * y
+    density = welch(v, fs)
+    bands = [(lo, 2 * lo) for lo in (10e3, 20e3, 40e3, 80e3, 160e3, 320e3, 640e3)]
+    centres = [math.sqrt(lo * hi) for lo, hi in bands]
+    derived = derived_at(loop, k, frequencies + centres)
+    white = 2 * np.var(error) / fs
+    measured_db, predicted_db, paper_db = [], [], []
+    freqs, psd = density
+    for (lo, hi), centre, ntf, ntf_paper in zip(bands, centres, derived["ntf_full"][len(frequencies):],
+                                              derived["ntf_paper"][len(frequencies):]):
+        inside = (freqs >= lo) & (freqs < hi)
+        measured_db.append(10 * math.log10(psd[inside].mean()))
+        predicted_db.append(10 * math.log10(white * ntf ** 2))
+        paper_db.append(10 * math.log10(white * ntf_paper ** 2))
+    return {
+        "k": k, "frequencies_hz": frequencies, "stf_measured": stf,
+        "stf_full": derived["stf_full"][:len(frequencies)], "stf_method": derived["stf_method"][:len(frequencies)],
+        "stf_paper": derived["stf_paper"][:len(frequencies)],
+        "band_centres_hz": centres, "noise_measured_db": measured_db, "noise_full_db": predicted_db,
+        "noise_paper_db": paper_db, "density": density,
+    }
+
+
+def welch(values, rate, segment=2 ** 13):
+    """One-sided power density by averaged Hann-windowed periodograms with half overlap."""
+    window = np.hanning(segment)
+    scale = rate * (window ** 2).sum()
+    starts = range(0, len(values) - segment + 1, segment // 2)
+    total = np.zeros(segment // 2 + 1)
+    for start in starts:
+        piece = values[start:start + segment]
+        total += np.abs(np.fft.rfft((piece - piece.mean()) * window)) ** 2
+    density = 2 * total / len(starts) / scale
+    return np.fft.rfftfreq(segment, 1 / rate), density
+
+
+# files
+
+def write_values(path, candidate, worst, table, records, run):
+    """The chosen values, which the layout generators and the benches read."""
+    length_r1 = segment_length(candidate.r1 / SEGMENTS_R1, WIDTH_R1, table)
+    length_r2 = segment_length(candidate.r2 / 2, WIDTH_R2, table)
+    length_divider = segment_length(DIVIDER / 2, WIDTH_R2, table)
+    gain = records["gain"]
+    lines = [
+        f"# Written by `{run['command']}` at commit {run['commit']}; edit the study, not this file.",
+        "# Values of the modulator for 1.8 V and 20 MHz (doc/sizing.rst).",
+        "",
+        "[loop]",
+        f"rin_ohm = {candidate.r1:.6g}",
+        f"rfb_ohm = {candidate.r1:.6g}",
+        f"c1_f = {candidate.c1:.6g}",
+        f"r2_ohm = {candidate.r2:.6g}",
+        f"c2_f = {candidate.c2:.6g}",
+        f"divider_ohm = {DIVIDER:.6g}",
+        f"decoupling_f = {DECOUPLING:.6g}",
+        "",
+        "[drawn]",
+        f"r1_width_um = {WIDTH_R1}",
+        f"r1_segments = {SEGMENTS_R1}",
+        f"r1_segment_length_um = {round(length_r1, 2)}",
+        f"r2_width_um = {WIDTH_R2}",
+        "r2_segments = 2",
+        f"r2_segment_length_um = {round(length_r2, 2)}",
+        f"divider_width_um = {WIDTH_R2}",
+        "divider_segments = 2",
+        f"divider_segment_length_um = {round(length_divider, 2)}",
+        f"mim_unit_um = {float(table['geometry']['mim_w'])}",
+        f"c1_units = {max(1, round(candidate.c1 / float(table['geometry']['mim_unit_f'])))}",
+        f"c2_units = {max(1, round(candidate.c2 / float(table['geometry']['mim_unit_f'])))}",
+        f"decoupling_units = {max(1, round(DECOUPLING / float(table['geometry']['mim_unit_f'])))}",
+        "",
+        "[sndr_bench]",
+        f"warmup_words = {records['warmup_words']}",
+        f"words = {SHORT_WORDS}",
+        f"tone_bin = {SHORT_TONE_BIN}",
+        "",
+        "[gain_bench]",
+        f"settle_periods = {gain['settle_periods']}",
+        f"window_periods = {gain['window_periods']}",
+        f"sinc3_ratio = {gain['ratio']}",
+        "",
+        "[expected]",
+        f"sndr_db_least = {worst['sndr_db']:.1f}",
+        f"thd_dbc_most = {worst['thd_dbc']:.1f}",
+        f"gain_budget_pct = {worst['gain_budget_pct']:.2f}",
+        f"supply_ua_most = {worst['supply_ua']:.1f}",
+        f"area_um2_estimate = {worst['area_um2']:.0f}",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_values(path=VALUES):
+    """The chosen values as written by the study. A missing file or key raises."""
+    data = tomllib.loads(Path(path).read_text())
+    needed = {"loop": ("rin_ohm", "rfb_ohm", "c1_f", "r2_ohm", "c2_f", "divider_ohm", "decoupling_f"),
+              "sndr_bench": ("warmup_words", "words", "tone_bin"),
+              "gain_bench": ("settle_periods", "window_periods", "sinc3_ratio")}
+    for section, keys in needed.items():
+        for key in keys:
+            if key not in data.get(section, {}):
+                raise ValueError(f"{path} lacks {section}.{key}")
+    return data
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if isinstance(value, (float, np.floating)):
+        return repr(round(float(value), 6)) if math.isfinite(value) else '"nan"'
+    if isinstance(value, str):
+        return '"' + value.replace('"', "'") + '"'
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if value is None:
+        return '"none"'
+    raise TypeError(f"no TOML form for {value!r}")
+
+
+def write_results(path, run, sections):
+    lines = [f"# Written by `{run['command']}` at commit {run['commit']}; figures of doc/sizing.rst.", ""]
+    for name, rows in sections.items():
+        for row in rows if isinstance(rows, list) else [rows]:
+            lines.append(f"[[{name}]]" if isinstance(rows, list) else f"[{name}]")
+            for key, value in row.items():
+                if isinstance(value, dict):
+                    for inner, item in value.items():
+                        lines.append(f"{key}_{inner} = {toml_value(item)}")
+                else:
+                    lines.append(f"{key} = {toml_value(value)}")
+            lines.append("")
+    Path(path).write_text("\n".join(lines))
+
+
+# plots
+
+def plots(folder, chosen, table, case_list, transfer, paper, sweep_tau):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    stamp = {"Software": "poise_sigma.sizing.study"}
+    tt = next(case for case in case_list if case.corner == "tt_27" and case.view == "ngspice")
+
+    # NTF
+    freqs, psd = transfer["density"]
+    figure, axis = plt.subplots(figsize=(6.4, 4))
+    inside = (freqs > 1e3) & (freqs < 2e6)
+    axis.semilogx(freqs[inside], 10 * np.log10(psd[inside]), lw=0.6, label="numpy loop, tt_27")
+    axis.semilogx(transfer["band_centres_hz"], transfer["noise_full_db"], "o-",
+                  label=f"circuit NTF, k = {transfer['k']:.0f}")
+    axis.semilogx(transfer["band_centres_hz"], transfer["noise_paper_db"], "s--", label="paper eq. 7")
+    axis.axvline(BAND, color="grey", lw=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (dB V^2/Hz)")
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", lw=0.3)
+    figure.tight_layout()
+    figure.savefig(Path(folder) / "ntf.png", dpi=90, metadata=stamp)
+    plt.close(figure)
+
+    # spectrum at the chosen values, long form
+    loop = loop_at(chosen, tt, table)
+    periods = (DROPPED_WORDS + LONG_WORDS) * sinc3.RATIO
+    record = simulate(loop, periods, sine(0.5, LONG_TONE_BIN, LONG_WORDS), start="zero")
+    words = np.array(sinc3.words(record.bits[0])[DROPPED_WORDS:], dtype=float) / sinc3.FULL_SCALE
+    magnitude = np.abs(np.fft.rfft(words - words.mean())) / (LONG_WORDS / 2) / 0.5
+    bins = np.arange(magnitude.size) * WORD_RATE / LONG_WORDS
+    figure, axis = plt.subplots(figsize=(6.4, 4))
+    axis.plot(bins[1:] / 1e3, 20 * np.log10(np.maximum(magnitude[1:], 1e-9)), "o-", ms=2, lw=0.6)
+    axis.axvline(BAND / 1e3, color="grey", lw=0.8)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("dBFS (sinc3 words, 256)")
+    axis.grid(True, lw=0.3)
+    figure.tight_layout()
+    figure.savefig(Path(folder) / "spectrum.png", dpi=90, metadata=stamp)
+    plt.close(figure)
+
+    # DC transfer and its error
+    fractions = np.linspace(0.1, 0.9, 17)
+    shown = [case for case in case_list if (case.corner, case.view) in
+             (("tt_27", "ngspice"), ("ff_125", "card"), ("ss_m40", "card"))]
+    loops = [loop_at(chosen, case, table) for case in shown for _ in fractions]
+    inputs = [f * VDD for _ in shown for f in fractions]
+    dc = simulate(loops, 20000, inputs, start="mid", averages_from=2000)
+    density = dc.bits[:, 2000:].mean(axis=1).reshape(len(shown), -1)
+    x_mean = dc.means["x"].reshape(len(shown), -1)
+    figure, axis = plt.subplots(figsize=(6.4, 4))
+    for index, case in enumerate(shown):
+        error = 100 * (density[index] * VDD - fractions * VDD) / VDD
+        hand = 100 * (-2 * (x_mean[index] - x_mean[index, 8])) / VDD
+        line, = axis.plot(fractions * VDD, error - error[8], "o-", ms=3, label=f"{case.corner} ({case.view})")
+        axis.plot(fractions * VDD, hand, "--", color=line.get_color(), lw=0.8)
+    axis.set_xlabel("VIN (V)")
+    axis.set_ylabel("output error about mid-scale (% of VDD)")
+    axis.set_title("dashed: -2 x movement of X", fontsize=8)
+    axis.legend(fontsize=8)
+    axis.grid(True, lw=0.3)
+    figure.tight_layout()
+    figure.savefig(Path(folder) / "dc_transfer.png", dpi=90, metadata=stamp)
+    plt.close(figure)
+
+    # SNDR against the time constants
+    figure, axis = plt.subplots(figsize=(6.4, 4))
+    for tau2, points in sweep_tau.items():
+        axis.semilogx([p[0] * 1e6 for p in points], [p[1] for p in points], "o-", label=f"R2C2 = {tau2 * 1e6:g} us")
+    axis.set_xlabel("R1 C1 (us)")
+    axis.set_ylabel("SNDR, long form, tt_27 (dB)")
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", lw=0.3)
+    figure.tight_layout()
+    figure.savefig(Path(folder) / "sndr_tau.png", dpi=90, metadata=stamp)
+    plt.close(figure)
+
+    # paper's ramp
+    if paper is not None:
+        figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5), sharex=True)
+        times_ms = paper["times"] * 1e3
+        top.plot(times_ms, paper["ngspice"], lw=0.8, label="ngspice")
+        top.plot(times_ms, paper["numpy"], lw=0.8, ls="--", label="numpy loop")
+        top.set_ylabel("filtered output (V)")
+        top.legend(fontsize=8)
+        bottom.plot(times_ms, 100 * (paper["numpy"] - paper["ngspice"]) / PAPER["vdd"], lw=0.8)
+        bottom.set_ylabel("difference (% of VDD)")
+        bottom.set_xlabel("time (ms)")
+        for axis in (top, bottom):
+            axis.grid(True, lw=0.3)
+        figure.tight_layout()
+        figure.savefig(Path(folder) / "paper_ramp.png", dpi=90, metadata=stamp)
+        plt.close(figure)
+
+
+def sndr_against_tau(table, case):
+    """Long-form SNDR at one case over R1 C1 and R2 C2, with R1 = 200 kOhm and R2 = 1 MOhm held."""
+    c1_values = (0.625e-12, 1.25e-12, 2.5e-12, 5e-12, 10e-12)
+    c2_values = (5e-12, 10e-12, 20e-12)
+    candidates = [Candidate(200e3, c1, 1e6, c2) for c2 in c2_values for c1 in c1_values]
+    loops = [loop_at(candidate, case, table) for candidate in candidates]
+    periods = (DROPPED_WORDS + LONG_WORDS) * sinc3.RATIO
+    record = simulate(loops, periods, sine(0.5, LONG_TONE_BIN, LONG_WORDS), start="zero")
+    found = {}
+    for index, candidate in enumerate(candidates):
+        figures = spectrum.analyse(sinc3.words(record.bits[index])[DROPPED_WORDS:], LONG_TONE_BIN,
+                                   band_bins(LONG_WORDS), length=LONG_WORDS)
+        found.setdefault(candidate.r2 * candidate.c2, []).append((candidate.r1 * candidate.c1, figures["sndr_db"]))
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m poise_sigma.sizing.study", description=__doc__.split("\n")[0])
+    parser.add_argument("folder", help="where the results, the plots and the passives table go")
+    parser.add_argument("--passives", help="a passives table measured before, in place of a new ngspice run")
+    parser.add_argument("--no-paper", action="store_true", help="leave out the ngspice run of the paper's loop")
+    parser.add_argument("--values", default=str(VALUES), help="where the chosen values go")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    run = {"command": "python -m poise_sigma.sizing.study " + " ".join(argv if argv is not None else sys.argv[1:]),
+           "commit": commit()}
+
+    # passives at every corner, from ngspice
+    rows, corner_names = limits()
+    if args.passives:
+        passives_path = Path(args.passives)
+    else:
+        from . import passives
+        passives_path = folder / "passives.toml"
+        passives.main([str(passives_path)])
+    table = tomllib.loads(passives_path.read_text())
+    case_list = cases(table, corner_names)
+
+    # sweep and choice
+    sweep = {}
+    evaluated = {}
+    for candidate in CANDIDATES:
+        results = evaluate(candidate, case_list, table)
+        evaluated[candidate.label] = results
+        sweep[candidate.label] = budget(candidate, results, table)
+        print(f"{candidate.label}: {sweep[candidate.label]['gain_budget_pct']:.2f} % gain, "
+              f"{sweep[candidate.label]['sndr_db']:.1f} dB, {sweep[candidate.label]['area_um2']:.0f} um2",
+              flush=True)
+    label = choose(sweep, rows)
+    chosen = next(candidate for candidate in CANDIDATES if candidate.label == label)
+    worst = sweep[label]
+
+    # record lengths at the chosen values
+    slow = [case for case in case_list if case.corner == "ss_m40"]
+    settling = warmup(chosen, slow, table)
+    warmup_words = max(row["settle_words"] for row in settling) + 2
+    gain_cases = [case for case in case_list if case.corner in ("tt_27", "ss_m40", "ff_125")]
+    gain_lengths = gain_record(chosen, gain_cases, table)
+    usable = [(row["settle_periods"] + row["window_periods"], ratio) for ratio, row in gain_lengths.items()
+              if row["settle_periods"] is not None]
+    if not usable:
+        raise ValueError("no sinc3 window resolves the gain to 0.1 % within the settling searched")
+    ratio = min(usable)[1]
+    gain = dict(gain_lengths[ratio], ratio=ratio)
+
+    # the derivation against the loop, and the paper's loop against ngspice
+    tt = next(case for case in case_list if case.corner == "tt_27" and case.view == "ngspice")
+    transfer = transfer_check(loop_at(chosen, tt, table))
+    paper_result = None
+    if not args.no_paper:
+        from . import paper
+        ngspice_run = paper.run(Path("build") / "sizing" / "paper")
+        paper_result = compare_paper(ngspice_run, paper.DELAY_PERIODS)
+    tau = sndr_against_tau(table, tt)
+    plots(folder, chosen, table, case_list, transfer, paper_result, tau)
+
+    # files
+    records = {"warmup_words": warmup_words, "gain": gain}
+    write_values(args.values, chosen, worst, table, records, run)
+    sections = {
+        "chosen": {"label": label, **{k: v for k, v in worst.items()}},
+        "candidate": [dict(label=name, **figures) for name, figures in sweep.items()],
+        "case": [dict(label=label, **row) for row in evaluated[label]],
+        "warmup": settling,
+        "gain_record": [dict(ratio=r, **row) for r, row in gain_lengths.items()],
+        "transfer": {key: value for key, value in transfer.items() if key != "density"},
+    }
+    if paper_result is not None:
+        sections["paper"] = {key: value for key, value in paper_result.items()
+                             if key not in ("times", "ngspice", "numpy")}
+    write_results(folder / "results.toml", run, sections)
+    print(f"chosen: {label}; written {args.values} and {folder / 'results.toml'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,159 @@
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from poise_sigma.sizing import study
+from poise_sigma.sizing.loop import simulate
+
+VALUES = Path(study.VALUES)
+
+
+@pytest.fixture(scope="module")
+def table():
+    """A passives table of the study's own making, read back."""
+    path = Path(__file__).parent.parent / "doc" / "sizing" / "passives.toml"
+    return tomllib.loads(path.read_text())
+
+
+def test_limits_name_every_row_and_corner():
+    rows, names = study.limits()
+    assert rows["gain_error_pct"][2] == 2
+    assert rows["sndr_db"][1] == 40
+    assert len(names) == 9 and "ff_125" in names
+
+
+def test_limits_without_rows_fail(tmp_path):
+    empty = tmp_path / "limits.toml"
+    empty.write_text('kind = "analog"\n')
+    with pytest.raises(ValueError):
+        study.limits(empty)
+
+
+def test_cases_hold_both_views(table):
+    _, names = study.limits()
+    found = study.cases(table, names)
+    assert len(found) == 18
+    hot = {case.view: case.resistance for case in found if case.corner == "ff_125"}
+    # the card's coefficient takes xhigh_po lower when hot
+    assert hot["card"] < hot["ngspice"]
+    cold = {case.view: case.resistance for case in found if case.corner == "ss_m40"}
+    assert cold["card"] > cold["ngspice"]
+
+
+def test_cases_fail_on_a_missing_corner_or_figure(table):
+    _, names = study.limits()
+    partial = {key: value for key, value in table.items() if key != "ss_27"}
+    with pytest.raises(ValueError, match="ss_27"):
+        study.cases(partial, names)
+    garbled = dict(table, tt_27=dict(table["tt_27"], mim_ratio="many"))
+    with pytest.raises(ValueError):
+        study.cases(garbled, names)
+    negative = dict(table, tt_27=dict(table["tt_27"], card_factor=-1.0))
+    with pytest.raises(ValueError):
+        study.cases(negative, names)
+
+
+def test_mismatch_of_the_default_pair_is_the_plans_figure(table):
+    # 200 kOhm drawn 5.73 um wide in 573 um: 3 x sqrt(2) x 4.64 % / sqrt(5.73 x 573) = 0.344 %
+    value = study.mismatch_3sigma_pct(study.Candidate(200e3, 2.5e-12, 1e6, 10e-12), table)
+    assert value == pytest.approx(3 * math.sqrt(2) * 4.64 / math.sqrt(5.73 * 573), rel=0.02)
+
+
+WORST = dict(sndr_db=60.0, thd_dbc=-60.0, gain_budget_pct=1.2, supply_ua=25.0, area_um2=40000.0)
+
+
+def test_margins_pass_the_plain_case():
+    rows, _ = study.limits()
+    assert study.passes(WORST, rows)
+
+
+@pytest.mark.parametrize("key, value", [("sndr_db", 49.99), ("thd_dbc", -49.99), ("gain_budget_pct", 1.51),
+                                        ("supply_ua", 30.01), ("area_um2", 50001.0)])
+def test_a_figure_just_past_its_margin_fails(key, value):
+    rows, _ = study.limits()
+    assert not study.passes(dict(WORST, **{key: value}), rows)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_choice_takes_the_least_gain_budget_then_the_least_area(order):
+    rows, _ = study.limits()
+    entries = [("small", dict(WORST, gain_budget_pct=1.0, area_um2=45000.0)),
+               ("large", dict(WORST, gain_budget_pct=1.11, area_um2=30000.0))]
+    if order:
+        entries.reverse()
+    assert study.choose(dict(entries), rows) == "small"
+    # within the gain bench's 0.1 % the smaller area wins
+    near = [("first", dict(WORST, gain_budget_pct=1.0, area_um2=45000.0)),
+            ("second", dict(WORST, gain_budget_pct=1.09, area_um2=44000.0))]
+    if order:
+        near.reverse()
+    assert study.choose(dict(near), rows) == "second"
+
+
+def test_choice_without_a_passing_candidate_fails():
+    rows, _ = study.limits()
+    with pytest.raises(ValueError):
+        study.choose({"poor": dict(WORST, sndr_db=30.0)}, rows)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_budget_takes_the_worst_case_with_the_driver(table, order, monkeypatch):
+    monkeypatch.setattr(study, "area_um2", lambda candidate, table: (1.0, {}))
+    results = [dict(sndr_db=60.0, thd_dbc=-70.0, gain_error_pct=-0.9, inl_pct=0.1, supply_ua=20.0),
+               dict(sndr_db=55.0, thd_dbc=-65.0, gain_error_pct=0.2, inl_pct=0.2, supply_ua=24.0)]
+    if order:
+        results.reverse()
+    candidate = study.Candidate(200e3, 2.5e-12, 2e6, 10e-12)
+    worst = study.budget(candidate, results, table)
+    sigma3 = study.mismatch_3sigma_pct(candidate, table)
+    # -0.9 % alone is 0.9 %; 0.2 % with the driver's +0.2 % is 0.4 %
+    assert worst["gain_budget_pct"] == pytest.approx(0.9 + sigma3)
+    assert worst["sndr_db"] == 55.0 and worst["thd_dbc"] == -65.0 and worst["supply_ua"] == 24.0
+
+
+def test_chosen_values_file_holds_every_key():
+    values = study.read_values(VALUES)
+    loop = values["loop"]
+    assert loop["rin_ohm"] == loop["rfb_ohm"]
+    assert values["gain_bench"]["window_periods"] == 3 * values["gain_bench"]["sinc3_ratio"] - 2
+
+
+def test_values_file_missing_a_key_fails(tmp_path):
+    text = VALUES.read_text().replace("warmup_words", "warm_words")
+    path = tmp_path / "values.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="warmup_words"):
+        study.read_values(path)
+
+
+def test_dc_gain_at_the_chosen_values_agrees_with_the_movement_of_x(table):
+    # gain = 1 - 2 d(mean X) / d(VIN) by hand, against the gain from the bit density
+    values = study.read_values(VALUES)["loop"]
+    candidate = study.Candidate(values["rin_ohm"], values["c1_f"], values["r2_ohm"], values["c2_f"])
+    _, names = study.limits()
+    case = next(c for c in study.cases(table, names) if c.corner == "ff_125" and c.view == "card")
+    loop = study.loop_at(candidate, case, table)
+    record = simulate([loop, loop], 120000, [0.45, 1.35], averages_from=4000)
+    density = record.bits[:, 4000:].mean(axis=1)
+    gain = (density[1] - density[0]) * 1.8 / 0.9
+    hand = 1 - 2 * (record.means["x"][1] - record.means["x"][0]) / 0.9
+    assert gain == pytest.approx(hand, abs=2e-4)
+    assert abs(gain - 1) > 1e-3
+
+
+def test_compare_paper_refuses_an_empty_run():
+    with pytest.raises(ValueError):
+        study.compare_paper({"bits": [], "times": [], "filtered": []}, 0.01)
+
+
+def test_welch_reads_a_known_white_density():
+    rng = np.random.default_rng(7)
+    rate = 1e6
+    values = rng.normal(0.0, 1.0, 2 ** 16)
+    freqs, density = study.welch(values, rate)
+    inside = (freqs > 1e3) & (freqs < 4e5)
+    # unit variance spread over rate / 2 gives 2 / rate one-sided
+    assert density[inside].mean() == pytest.approx(2 / rate, rel=0.05)
