@@ -1,12 +1,18 @@
 """Running a bench deck in ngspice by hand, for tests and studies outside sign-off."""
 
+import dataclasses
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 PROCESSES = ("tt", "ss", "ff")
+PASSIVES = ("low", "high")
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = *([-+0-9.eE]+)\s*$", re.M)
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = *([-+0-9.eE]+)\s*$", re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed!|no such vector", re.M)
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
@@ -48,11 +54,16 @@ def prepare(deck, cells, process="tt", temperature=27, extra=""):
 
 def run(deck, cells, folder, process="tt", temperature=27, extra="", timeout=600):
     """Run the deck at one corner in its own folder: {figure: [values in printed order]}. Any error raises."""
+    return figures(simulate(prepare(deck, cells, process, temperature, extra), folder, timeout))
+
+
+def simulate(text, folder, timeout=600):
+    """Run a whole deck in ngspice, one thread, in its own folder, and return the log. Any error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / "bench.sp"
-    path.write_text(prepare(deck, cells, process, temperature, extra))
+    path.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                           timeout=timeout, env=environment)
@@ -61,7 +72,7 @@ def run(deck, cells, folder, process="tt", temperature=27, extra="", timeout=600
     if done.returncode != 0 or FAILURE.search(log):
         found = FAILURE.search(log)
         raise SimulationError(f"ngspice failed in {folder}: " + (found.group(0) if found else f"exit code {done.returncode}"))
-    return figures(log)
+    return log
 
 
 def figures(text):
@@ -76,3 +87,93 @@ def figures(text):
                 continue
             found.setdefault(match.group(1).lower(), []).append(value)
     return found
+
+
+# corners
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temperature: float
+    vdd: float
+    res: str | None = None
+    cap: str | None = None
+
+    def header(self):
+        return corner_header(self.process, self.temperature, self.res, self.cap)
+
+
+def check_corner(process, res, cap):
+    if process not in PROCESSES:
+        raise ValueError(f"process must be one of {', '.join(PROCESSES)}, not {process!r}")
+    for part, setting in (("res", res), ("cap", cap)):
+        if setting is not None and setting not in PASSIVES:
+            raise ValueError(f"{part} must be one of {', '.join(PASSIVES)} or left out, not {setting!r}")
+    if (res is None) != (cap is None):
+        raise ValueError("the kit moves res and cap together, so give both or neither")
+
+
+def corner_header(process, temperature, res=None, cap=None):
+    """The kit's model cards for one corner, as signoff loads them, and the temperature.
+
+    The kit's own ss and ff sections load nominal passives, so a res and cap setting is swapped in here."""
+    check_corner(process, res, cap)
+    lines = list(library_section(kit_root() / LIBRARY, process))
+    if res is not None:
+        if not any("res_nom" in line for line in lines):
+            raise SimulationError(f"section {process} of the kit's library names no passive corner to replace")
+        swapped = {"res_nom": f"res_{res}", "cap_nom": f"cap_{cap}",
+                   "res_typical__cap_typical": f"res_{res}__cap_{cap}"}
+        for old, new in swapped.items():
+            lines = [line.replace(old, new) for line in lines]
+    return "\n".join(lines + [f".temp {temperature:g}"]) + "\n"
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "sky130A").is_dir():
+        raise SimulationError("PDK_ROOT does not hold sky130A")
+    return Path(root)
+
+
+def library_section(path, name):
+    """The dot lines of a section of the kit's library, with whole paths and the sections it calls written out."""
+    found = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", Path(path).read_text(), re.S | re.M)
+    if found is None:
+        raise SimulationError(f"{path} has no section {name}")
+    for line in found.group(1).split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from library_section(Path(path).parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {Path(path).parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def corners(path):
+    """The [[corner]] tables of a limits file, in order."""
+    with open(path, "rb") as file:
+        entries = tomllib.load(file).get("corner")
+    if not entries:
+        raise ValueError(f"{path} has no [[corner]] table")
+    found = []
+    for entry in entries:
+        unknown = set(entry) - {"name", "process", "vdd", "temp", "res", "cap"}
+        missing = {"name", "process", "vdd", "temp"} - set(entry)
+        if unknown or missing:
+            raise ValueError(f"corner {entry.get('name', '?')} in {path}: "
+                             f"unknown {sorted(unknown)}, missing {sorted(missing)}")
+        check_corner(entry["process"], entry.get("res"), entry.get("cap"))
+        found.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                            entry.get("res"), entry.get("cap")))
+    return found
+
+
+def usage(log):
+    """ngspice's own elapsed and analysis seconds from the lines that rusage prints."""
+    elapsed, analysis = ELAPSED.findall(log), ANALYSIS.findall(log)
+    if len(elapsed) != 1 or len(analysis) != 1:
+        raise SimulationError(f"the log holds {len(elapsed)} elapsed and {len(analysis)} analysis times, not one each")
+    return float(elapsed[0]), float(analysis[0])
