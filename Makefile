@@ -7,7 +7,7 @@ SOURCES := $(shell find poise_sigma -name '*.py')
 GRID := tests/cases/primitive_points.toml
 RING_LISTS := $(shell find poise_sigma -name '*.rings.toml')
 
-.PHONY: all rings extracted unit signoff test clean
+.PHONY: all rings extracted unit signoff test sizing clean
 
 all: $(BUILD)/.built
 
@@ -20,6 +20,15 @@ $(BUILD)/.built: $(VENV)/.installed $(SOURCES) $(GRID)
 	$(VPYTHON) -m poise_sigma.build $(BUILD)
 	$(VPYTHON) -m poise_sigma.grid $(GRID) $(BUILD)
 	touch $@
+
+$(VENV)/.study: $(VENV)/.installed
+	$(VPYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,study]'
+	touch $@
+
+# The sizing study: passives at every corner, the sweep, the chosen values and the plots.
+# It writes poise_sigma/sizing/passives.toml, poise_sigma/sizing/values.toml and doc/sizing/.
+sizing: $(VENV)/.study
+	$(VPYTHON) -m poise_sigma.sizing.study doc/sizing
 
 # Each block's ring list sits beside its source as BLOCK.rings.toml.
 rings: all

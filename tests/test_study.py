@@ -14,7 +14,7 @@ VALUES = Path(study.VALUES)
 @pytest.fixture(scope="module")
 def table():
     """A passives table of the study's own making, read back."""
-    path = Path(__file__).parent.parent / "doc" / "sizing" / "passives.toml"
+    path = Path(__file__).parent.parent / "poise_sigma" / "sizing" / "passives.toml"
     return tomllib.loads(path.read_text())
 
 
@@ -45,15 +45,19 @@ def test_cases_hold_both_views(table):
 
 def test_cases_fail_on_a_missing_corner_or_figure(table):
     _, names = study.limits()
-    partial = {key: value for key, value in table.items() if key != "ss_27"}
+    corners = table["corner"]
+    partial = dict(table, corner={key: value for key, value in corners.items() if key != "ss_27"})
     with pytest.raises(ValueError, match="ss_27"):
         study.cases(partial, names)
-    garbled = dict(table, tt_27=dict(table["tt_27"], mim_ratio="many"))
+    garbled = dict(table, corner=dict(corners, ss_27=dict(corners["ss_27"], mim_ff="many")))
     with pytest.raises(ValueError):
         study.cases(garbled, names)
-    negative = dict(table, tt_27=dict(table["tt_27"], card_factor=-1.0))
+    negative = dict(table, corner=dict(corners, ff_27=dict(corners["ff_27"], card_factor=-1.0)))
     with pytest.raises(ValueError):
         study.cases(negative, names)
+    lacking = dict(table, corner=dict(corners, tt_m40={k: v for k, v in corners["tt_m40"].items() if k != "r2"}))
+    with pytest.raises(ValueError, match="tt_m40"):
+        study.cases(lacking, names)
 
 
 def test_mismatch_of_the_default_pair_is_the_plans_figure(table):
@@ -62,7 +66,8 @@ def test_mismatch_of_the_default_pair_is_the_plans_figure(table):
     assert value == pytest.approx(3 * math.sqrt(2) * 4.64 / math.sqrt(5.73 * 573), rel=0.02)
 
 
-WORST = dict(sndr_db=60.0, thd_dbc=-60.0, gain_budget_pct=1.2, supply_ua=25.0, area_um2=40000.0)
+WORST = dict(sndr_db=60.0, thd_dbc=-60.0, gain_budget_pct=1.2, supply_ua=25.0, area_um2=40000.0, settle_words=8,
+             gain_periods=600)
 
 
 def test_margins_pass_the_plain_case():
@@ -71,26 +76,25 @@ def test_margins_pass_the_plain_case():
 
 
 @pytest.mark.parametrize("key, value", [("sndr_db", 49.99), ("thd_dbc", -49.99), ("gain_budget_pct", 1.51),
-                                        ("supply_ua", 30.01), ("area_um2", 50001.0)])
+                                        ("supply_ua", 30.01), ("area_um2", 50001.0),
+                                        ("settle_words", 9), ("gain_periods", None)])
 def test_a_figure_just_past_its_margin_fails(key, value):
     rows, _ = study.limits()
     assert not study.passes(dict(WORST, **{key: value}), rows)
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_choice_takes_the_least_gain_budget_then_the_least_area(order):
+def test_choice_takes_the_shortest_gain_record_then_the_least_area(order):
     rows, _ = study.limits()
-    entries = [("small", dict(WORST, gain_budget_pct=1.0, area_um2=45000.0)),
-               ("large", dict(WORST, gain_budget_pct=1.11, area_um2=30000.0))]
+    entries = [("short", dict(WORST, gain_periods=500, area_um2=45000.0)),
+               ("long", dict(WORST, gain_periods=501, area_um2=30000.0))]
     if order:
         entries.reverse()
-    assert study.choose(dict(entries), rows) == "small"
-    # within the gain bench's 0.1 % the smaller area wins
-    near = [("first", dict(WORST, gain_budget_pct=1.0, area_um2=45000.0)),
-            ("second", dict(WORST, gain_budget_pct=1.09, area_um2=44000.0))]
+    assert study.choose(dict(entries), rows) == "short"
+    ties = [("first", dict(WORST, area_um2=45000.0)), ("second", dict(WORST, area_um2=44000.0))]
     if order:
-        near.reverse()
-    assert study.choose(dict(near), rows) == "second"
+        ties.reverse()
+    assert study.choose(dict(ties), rows) == "second"
 
 
 def test_choice_without_a_passing_candidate_fails():
@@ -130,18 +134,21 @@ def test_values_file_missing_a_key_fails(tmp_path):
 
 
 def test_dc_gain_at_the_chosen_values_agrees_with_the_movement_of_x(table):
-    # gain = 1 - 2 d(mean X) / d(VIN) by hand, against the gain from the bit density
+    # gain = ratio - (1 + ratio) d(mean X) / d(VIN) by hand with ratio = Rfb / Rin, against the gain
+    # from the bit density
     values = study.read_values(VALUES)["loop"]
-    candidate = study.Candidate(values["rin_ohm"], values["c1_f"], values["r2_ohm"], values["c2_f"])
+    ratio = values["rfb_ohm"] / values["rin_ohm"]
+    candidate = study.Candidate(values["rin_ohm"], values["c1_f"], values["r2_ohm"], values["c2_f"], ratio - 1)
     _, names = study.limits()
     case = next(c for c in study.cases(table, names) if c.corner == "ff_125" and c.view == "card")
     loop = study.loop_at(candidate, case, table)
     record = simulate([loop, loop], 120000, [0.45, 1.35], averages_from=4000)
     density = record.bits[:, 4000:].mean(axis=1)
     gain = (density[1] - density[0]) * 1.8 / 0.9
-    hand = 1 - 2 * (record.means["x"][1] - record.means["x"][0]) / 0.9
+    hand = ratio - (1 + ratio) * (record.means["x"][1] - record.means["x"][0]) / 0.9
     assert gain == pytest.approx(hand, abs=2e-4)
-    assert abs(gain - 1) > 1e-3
+    # the hand value without the movement of X would be told apart
+    assert abs(gain - ratio) > 1e-3
 
 
 def test_compare_paper_refuses_an_empty_run():

@@ -293,10 +293,10 @@ def expm(matrix):
     return result
 
 
-def lowpass(levels, step, corner, quality):
+def lowpass(levels, step, corner, quality, initial=0.0):
     """A second-order low-pass with unity DC gain, driven by `levels` each held for `step` seconds.
 
-    Returns its output at the end of every step. The filter starts at rest at the first level."""
+    Returns its output at the end of every step. The filter starts at rest at `initial`."""
     levels = np.asarray(levels, dtype=float)
     if levels.ndim != 1 or levels.size == 0 or not np.isfinite(levels).all():
         raise ValueError("levels must be a non-empty record of finite values")
@@ -310,7 +310,7 @@ def lowpass(levels, step, corner, quality):
     exact = expm(augmented * step)
     (p11, p12), (p21, p22) = exact[:2, :2]
     g1, g2 = exact[:2, 2]
-    value, slope = levels[0], 0.0
+    value, slope = float(initial), 0.0
     out = np.empty(levels.size)
     for k, level in enumerate(levels.tolist()):
         value, slope = p11 * value + p12 * slope + g1 * level, p21 * value + p22 * slope + g2 * level

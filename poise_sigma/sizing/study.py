@@ -20,6 +20,7 @@ from .loop import Loop, lowpass, simulate
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "modulator.limits.toml"
 VALUES = Path(__file__).with_name("values.toml")
+PASSIVES = Path(__file__).with_name("passives.toml")
 
 # the loop as built
 VDD = 1.8
@@ -69,15 +70,21 @@ GAIN_RESOLUTION_PCT = 0.1
 
 @dataclass(frozen=True)
 class Candidate:
+    """Rin = r1 and Rfb = r1 (1 + trim), drawn with segments of equal width and count."""
     r1: float
     c1: float
     r2: float
     c2: float
+    trim: float = 0.0
+
+    @property
+    def rfb(self):
+        return self.r1 * (1 + self.trim)
 
     @property
     def label(self):
         return (f"R1 {self.r1 / 1e3:g}k C1 {self.c1 * 1e12:g}p R2 {self.r2 / 1e6:g}M "
-                f"C2 {self.c2 * 1e12:g}p")
+                f"C2 {self.c2 * 1e12:g}p trim {100 * self.trim:+g}%")
 
 
 @dataclass(frozen=True)
@@ -105,42 +112,54 @@ def limits(path=LIMITS):
 def cases(table, corner_names):
     """Cases of every corner and both views from the passives table."""
     found = []
+    corners = table.get("corner", {})
+    reference = corners.get("tt_27", {})
     for name in corner_names:
-        if name not in table:
+        if name not in corners:
             raise ValueError(f"the passives table has no corner {name}")
-        row = table[name]
+        row = corners[name]
         try:
-            resistance = float(row["r1_ratio"])
-            capacitance = float(row["mim_ratio"])
+            resistance = float(row["rin_rfb"]["ratio_to_tt_27"])
+            capacitance = float(row["mim_ff"]) / float(reference["mim_ff"])
             card = float(row["card_factor"])
-            body = float(row["r1_body_f"])
-            body_r2 = float(row["r2_body_f"]) / float(table["geometry"]["r2_l"])
+            body = float(row["rin_rfb"]["body_ff"]) * 1e-15 / table["geometry"]["rin_rfb"]["segments"]
+            body_r2 = float(row["r2"]["body_ff"]) * 1e-15 / float(table["geometry"]["r2"]["l_um"])
         except (KeyError, TypeError, ValueError) as error:
             raise ValueError(f"the passives table's corner {name} lacks a figure: {error}") from None
         for value in (resistance, capacitance, card, body, body_r2):
             if not math.isfinite(value) or value <= 0:
                 raise ValueError(f"the passives table's corner {name} holds {value}")
+        # The loop scales every capacitance by the MiM's factor, so the bodies are given at tt.
+        body, body_r2 = body / capacitance, body_r2 / capacitance
         found.append(Case(name, "ngspice", resistance, capacitance, body, body_r2))
         found.append(Case(name, "card", resistance * card, capacitance, body, body_r2))
     return found
 
 
+def geometry(table):
+    """Default segment of Rin and Rfb (w, l, resistance per segment at tt_27) and the MiM unit."""
+    shape = table["geometry"]["rin_rfb"]
+    per_segment = float(table["corner"]["tt_27"]["rin_rfb"]["resistance_ohm"]) / shape["segments"]
+    mim = table["geometry"]["mim"]
+    return {"w": float(shape["w_um"]), "l": float(shape["l_um"]), "segment_ohm": per_segment,
+            "mim_w": float(mim["w_um"]), "mim_unit_f": float(table["corner"]["tt_27"]["mim_ff"]) * 1e-15}
+
+
 def segment_length(resistance, width, table):
-    """Length of one segment for a resistance, scaled from the default segment measured at tt_27."""
-    geometry = table["geometry"]
-    per_um = float(table["tt_27"]["r1_ohm"]) / (geometry["r1_segments"] * geometry["r1_l"])
-    return resistance / per_um * width / geometry["r1_w"]
+    """Length of one segment for a resistance, scaled from the default segment measured at tt_27.
+    The heads are 0.03 % of that segment and are scaled with it."""
+    shape = geometry(table)
+    return resistance / shape["segment_ohm"] * shape["l"] * width / shape["w"]
 
 
 def loop_at(candidate, case, table, delay=DELAY, offset=0.0):
     """The candidate's loop at a case, with the kit's lumped body capacitances."""
-    geometry = table["geometry"]
     length_r1 = segment_length(candidate.r1 / SEGMENTS_R1, WIDTH_R1, table)
-    body_r1 = case.body * length_r1 / geometry["r1_l"] * SEGMENTS_R1
+    body_r1 = case.body * length_r1 / geometry(table)["l"] * SEGMENTS_R1
     length_r2 = segment_length(candidate.r2, WIDTH_R2, table)
-    nominal = Loop(rin=candidate.r1, rfb=candidate.r1, c1=candidate.c1, r2=candidate.r2, c2=candidate.c2,
+    nominal = Loop(rin=candidate.r1, rfb=candidate.rfb, c1=candidate.c1, r2=candidate.r2, c2=candidate.c2,
                    vdd=VDD, clock=CLOCK, delay=delay, offset=offset,
-                   rin_body=body_r1, rfb_body=body_r1, r2_body=case.body_r2 * length_r2,
+                   rin_body=body_r1, rfb_body=body_r1 * (1 + candidate.trim), r2_body=case.body_r2 * length_r2,
                    rin_segments=SEGMENTS_R1, rfb_segments=SEGMENTS_R1,
                    divider=DIVIDER, decoupling=DECOUPLING)
     return nominal.scaled(resistance=case.resistance, capacitance=case.capacitance)
@@ -182,7 +201,9 @@ def evaluate(candidate, case_list, table, periods_dc=20000, settle_dc=2000):
         levels = density[index] * VDD
         inputs = np.array(DC_POINTS) * VDD
         gain = (levels[3] - levels[1]) / (inputs[3] - inputs[1])
-        gain_x = 1 - (1 + loop.rfb / loop.rin) * (x_mean[index, 3] - x_mean[index, 1]) / (inputs[3] - inputs[1])
+        # charge balance: density VDD = VDD + ratio VIN - (1 + ratio) mean(X), ratio = Rfb / Rin
+        ratio = loop.rfb / loop.rin
+        gain_x = ratio - (1 + ratio) * (x_mean[index, 3] - x_mean[index, 1]) / (inputs[3] - inputs[1])
         slope, intercept = np.polyfit(inputs, levels, 1)
         inl = 100 * np.max(np.abs(levels - (slope * inputs + intercept))) / VDD
 
@@ -228,8 +249,8 @@ def area_um2(candidate, table):
     resistors += pair(WIDTH_R2, length_r2, r2_segments) / 2
     resistors += pair(WIDTH_R2, segment_length(DIVIDER / 2, WIDTH_R2, table), 2)
 
-    unit = float(table["geometry"]["mim_unit_f"])
-    side = float(table["geometry"]["mim_w"])
+    unit = geometry(table)["mim_unit_f"]
+    side = geometry(table)["mim_w"]
     first, second = max(1, round(candidate.c1 / unit)), max(1, round(candidate.c2 / unit))
     capacitors = mim_area(mim_array, layout, (first, second), side)
     capacitors += mim_area(mim_array, layout, (max(1, round(DECOUPLING / unit)), 0), side)
@@ -262,8 +283,10 @@ def mim_area(mim_array, layout, counts, side):
     return best
 
 
-def budget(candidate, results, table):
-    """Worst figures over the cases and the gain budget: |systematic + driver| + 3 sigma."""
+def budget(candidate, results, table, settling=None, lengths=None):
+    """Worst figures over the cases and the gain budget: |systematic + driver| + 3 sigma. With the
+    warm-up runs given, also the most words that the short form needs to settle from power-on, and
+    with the gain records, the periods per input of the shortest gain record."""
     sigma3 = mismatch_3sigma_pct(candidate, table)
     systematic = [r["gain_error_pct"] for r in results]
     gain_worst = max(max(abs(value), abs(value + DRIVER_SHARE_PCT)) for value in systematic) + sigma3
@@ -278,6 +301,8 @@ def budget(candidate, results, table):
         "supply_ua": max(r["supply_ua"] for r in results),
         "area_um2": area,
         "area_parts_um2": parts,
+        "settle_words": max(row["settle_words"] for row in settling) if settling else None,
+        "gain_periods": (gain_periods(lengths) or (None,))[0] if lengths else None,
     }
 
 
@@ -287,23 +312,23 @@ def passes(worst, rows):
             and worst["thd_dbc"] <= rows["thd_dbc"][2] - MARGIN_THD_DB
             and worst["gain_budget_pct"] <= rows["gain_error_pct"][2] - MARGIN_GAIN_PCT
             and worst["supply_ua"] <= rows["supply_current_ua"][2] - MARGIN_SUPPLY_UA
-            and worst["area_um2"] <= rows["area_um2"][2] - MARGIN_AREA_UM2)
+            and worst["area_um2"] <= rows["area_um2"][2] - MARGIN_AREA_UM2
+            and worst.get("settle_words", 0) <= DROPPED_WORDS
+            and worst.get("gain_periods", 0) is not None)
 
 
 def choose(table_of_worst, rows):
-    """Among the passing candidates whose gain budget lies within the gain bench's resolution of the
-    least, the one of least area."""
-    passing = {label: worst for label, worst in table_of_worst.items() if passes(worst, rows)}
+    """Among the candidates that keep every margin, the one of the shortest gain record, which every
+    gain run in CI pays for, then the one of least area."""
+    passing = [(worst["gain_periods"], worst["area_um2"], label) for label, worst in table_of_worst.items()
+               if passes(worst, rows)]
     if not passing:
         raise ValueError("no candidate keeps its margins under every row")
-    least = min(worst["gain_budget_pct"] for worst in passing.values())
-    near = [(worst["area_um2"], label) for label, worst in passing.items()
-            if worst["gain_budget_pct"] <= least + GAIN_RESOLUTION_PCT]
-    return min(near)[1]
+    return min(passing)[2]
 
 
-CANDIDATES = [Candidate(r1, c1, r2, c2) for r1, c1, r2, c2 in itertools.product(
-    (200e3, 300e3), (1.25e-12, 2.5e-12, 5e-12), (1e6, 2e6), (5e-12, 10e-12))]
+CANDIDATES = [Candidate(r1, c1, r2, c2, trim) for r1, c1, r2, c2, trim in itertools.product(
+    (200e3, 300e3), (1.25e-12, 2.5e-12, 5e-12), (1e6, 2e6), (5e-12, 10e-12), (0.0, 0.005, 0.01))]
 
 
 def commit():
@@ -364,23 +389,29 @@ def gain_record(candidate, case_list, table, long_periods=20000, long_settle=200
     record = simulate(batch, long_periods, levels, start="mid", averages_from=long_settle)
     density = record.bits.astype(float)
     long_gain = (density[1::2, long_settle:].mean(axis=1) - density[0::2, long_settle:].mean(axis=1)) * 2
+    searched = long_periods // 4
 
     results = {}
     for ratio in GAIN_RATIOS:
-        window = 3 * ratio - 2
-        least = None
-        for settle in range(0, long_periods // 4, SETTLE_STEP):
-            worst = 0.0
-            for index in range(len(loops)):
-                low = sinc3.mean(record.bits[2 * index, settle:settle + window], ratio)
-                high = sinc3.mean(record.bits[2 * index + 1, settle:settle + window], ratio)
-                worst = max(worst, abs((high - low) * 2 - long_gain[index]) * 100)
-            if worst <= GAIN_RESOLUTION_PCT:
-                least = (settle, worst)
-                break
-        results[ratio] = {"window_periods": window, "settle_periods": least[0] if least else None,
-                          "worst_pct": least[1] if least else None}
+        # The kernel's taps are whole numbers under 2^53, so float sums are exact here.
+        taps = np.array(sinc3.kernel(ratio), dtype=float) / ratio ** 3
+        window = taps.size
+        means = np.array([np.convolve(row[:searched + window], taps[::-1], mode="valid")
+                          for row in density])
+        error = np.abs((means[1::2] - means[0::2]) * 2 - long_gain[:, None]) * 100
+        worst = error.max(axis=0)[::SETTLE_STEP]
+        good = np.flatnonzero(worst <= GAIN_RESOLUTION_PCT)
+        settle = int(good[0]) * SETTLE_STEP if good.size else None
+        results[ratio] = {"window_periods": window, "settle_periods": settle,
+                          "worst_pct": float(worst[good[0]]) if good.size else None}
     return results
+
+
+def gain_periods(lengths):
+    """(periods per input, ratio) of the shortest gain record that resolves the gain, or None."""
+    usable = [(row["settle_periods"] + row["window_periods"], ratio) for ratio, row in lengths.items()
+              if row["settle_periods"] is not None]
+    return min(usable) if usable else None
 
 
 # confirmation against ngspice and the derivation
@@ -388,28 +419,31 @@ def gain_record(candidate, case_list, table, long_periods=20000, long_settle=200
 PAPER = dict(rin=50e3, rfb=50e3, c1=10e-12, r2=1e6, c2=10e-12, vdd=5.0, clock=10e6)
 PAPER_FILTER = (16e3, 0.33)
 PAPER_RAMP = 10e-3
+# The deck's feedback follows the clock edge by a 1 ns ramp, which acts as a step half-way up.
+PAPER_DELAY = 0.5e-9 * PAPER["clock"]
 
 
 def paper_numpy(delay, periods, vdd=PAPER["vdd"], ramp=PAPER_RAMP):
     loop = Loop(**PAPER, delay=delay)
     record = simulate(loop, periods, lambda t: vdd * np.clip(t / ramp, 0, 1), start="mid")
-    filtered = lowpass(record.bits[0].astype(float) * vdd, 1 / PAPER["clock"], *PAPER_FILTER)
+    filtered = lowpass(record.bits[0].astype(float) * vdd, 1 / PAPER["clock"], *PAPER_FILTER, initial=0.0)
     return record.bits[0], filtered
 
 
 def compare_paper(ngspice_run, delay):
     """The filtered ramps of ngspice and of the numpy loop at the ngspice sample times, and the
     largest difference in percent of VDD. Both filters start at the first level, at rest."""
-    bits = np.asarray(ngspice_run["bits"], dtype=float)
-    times = np.asarray(ngspice_run["times"], dtype=float)
-    values = np.asarray(ngspice_run["filtered"], dtype=float)
+    bits = np.asarray(ngspice_run.bits, dtype=float)
+    times = np.asarray(ngspice_run.times, dtype=float)
+    values = np.asarray(ngspice_run.filtered, dtype=float)
     if bits.size == 0 or times.size == 0 or times.size != values.size:
         raise ValueError("the ngspice run holds no bits or no filtered samples")
     period = 1 / PAPER["clock"]
     ours_bits, ours = paper_numpy(delay, bits.size)
+    # the deck's filter starts at rest at 0 V
     index = np.clip(np.round(times / period).astype(int) - 1, 0, bits.size - 1)
     difference = 100 * (ours[index] - values) / PAPER["vdd"]
-    ngspice_python = lowpass(bits * PAPER["vdd"], period, *PAPER_FILTER)[index]
+    ngspice_python = lowpass(bits * PAPER["vdd"], period, *PAPER_FILTER, initial=0.0)[index]
     return {
         "worst_pct": float(np.max(np.abs(difference))),
         "filter_check_pct": float(np.max(np.abs(100 * (ngspice_python - values) / PAPER["vdd"]))),
@@ -522,7 +556,7 @@ def write_values(path, candidate, worst, table, records, run):
         "",
         "[loop]",
         f"rin_ohm = {candidate.r1:.6g}",
-        f"rfb_ohm = {candidate.r1:.6g}",
+        f"rfb_ohm = {candidate.rfb:.6g}",
         f"c1_f = {candidate.c1:.6g}",
         f"r2_ohm = {candidate.r2:.6g}",
         f"c2_f = {candidate.c2:.6g}",
@@ -530,19 +564,20 @@ def write_values(path, candidate, worst, table, records, run):
         f"decoupling_f = {DECOUPLING:.6g}",
         "",
         "[drawn]",
-        f"r1_width_um = {WIDTH_R1}",
-        f"r1_segments = {SEGMENTS_R1}",
-        f"r1_segment_length_um = {round(length_r1, 2)}",
+        f"rin_rfb_width_um = {WIDTH_R1}",
+        f"rin_rfb_segments = {SEGMENTS_R1}",
+        f"rin_segment_length_um = {round(length_r1, 2)}",
+        f"rfb_segment_length_um = {round(length_r1 * (1 + candidate.trim), 2)}",
         f"r2_width_um = {WIDTH_R2}",
         "r2_segments = 2",
         f"r2_segment_length_um = {round(length_r2, 2)}",
         f"divider_width_um = {WIDTH_R2}",
         "divider_segments = 2",
         f"divider_segment_length_um = {round(length_divider, 2)}",
-        f"mim_unit_um = {float(table['geometry']['mim_w'])}",
-        f"c1_units = {max(1, round(candidate.c1 / float(table['geometry']['mim_unit_f'])))}",
-        f"c2_units = {max(1, round(candidate.c2 / float(table['geometry']['mim_unit_f'])))}",
-        f"decoupling_units = {max(1, round(DECOUPLING / float(table['geometry']['mim_unit_f'])))}",
+        f"mim_unit_um = {geometry(table)['mim_w']}",
+        f"c1_units = {max(1, round(candidate.c1 / geometry(table)['mim_unit_f']))}",
+        f"c2_units = {max(1, round(candidate.c2 / geometry(table)['mim_unit_f']))}",
+        f"decoupling_units = {max(1, round(DECOUPLING / geometry(table)['mim_unit_f']))}",
         "",
         "[sndr_bench]",
         f"warmup_words = {records['warmup_words']}",
@@ -664,12 +699,13 @@ def plots(folder, chosen, table, case_list, transfer, paper, sweep_tau):
     figure, axis = plt.subplots(figsize=(6.4, 4))
     for index, case in enumerate(shown):
         error = 100 * (density[index] * VDD - fractions * VDD) / VDD
-        hand = 100 * (-2 * (x_mean[index] - x_mean[index, 8])) / VDD
+        ratio = loops[index * len(fractions)].rfb / loops[index * len(fractions)].rin
+        hand = 100 * ((ratio - 1) * (fractions - 0.5) * VDD - (1 + ratio) * (x_mean[index] - x_mean[index, 8])) / VDD
         line, = axis.plot(fractions * VDD, error - error[8], "o-", ms=3, label=f"{case.corner} ({case.view})")
         axis.plot(fractions * VDD, hand, "--", color=line.get_color(), lw=0.8)
     axis.set_xlabel("VIN (V)")
     axis.set_ylabel("output error about mid-scale (% of VDD)")
-    axis.set_title("dashed: -2 x movement of X", fontsize=8)
+    axis.set_title("dashed: by hand from the movement of X and the ratio of Rfb to Rin", fontsize=8)
     axis.legend(fontsize=8)
     axis.grid(True, lw=0.3)
     figure.tight_layout()
@@ -725,7 +761,8 @@ def sndr_against_tau(table, case):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m poise_sigma.sizing.study", description=__doc__.split("\n")[0])
     parser.add_argument("folder", help="where the results, the plots and the passives table go")
-    parser.add_argument("--passives", help="a passives table measured before, in place of a new ngspice run")
+    parser.add_argument("--passives", help="a passives table measured before, in place of a new ngspice run "
+                        f"into {PASSIVES.name}")
     parser.add_argument("--no-paper", action="store_true", help="leave out the ngspice run of the paper's loop")
     parser.add_argument("--values", default=str(VALUES), help="where the chosen values go")
     args = parser.parse_args(argv)
@@ -740,7 +777,7 @@ def main(argv=None):
         passives_path = Path(args.passives)
     else:
         from . import passives
-        passives_path = folder / "passives.toml"
+        passives_path = PASSIVES
         passives.main([str(passives_path)])
     table = tomllib.loads(passives_path.read_text())
     case_list = cases(table, corner_names)
@@ -748,28 +785,29 @@ def main(argv=None):
     # sweep and choice
     sweep = {}
     evaluated = {}
+    slow = [case for case in case_list if case.corner == "ss_m40"]
+    gain_cases = [case for case in case_list if case.corner in ("tt_27", "ss_m40", "ff_125")]
     for candidate in CANDIDATES:
         results = evaluate(candidate, case_list, table)
         evaluated[candidate.label] = results
-        sweep[candidate.label] = budget(candidate, results, table)
-        print(f"{candidate.label}: {sweep[candidate.label]['gain_budget_pct']:.2f} % gain, "
-              f"{sweep[candidate.label]['sndr_db']:.1f} dB, {sweep[candidate.label]['area_um2']:.0f} um2",
-              flush=True)
+        worst = budget(candidate, results, table, warmup(candidate, slow, table),
+                       gain_record(candidate, gain_cases, table))
+        sweep[candidate.label] = worst
+        print(f"{candidate.label}: {worst['gain_budget_pct']:.2f} % gain, {worst['sndr_db']:.1f} dB, "
+              f"settled after {worst['settle_words']} words, gain record {worst['gain_periods']} periods, "
+              f"{worst['area_um2']:.0f} um2", flush=True)
     label = choose(sweep, rows)
     chosen = next(candidate for candidate in CANDIDATES if candidate.label == label)
     worst = sweep[label]
 
     # record lengths at the chosen values
-    slow = [case for case in case_list if case.corner == "ss_m40"]
     settling = warmup(chosen, slow, table)
     warmup_words = max(row["settle_words"] for row in settling) + 2
-    gain_cases = [case for case in case_list if case.corner in ("tt_27", "ss_m40", "ff_125")]
     gain_lengths = gain_record(chosen, gain_cases, table)
-    usable = [(row["settle_periods"] + row["window_periods"], ratio) for ratio, row in gain_lengths.items()
-              if row["settle_periods"] is not None]
-    if not usable:
+    shortest = gain_periods(gain_lengths)
+    if shortest is None:
         raise ValueError("no sinc3 window resolves the gain to 0.1 % within the settling searched")
-    ratio = min(usable)[1]
+    ratio = shortest[1]
     gain = dict(gain_lengths[ratio], ratio=ratio)
 
     # the derivation against the loop, and the paper's loop against ngspice
@@ -778,8 +816,9 @@ def main(argv=None):
     paper_result = None
     if not args.no_paper:
         from . import paper
-        ngspice_run = paper.run(Path("build") / "sizing" / "paper")
-        paper_result = compare_paper(ngspice_run, paper.DELAY_PERIODS)
+        ngspice_run = paper.run(ROOT / "build" / "sizing" / "paper")
+        paper_result = compare_paper(ngspice_run, PAPER_DELAY)
+        paper_result["ngspice_seconds"] = ngspice_run.seconds
     tau = sndr_against_tau(table, tt)
     plots(folder, chosen, table, case_list, transfer, paper_result, tau)
 
