@@ -28,8 +28,11 @@ work that will build it; its row on signoff/pending keeps it open.
    * - R2
      - sndr from power-on with every decimated word in the FFT reads 8 to 10 dB.
      - high
-     - Not built yet. The sizing study fixes the warm-up words and the sndr bench drops them.
-     - Not built yet (sizing as code, record lengths; the FFT script's fill-word test).
+     - The sizing study finds that the short form settles within 6 words from power-on at ss_m40 in 32 runs,
+       so the sndr bench drops 8 (poise_sigma/sizing/values.toml, doc/sizing.rst). The sndr bench is not built
+       yet.
+     - tests/test_spectrum.py: a record that keeps its fill words is refused as not settled. The study's
+       warm-up runs read -6.7 to 10.8 dB with the fill words kept.
    * - R3
      - Rin and Rfb drawn 0.69 um wide give a 30-sample gain error near the 2 % row.
      - high
@@ -50,8 +53,10 @@ work that will build it; its row on signoff/pending keeps it open.
    * - R6
      - A signed 22-bit sinc3 word wraps at full scale, and a masked model wraps with it.
      - medium
-     - Not built yet. Words are unsigned and the model uses Python integers.
-     - Not built yet (sizing as code, the sinc3 model tests; the decimator).
+     - The sinc3 model (poise_sigma/sizing/sinc3.py) uses unmasked Python integers. The decimator is not
+       built yet.
+     - tests/test_sinc3.py: all-ones, all-zeros and alternating streams give the literal words 2097152, 0 and
+       1048576. The Icarus and d_cosim cases come with the decimator.
    * - R7
      - A bench that applies 1 mV about VCM fails its measure once the extracted comparator has a few mV of
        systematic offset.
@@ -66,8 +71,11 @@ work that will build it; its row on signoff/pending keeps it open.
      - The numpy loop fed R from geometry and a sheet resistance at ss_m40 and ff_125 shows up to 6 dB of
        false SNDR gap.
      - medium
-     - Not built yet. R and C for the loop come from ngspice at the corner.
-     - Not built yet (sizing as code; the sndr bench's model gap).
+     - The sizing study takes R, the body capacitance and the MiM at each corner from ngspice
+       (poise_sigma/sizing/passives.py), and also sizes with the card's temperature factor, which ngspice
+       leaves out.
+     - tests/test_study.py: at ss_m40 and ff_125 the loop's R is the R that ngspice measures, to 1 %. The sndr
+       bench's model gap is not built yet.
    * - C1
      - The converter's phases come from XSPICE models and d_dac bridges, so the bench leaves out the
        generator's and gate inverters' current. A converter at 67 % on the chip reads 72 % on the bench.

@@ -164,3 +164,15 @@ def test_welch_reads_a_known_white_density():
     inside = (freqs > 1e3) & (freqs < 4e5)
     # unit variance spread over rate / 2 gives 2 / rate one-sided
     assert density[inside].mean() == pytest.approx(2 / rate, rel=0.05)
+
+
+@pytest.mark.parametrize("corner", ["ss_m40", "ff_125"])
+def test_loop_takes_the_resistance_that_ngspice_measures(table, corner):
+    # The drawn pair of 201.94 kOhm at tt_27, at the corner in ngspice's own view.
+    _, names = study.limits()
+    case = next(c for c in study.cases(table, names) if c.corner == corner and c.view == "ngspice")
+    measured = table["corner"][corner]["rin_rfb"]["resistance_ohm"]
+    drawn = table["corner"]["tt_27"]["rin_rfb"]["resistance_ohm"]
+    loop = study.loop_at(study.Candidate(drawn, 2.5e-12, 1e6, 10e-12), case, table)
+    assert loop.rin == pytest.approx(measured, rel=0.01)
+    assert loop.rfb == pytest.approx(measured, rel=0.01)

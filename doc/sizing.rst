@@ -1,0 +1,276 @@
+Sizing of the loop
+==================
+
+The modulator's passives are set by a study that anyone can run again from source with ``make sizing``. It
+derives the loop's transfer functions, confirms them against ngspice, sizes R and C for 1.8 V and 20 MHz over
+the nine corners of the specification, and writes the chosen values and the benches' record lengths to
+poise_sigma/sizing/values.toml, which the layout generators and the loop benches read. Every figure below comes
+from the run ``make sizing`` (that is, ``python -m poise_sigma.sizing.study doc/sizing``) at the commit named in
+the first line of doc/sizing/results.toml, which holds all of them. The plots in doc/sizing/ come from the same
+run.
+
+Chosen values
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value
+     - Drawn as
+   * - Rin
+     - 200 kOhm
+     - xhigh_po, 2 segments of 5.73 x 286.5 um
+   * - Rfb
+     - 201 kOhm (Rin + 0.5 %)
+     - xhigh_po, 2 segments of 5.73 x 287.9 um, interdigitated with Rin
+   * - C1
+     - 1.25 pF
+     - 2 MiM units of 17.5 x 17.5 um
+   * - R2
+     - 1 MOhm
+     - xhigh_po, 2 segments of 0.69 um
+   * - C2
+     - 10 pF
+     - 16 MiM units, in one common-centroid array with C1
+   * - VCM divider
+     - 2 x 1 MOhm
+     - xhigh_po, 0.69 um, a matched pair
+   * - VCM decoupling
+     - 2 pF
+     - 3 MiM units
+
+The time constants are R1 C1 = 0.25 us and R2 C2 = 10 us, against the plan's starting row of 0.5 us and 10 us.
+Rfb is drawn 0.5 % longer than Rin. This trim centres the systematic gain error over the corners, which is
+always negative because X moves with the input.
+
+.. list-table:: Worst figures over nine corners and both views of the resistors (numpy loop)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Margin kept by the choice
+     - Worst figure
+   * - SNDR, long form (256 words, -6 dBFS)
+     - at least 40 dB
+     - 10 dB
+     - 58.5 dB (ff_27)
+   * - THD
+     - at most -40 dBc
+     - 10 dB
+     - -59.3 dBc (ff_125)
+   * - gain error, systematic + driver + 3 sigma of the ratio
+     - at most 2 %
+     - 0.5 %
+     - 1.18 % (0.83 % systematic at ff_125 with the card's coefficients, 0.35 % from the ratio)
+   * - supply current at mid-scale
+     - at most 40 uA
+     - 10 uA
+     - 25.4 uA
+   * - area (passives as drawn by our generators, comparator, 30 % for routing)
+     - at most 60,000 um2
+     - 10,000 um2
+     - 43,550 um2
+   * - linearity, 10 % to 90 % (stretch row)
+     - at most 0.4 %
+     - none
+     - 0.04 %
+
+Transfer functions
+------------------
+
+The derivation is in poise_sigma/sizing/derivation.py, in sympy. The quantizer is a source, Vout = k Y + VQe,
+where Vout is DOUT about mid-scale, and the driver feeds -Vout back through Rfb. Following the paper (section
+II), the voltage of X in the two resistor currents is first kept apart as a source Vint, while X itself is the
+integral of their current into C1 and the R2-C2 branch. With Rin = Rfb = R1 and k = 1 this gives
+
+.. math::
+
+   D(s) = sR_1(C_1 + C_2) + s^2 R_1 C_1 R_2 C_2, \qquad
+   STF = \frac{1}{1 + D}, \qquad NTF = \frac{D}{1 + D}, \qquad DT = \frac{-2}{1 + D}
+
+The same method gives the paper's equations 2 to 4 for the first-order loop exactly (a test holds this).
+For the second-order loop our result differs from the paper's equations 6 to 8 as printed in our copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Paper, as printed
+     - Ours
+     - Why they differ
+   * - NTF (eq. 7)
+     - s(sR1C1R2C2 + R1C1) / (1 + sR1C1 + s^2 R1C1R2C2)
+     - D / (1 + D)
+     - The paper leaves out the current that the R2-C2 branch draws from X (the term sR1C2). With that
+       current set to zero our NTF is equation 7 exactly.
+   * - STF (eq. 6)
+     - (1 + sR2C2) / (1 + sR2C2 + sR1C1)
+     - 1 / (1 + D)
+     - In a single loop STF + NTF = 1, and ours meet it. The printed STF and NTF do not, and they have
+       different denominators, so we take equation 6 for a slip or a conversion fault of the copy.
+   * - distortion term (eq. 8)
+     - 1 / (1 + sR1C1 + (1 + sR2C2))
+     - -2 / (1 + D)
+     - The printed form reads 1/2 at DC, where the first-order equation 4 and ours read -2. At DC the output
+       error is minus twice the movement of X, which is the gain error that the study sizes against.
+
+Two more results of the derivation matter for the design. With unequal resistors the DC gain is Rfb / Rin and the
+distortion term at DC is -(1 + Rfb/Rin), so a trim of Rfb moves the gain by the trim. And when X is one node
+(no separate Vint), the loop's DC gain is finite: STF(0) = k / (k + 2) and NTF(0) = 2 / (k + 2). A passive loop
+has no integrator, so its in-band noise is not shaped down to DC but held at a floor set by the comparator's
+effective gain k. Below the NTF's corner near 14 kHz the noise is flat, and above it the shaping is first order
+up to about 80 kHz and second order beyond.
+
+Derived functions against the loop
+----------------------------------
+
+The numpy loop (poise_sigma/sizing/loop.py) is exact between clock events. Its state is the node voltages of
+the network (X, Y, the resistors' inner nodes and VCM), and each part of a clock period is one matrix step with
+its sources held. It takes R, C, the clock, the loop delay, the comparator's offset, the driver's resistance
+in each state and each resistor's body capacitance, lumped half at each end of a segment as the kit's model
+lumps it. A test holds it against a fourth-order Runge-Kutta integration of node equations written out by hand
+to 0.1 uV. At the chosen values, tt_27, with a 2.1 kHz tone at -20 dBFS and 65,536 periods:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - STF, loop
+     - STF, circuit with k = 375
+     - STF, paper's method with k = 1
+     - STF, paper eq. 6
+   * - 2.1 kHz
+     - 0.997
+     - 1.000
+     - 1.000
+     - 1.000
+   * - 20 kHz
+     - 0.997
+     - 1.000
+     - 0.999
+     - 0.985
+   * - 50 kHz
+     - 0.993
+     - 1.000
+     - 0.968
+     - 0.978
+   * - 100 kHz
+     - 0.997
+     - 1.002
+     - 0.707
+     - 0.976
+
+The effective gain k = E[v y] / E[y^2] of the comparator in the loop is 375, so the STF is flat well past the
+band, as the whole-circuit function with that k predicts. The paper's method with k = 1 predicts a resonance
+and a fall that the loop does not show. The output noise, taken as white quantization error of the measured
+variance through the whole-circuit NTF, agrees with the loop's own noise density within 2.9 dB in every octave
+from 20 to 640 kHz (doc/sizing/ntf.png). The 10 to 20 kHz octave reads 7.3 dB above the model, because the tone's
+harmonics fall there, and the octave above 640 kHz reads 5.4 dB above it, where the half-period delay and the
+sampling leave the continuous-time model. The paper's equation 7 lies 5 to 42 dB above the loop's noise in the
+same octaves.
+
+The DC transfer (doc/sizing/dc_transfer.png) is compared with its hand value from the movement of X:
+density x VDD = VDD + (Rfb/Rin) VIN - (1 + Rfb/Rin) mean(X). A test holds the loop's gain at the chosen values at
+ff_125 against this hand value to 0.02 %.
+
+Confirmation in ngspice
+-----------------------
+
+benches/sizing/paper_loop.sp is the paper's loop of section II with its values (Rin = Rfb = 50 kOhm, C1 =
+10 pF, R2 = 1 MOhm, C2 = 10 pF, 5 V, 10 MHz, a 0-to-VDD ramp over 10 ms). The comparator is ideal and
+behavioural (XSPICE adc_bridge, d_dff and dac_bridge with a 1 ns edge), which is allowed in this study and in no
+signed-off block. The output is filtered by the paper's second-order 16 kHz low-pass with a Q of 0.33
+(section IV, an XSPICE s_xfer). The same ramp in the numpy loop, filtered by the study's exact discretisation of
+the same filter, agrees with ngspice within 0.17 % of VDD at every 10 us sample (doc/sizing/paper_ramp.png).
+The study's filter, fed ngspice's own bits, gives the deck's filtered output within 0.17 % as well, and both
+bit densities over the ramp are 0.500. The ngspice run takes about 30 s on one core (100,000 periods).
+tests/test_paper_confirmation.py runs it in CI and holds the 1 % limit.
+
+Corners
+-------
+
+R and C at each corner come from ngspice, by an operating-point and AC run of the kit's devices under the
+corner's own header (poise_sigma/sizing/passives.py, which writes poise_sigma/sizing/passives.toml). ngspice
+moves xhigh_po only with the res setting, from 0.85 (ff) to 1.15 (ss) of tt_27, because it applies no tc1 or
+tc2 to the kit's body resistor (doc/resistor.rst). Silicon follows the card's coefficients as well, from 0.676
+(ff_125) to 1.359 (ss_m40). The study therefore runs every corner in two views, as ngspice simulates it and
+with the card's temperature factor, and the chosen values must keep their margins in both. The MiM moves from
+0.880 (ff) to 1.127 (ss) of tt_27 and not with temperature. The body capacitance of the resistors (the kit's
+0.106 fF/um2, scaled by its own corner setting) is in the loop at every corner. The mismatch of the ratio comes
+from the kit's 4.64 % um / sqrt(W L) over each whole resistor.
+
+Sweep and choice
+----------------
+
+The sweep runs 72 candidates: R1 of 200 and 300 kOhm, C1 of 1.25, 2.5 and 5 pF, R2 of 1 and 2 MOhm, C2 of 5 and
+10 pF, and a trim of Rfb of 0, 0.5 and 1 %. Each candidate runs at the half-period loop delay of the retiming
+flip-flop, from power-on for the SNDR and from mid-scale for the DC inputs, at 18 cases. A candidate passes when
+it keeps every margin of the table above, when the short form of the sndr bench settles from power-on within the
+8 words that the bench drops (ss_m40, 16 runs over the trip point and the start phase), and when some sinc3
+window resolves the gain to 0.1 %. Of those, the study takes the candidate of the shortest gain record, because
+every gain run in CI pays for it, then the one of least area.
+
+Without a trim no candidate with R2 C2 = 10 us keeps the gain margin: the plan's starting row reaches 1.72 %
+(a systematic error of -1.38 to -0.57 %). R2 C2 = 20 us brings the systematic error down to -0.87 to -0.33 %,
+but the short record then does not settle from power-on at ss_m40 before its end (every one of those candidates
+reads 40 words). The trim keeps R2 C2 at 10 us and wins the margin back at the ratio instead. doc/sizing/sndr_tau.png shows the long-form SNDR against R1 C1 and R2 C2 at tt_27.
+
+The trim needs a pair whose two resistors differ in length by 0.5 % (1.4 um on each 286.5 um segment). The
+resistor pair primitive draws equal lengths today, so the modulator's layout must add that.
+
+Record lengths
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Plan
+     - Study
+   * - sndr, short form
+     - warm-up words dropped
+     - 8
+     - 8: the record settles within 6 words in all 32 runs at ss_m40, and the bench keeps 2 more
+   * - gain
+     - settling periods, then one sinc3-weighted mean
+     - about 116, then 384
+     - 32, then 382 (a sinc3 of 128), for 0.1 % at tt_27, ss_m40 and ff_125 in both views and four trip points
+
+With the fill words kept, the short form reads -6.7 to 10.8 dB at ss_m40 (finding R2 of the plan's review),
+and spectrum.settled() refuses such a record. A sinc3 of 64 or 96 does not resolve 0.1 % at any settling within
+5,000 periods, and one of 192 needs 574 periods.
+
+What the study leaves out
+-------------------------
+
+The comparator is ideal here: it has an offset but no regeneration time, kickback or noise, so its effects are
+left to the sndr bench on the extracted modulator. The supply figure adds the plan's budget for the comparator
+(15.8 uA, measured at ff_125) and for switching (5 uA) to the loop's own currents. The area adds a 30 % routing
+share, which is a guess until the modulator is laid out. The MiM wiring (about 15 fF per unit of C1, doc/mim.rst)
+is not in the loop. At exactly 25 % and 75 % of VDD the loop often locks to a pattern of four periods, so the
+gain read there moves in steps. The bench measures it that way too.
+
+Code
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - poise_sigma/sizing/derivation.py
+     - STF, NTF and distortion term in sympy, and the paper's equations as printed
+   * - poise_sigma/sizing/loop.py
+     - the numpy loop and the exact low-pass of the paper's filter
+   * - poise_sigma/sizing/sinc3.py
+     - the sinc3 model in unmasked Python integers
+   * - poise_sigma/sizing/spectrum.py
+     - coherent FFT figures and the settling check
+   * - poise_sigma/sizing/passives.py, benches/sizing/passives.sp
+     - R, body capacitance and MiM at each corner from ngspice
+   * - poise_sigma/sizing/paper.py, benches/sizing/paper_loop.sp
+     - the paper's loop in ngspice with an ideal comparator
+   * - poise_sigma/sizing/study.py
+     - the sweep, the choice, the record lengths, the plots and the files
