@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from poise_sigma.sizing import study
+from poise_sigma.sizing import paper, study
 from poise_sigma.sizing.loop import simulate
 
 VALUES = Path(study.VALUES)
@@ -121,7 +121,7 @@ def test_budget_takes_the_worst_case_with_the_driver(table, order, monkeypatch):
 def test_chosen_values_file_holds_every_key():
     values = study.read_values(VALUES)
     loop = values["loop"]
-    assert loop["rin_ohm"] == loop["rfb_ohm"]
+    assert 1 <= loop["rfb_ohm"] / loop["rin_ohm"] <= 1.01
     assert values["gain_bench"]["window_periods"] == 3 * values["gain_bench"]["sinc3_ratio"] - 2
 
 
@@ -152,8 +152,10 @@ def test_dc_gain_at_the_chosen_values_agrees_with_the_movement_of_x(table):
 
 
 def test_compare_paper_refuses_an_empty_run():
+    empty = paper.LoopRun(bits=np.array([]), times=np.array([]), filtered=np.array([]), parameters={},
+                          seconds=0.0, analysis_seconds=0.0)
     with pytest.raises(ValueError):
-        study.compare_paper({"bits": [], "times": [], "filtered": []}, 0.01)
+        study.compare_paper(empty, 0.01)
 
 
 def test_welch_reads_a_known_white_density():

@@ -432,7 +432,7 @@ def paper_numpy(delay, periods, vdd=PAPER["vdd"], ramp=PAPER_RAMP):
 
 def compare_paper(ngspice_run, delay):
     """The filtered ramps of ngspice and of the numpy loop at the ngspice sample times, and the
-    largest difference in percent of VDD. Both filters start at the first level, at rest."""
+    largest difference in percent of VDD. Both filters start at rest at 0 V, as the deck's does."""
     bits = np.asarray(ngspice_run.bits, dtype=float)
     times = np.asarray(ngspice_run.times, dtype=float)
     values = np.asarray(ngspice_run.filtered, dtype=float)
@@ -440,7 +440,6 @@ def compare_paper(ngspice_run, delay):
         raise ValueError("the ngspice run holds no bits or no filtered samples")
     period = 1 / PAPER["clock"]
     ours_bits, ours = paper_numpy(delay, bits.size)
-    # the deck's filter starts at rest at 0 V
     index = np.clip(np.round(times / period).astype(int) - 1, 0, bits.size - 1)
     difference = 100 * (ours[index] - values) / PAPER["vdd"]
     ngspice_python = lowpass(bits * PAPER["vdd"], period, *PAPER_FILTER, initial=0.0)[index]
