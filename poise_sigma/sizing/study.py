@@ -650,6 +650,11 @@ def plots(folder, chosen, table, case_list, transfer, paper, sweep_tau):
     import matplotlib.pyplot as plt
 
     stamp = {"Software": "poise_sigma.sizing.study"}
+
+    def save(figure, name):
+        figure.tight_layout()
+        figure.savefig(Path(folder) / name, dpi=90, metadata=stamp)
+        plt.close(figure)
     tt = next(case for case in case_list if case.corner == "tt_27" and case.view == "ngspice")
 
     # NTF
@@ -665,9 +670,7 @@ def plots(folder, chosen, table, case_list, transfer, paper, sweep_tau):
     axis.set_ylabel("output noise (dB V^2/Hz)")
     axis.legend(fontsize=8)
     axis.grid(True, which="both", lw=0.3)
-    figure.tight_layout()
-    figure.savefig(Path(folder) / "ntf.png", dpi=90, metadata=stamp)
-    plt.close(figure)
+    save(figure, "ntf.png")
 
     # spectrum at the chosen values, long form
     loop = loop_at(chosen, tt, table)
@@ -682,9 +685,7 @@ def plots(folder, chosen, table, case_list, transfer, paper, sweep_tau):
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("dBFS (sinc3 words, 256)")
     axis.grid(True, lw=0.3)
-    figure.tight_layout()
-    figure.savefig(Path(folder) / "spectrum.png", dpi=90, metadata=stamp)
-    plt.close(figure)
+    save(figure, "spectrum.png")
 
     # DC transfer and its error
     fractions = np.linspace(0.1, 0.9, 17)
@@ -707,9 +708,7 @@ def plots(folder, chosen, table, case_list, transfer, paper, sweep_tau):
     axis.set_title("dashed: by hand from the movement of X and the ratio of Rfb to Rin", fontsize=8)
     axis.legend(fontsize=8)
     axis.grid(True, lw=0.3)
-    figure.tight_layout()
-    figure.savefig(Path(folder) / "dc_transfer.png", dpi=90, metadata=stamp)
-    plt.close(figure)
+    save(figure, "dc_transfer.png")
 
     # SNDR against the time constants
     figure, axis = plt.subplots(figsize=(6.4, 4))
@@ -719,9 +718,7 @@ def plots(folder, chosen, table, case_list, transfer, paper, sweep_tau):
     axis.set_ylabel("SNDR, long form, tt_27 (dB)")
     axis.legend(fontsize=8)
     axis.grid(True, which="both", lw=0.3)
-    figure.tight_layout()
-    figure.savefig(Path(folder) / "sndr_tau.png", dpi=90, metadata=stamp)
-    plt.close(figure)
+    save(figure, "sndr_tau.png")
 
     # paper's ramp
     if paper is not None:
@@ -736,9 +733,7 @@ def plots(folder, chosen, table, case_list, transfer, paper, sweep_tau):
         bottom.set_xlabel("time (ms)")
         for axis in (top, bottom):
             axis.grid(True, lw=0.3)
-        figure.tight_layout()
-        figure.savefig(Path(folder) / "paper_ramp.png", dpi=90, metadata=stamp)
-        plt.close(figure)
+        save(figure, "paper_ramp.png")
 
 
 def sndr_against_tau(table, case):
