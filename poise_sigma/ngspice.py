@@ -7,7 +7,6 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 PROCESSES = ("tt", "ss", "ff")
 PASSIVES = ("low", "high")
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -25,10 +24,7 @@ class SimulationError(RuntimeError):
 def kit_models(process):
     if process not in PROCESSES:
         raise ValueError(f"process must be one of {', '.join(PROCESSES)}, not {process!r}")
-    root = os.environ.get("PDK_ROOT")
-    if not root or not Path(root, "sky130A").is_dir():
-        raise SimulationError("PDK_ROOT does not hold sky130A")
-    return f".lib {MODELS.replace('$PDK_ROOT', root)} {process}"
+    return f".lib {kit_root() / LIBRARY} {process}"
 
 
 def prepare(deck, cells, process="tt", temperature=27, extra=""):
