@@ -451,13 +451,29 @@ def compare_paper(ngspice_run, delay):
     }
 
 
-def quantizer_gain(loop, periods=2 ** 15, settle=2048):
-    """Effective gain of the comparator in the loop, k = E[v y] / E[y^2], with v the output about
-    mid-scale and y the comparator's input about its trip point, at mid-scale input."""
-    record = simulate(loop, periods, [loop.vdd / 2], start="mid", averages_from=settle, trace=True)
-    y = record.trace[0, settle:] - loop.vdd / 2 - loop.offset
-    v = (record.bits[0, settle:].astype(float) - 0.5) * loop.vdd
-    return float(np.dot(v, y) / np.dot(y, y))
+def paper_noise(ngspice_bits, delay, start=17000, length=2 ** 16):
+    """Noise of the paper's loop in octaves above the band over the middle of the ramp: from ngspice's
+    bits, from the numpy loop's bits, and through the circuit NTF with the numpy loop's quantizer gain."""
+    bits = np.asarray(ngspice_bits, dtype=float)
+    if bits.size < start + length:
+        raise ValueError(f"the ngspice record holds {bits.size} bits, not the {start + length} needed")
+    loop = Loop(**PAPER, delay=delay)
+    record = simulate(loop, start + length, lambda t: loop.vdd * np.clip(t / PAPER_RAMP, 0, 1), start="mid",
+                      trace=True)
+    window = slice(start, start + length)
+    y = record.trace[0, window] - loop.vdd / 2
+    ours = (record.bits[0, window].astype(float) - 0.5) * loop.vdd
+    theirs = (bits[window] - 0.5) * loop.vdd
+    k = float(np.dot(ours, y) / np.dot(y, y))
+    white = 2 * np.var(ours - k * y) / loop.clock
+    bands = [(lo, 2 * lo) for lo in (20e3, 40e3, 80e3, 160e3, 320e3)]
+    centres = [math.sqrt(lo * hi) for lo, hi in bands]
+    derived = derived_at(loop, k, centres)["ntf_full"]
+    found = {"k": k, "band_centres_hz": centres, "noise_full_db": [10 * math.log10(white * n ** 2) for n in derived]}
+    for name, values in (("noise_ngspice_db", theirs), ("noise_numpy_db", ours)):
+        freqs, psd = welch(values, loop.clock, detrend=True)
+        found[name] = [10 * math.log10(psd[(freqs >= lo) & (freqs < hi)].mean()) for lo, hi in bands]
+    return found
 
 
 def derived_at(loop, k, frequencies):
@@ -528,14 +544,18 @@ def transfer_check(loop, periods=2 ** 16, settle=4096, amplitude=0.05):
     }
 
 
-def welch(values, rate, segment=2 ** 13):
-    """One-sided power density by averaged Hann-windowed periodograms with half overlap."""
+def welch(values, rate, segment=2 ** 13, detrend=False):
+    """One-sided power density by averaged Hann-windowed periodograms with half overlap. Each segment
+    loses its mean, or with detrend its straight line, which a ramp at the input needs."""
     window = np.hanning(segment)
     scale = rate * (window ** 2).sum()
     starts = range(0, len(values) - segment + 1, segment // 2)
     total = np.zeros(segment // 2 + 1)
     for start in starts:
         piece = values[start:start + segment]
+        if detrend:
+            steps = np.arange(segment)
+            piece = piece - np.polyval(np.polyfit(steps, piece, 1), steps)
         total += np.abs(np.fft.rfft((piece - piece.mean()) * window)) ** 2
     density = 2 * total / len(starts) / scale
     return np.fft.rfftfreq(segment, 1 / rate), density
@@ -813,6 +833,7 @@ def main(argv=None):
         ngspice_run = paper.run(ROOT / "build" / "sizing" / "paper")
         paper_result = compare_paper(ngspice_run, PAPER_DELAY)
         paper_result["ngspice_seconds"] = ngspice_run.seconds
+        paper_result["noise"] = paper_noise(ngspice_run.bits, PAPER_DELAY)
     tau = sndr_against_tau(table, tt)
     plots(folder, chosen, table, case_list, transfer, paper_result, tau)
 
