@@ -185,7 +185,41 @@ signed-off block. The output is filtered by the paper's second-order 16 kHz low-
 the same filter, agrees with ngspice within 0.17 % of VDD at every 10 us sample (doc/sizing/paper_ramp.png).
 The study's filter, fed ngspice's own bits, gives the deck's filtered output within 0.17 % as well, and both
 bit densities over the ramp are 0.500. The ngspice run takes about 30 s on one core (100,000 periods).
-tests/test_paper_confirmation.py runs it in CI and holds the 1 % limit.
+
+The derived NTF is compared with both simulations on the noise above the band, over 65,536 periods in the
+middle of the ramp. The numpy loop's quantizer gain there is k = 278, and the quantization error is taken as
+white with the variance that the numpy loop shows.
+
+.. list-table:: Output noise of the paper's loop (dB V^2/Hz)
+   :header-rows: 1
+
+   * - Octave
+     - ngspice
+     - numpy loop
+     - circuit NTF, k = 278
+   * - 20 to 40 kHz
+     - -96.7
+     - -99.2
+     - -100.5
+   * - 40 to 80 kHz
+     - -94.1
+     - -96.4
+     - -95.3
+   * - 80 to 160 kHz
+     - -88.9
+     - -90.0
+     - -89.4
+   * - 160 to 320 kHz
+     - -82.7
+     - -82.8
+     - -82.8
+   * - 320 to 640 kHz
+     - -73.1
+     - -73.6
+     - -74.8
+
+tests/test_paper_confirmation.py runs the ramp in CI. It holds the filtered outputs to 1 % of VDD, and the
+noise of ngspice and of the derived NTF to 3 dB of the numpy loop's in every octave.
 
 Corners
 -------
@@ -237,6 +271,8 @@ Record lengths
      - settling periods, then one sinc3-weighted mean
      - about 116, then 384
      - 32, then 382 (a sinc3 of 128), for 0.1 % at tt_27, ss_m40 and ff_125 in both views and four trip points
+
+A gain run then takes 2 x (32 + 382) = 828 periods, against the 2 x 500 of the plan's CI table.
 
 With the fill words kept, the short form reads -6.7 to 10.8 dB at ss_m40 (finding R2 of the plan's review),
 and spectrum.settled() refuses such a record. A sinc3 of 64 or 96 does not resolve 0.1 % at any settling within

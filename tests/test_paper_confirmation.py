@@ -4,10 +4,14 @@ from poise_sigma.sizing import paper, study
 
 
 @pytest.fixture(scope="module")
-def compared(tmp_path_factory):
+def ramp(tmp_path_factory):
     # the whole 10 ms ramp at 10 MHz, 100,000 periods, about 30 s of ngspice
-    run = paper.run(tmp_path_factory.mktemp("paper"))
-    return study.compare_paper(run, study.PAPER_DELAY)
+    return paper.run(tmp_path_factory.mktemp("paper"))
+
+
+@pytest.fixture(scope="module")
+def compared(ramp):
+    return study.compare_paper(ramp, study.PAPER_DELAY)
 
 
 def test_numpy_loop_agrees_with_ngspice_on_the_filtered_ramp(compared):
@@ -22,3 +26,11 @@ def test_both_bit_densities_are_half_over_the_ramp(compared):
 def test_python_filter_agrees_with_the_decks_filter(compared):
     # the same ngspice bits through the study's filter and through the deck's s_xfer
     assert compared["filter_check_pct"] < 0.2
+
+
+def test_noise_above_the_band_agrees_between_ngspice_and_numpy(ramp):
+    # octaves from 20 to 640 kHz over the middle of the ramp; 3 dB is a factor of 2 in power
+    noise = study.paper_noise(ramp.bits, study.PAPER_DELAY)
+    for ngspice, numpy, derived in zip(noise["noise_ngspice_db"], noise["noise_numpy_db"], noise["noise_full_db"]):
+        assert abs(ngspice - numpy) < 3.0
+        assert abs(derived - numpy) < 3.0

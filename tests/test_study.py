@@ -178,3 +178,18 @@ def test_loop_takes_the_resistance_that_ngspice_measures(table, corner):
     loop = study.loop_at(study.Candidate(drawn, 2.5e-12, 1e6, 10e-12), case, table)
     assert loop.rin == pytest.approx(measured, rel=0.01)
     assert loop.rfb == pytest.approx(measured, rel=0.01)
+
+
+def test_paper_noise_refuses_a_short_record():
+    with pytest.raises(ValueError, match="bits"):
+        study.paper_noise(np.zeros(1000), study.PAPER_DELAY)
+
+
+def test_welch_detrend_removes_a_ramp():
+    rate = 1e6
+    steps = np.arange(2 ** 15)
+    ramp = 1e-3 * steps
+    freqs, kept = study.welch(ramp, rate)
+    _, removed = study.welch(ramp, rate, detrend=True)
+    inside = freqs > 1e4
+    assert removed[inside].max() < 1e-12 * kept[inside].max()

@@ -396,7 +396,7 @@ def gain_record(candidate, case_list, table, long_periods=20000, long_settle=200
         # The kernel's taps are whole numbers under 2^53, so float sums are exact here.
         taps = np.array(sinc3.kernel(ratio), dtype=float) / ratio ** 3
         window = taps.size
-        means = np.array([np.convolve(row[:searched + window], taps[::-1], mode="valid")
+        means = np.array([np.convolve(row[:searched + window], taps, mode="valid")
                           for row in density])
         error = np.abs((means[1::2] - means[0::2]) * 2 - long_gain[:, None]) * 100
         worst = error.max(axis=0)[::SETTLE_STEP]
