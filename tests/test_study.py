@@ -77,7 +77,8 @@ def test_margins_pass_the_plain_case():
 
 @pytest.mark.parametrize("key, value", [("sndr_db", 49.99), ("thd_dbc", -49.99), ("gain_budget_pct", 1.51),
                                         ("supply_ua", 30.01), ("area_um2", 50001.0),
-                                        ("settle_words", 9), ("gain_periods", None)])
+                                        ("settle_words", 9), ("gain_periods", None),
+                                        ("settle_words", None)])
 def test_a_figure_just_past_its_margin_fails(key, value):
     rows, _ = study.limits()
     assert not study.passes(dict(WORST, **{key: value}), rows)

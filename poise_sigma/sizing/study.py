@@ -307,14 +307,15 @@ def budget(candidate, results, table, settling=None, lengths=None):
 
 
 def passes(worst, rows):
-    """Whether the worst figures keep the margins under every binding row."""
+    """Whether the worst figures keep the margins under every binding row. A figure that is missing
+    does not pass."""
     return (worst["sndr_db"] >= rows["sndr_db"][1] + MARGIN_SNDR_DB
             and worst["thd_dbc"] <= rows["thd_dbc"][2] - MARGIN_THD_DB
             and worst["gain_budget_pct"] <= rows["gain_error_pct"][2] - MARGIN_GAIN_PCT
             and worst["supply_ua"] <= rows["supply_current_ua"][2] - MARGIN_SUPPLY_UA
             and worst["area_um2"] <= rows["area_um2"][2] - MARGIN_AREA_UM2
-            and worst.get("settle_words", 0) <= DROPPED_WORDS
-            and worst.get("gain_periods", 0) is not None)
+            and isinstance(worst.get("settle_words"), int) and worst["settle_words"] <= DROPPED_WORDS
+            and isinstance(worst.get("gain_periods"), int))
 
 
 def choose(table_of_worst, rows):
