@@ -194,3 +194,24 @@ def test_welch_detrend_removes_a_ramp():
     _, removed = study.welch(ramp, rate, detrend=True)
     inside = freqs > 1e4
     assert removed[inside].max() < 1e-12 * kept[inside].max()
+
+
+def test_settling_is_not_a_dip_inside_the_limit():
+    # the error dips to 0.05 % at start 2 and comes back to 0.3 %; it stays inside from start 6
+    error = [0.5, 0.4, 0.05, 0.3, 0.2, 0.12, 0.09, 0.08, 0.1, 0.07]
+    assert study.settled_from(error, 0.1, 1) == (6, 0.1)
+    assert study.settled_from(error, 0.1, 2) == (6, 0.1)
+    # just past the limit at the last start searched
+    assert study.settled_from(error[:-1] + [0.1001], 0.1, 1) == (None, None)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_settling_takes_the_worst_error_after_it(order):
+    tail = [0.02, 0.09] if order else [0.09, 0.02]
+    assert study.settled_from([0.3] + tail, 0.1, 1) == (1, 0.09)
+
+
+@pytest.mark.parametrize("error", [[], [0.1, math.nan], [[0.1, 0.2]], ["a", "b"]])
+def test_settling_of_a_garbled_error_fails(error):
+    with pytest.raises(ValueError):
+        study.settled_from(error, 0.1, 1)

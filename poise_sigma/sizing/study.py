@@ -347,7 +347,7 @@ def commit():
 
 OFFSETS_MV = (-20.0, -13.0, -6.0, 1.0)
 PHASES = (0.0, 0.5 * math.pi, math.pi, 1.5 * math.pi)
-GAIN_RATIOS = (64, 96, 128, 192, 256)
+GAIN_RATIOS = (64, 96, 128, 192, 256, 384, 512, 768)
 SETTLE_STEP = 16
 
 
@@ -381,7 +381,8 @@ def warmup(candidate, case_list, table):
 def gain_record(candidate, case_list, table, long_periods=20000, long_settle=2000):
     """Settling and window of the gain bench: for each sinc3 ratio, the least number of settling
     periods after which the sinc3-weighted means at 25 % and 75 % of VDD give the gain within
-    GAIN_RESOLUTION_PCT of the long-run gain, at every case and trip point."""
+    GAIN_RESOLUTION_PCT of the long-run gain, at every case and trip point and at every later start
+    searched."""
     variants = [(case, offset) for case in case_list for offset in OFFSETS_MV]
     loops = [loop_at(candidate, case, table, offset=offset / 1000) for case, offset in variants]
     inputs = (0.25 * VDD, 0.75 * VDD)
@@ -400,12 +401,25 @@ def gain_record(candidate, case_list, table, long_periods=20000, long_settle=200
         means = np.array([np.convolve(row[:searched + window], taps, mode="valid")
                           for row in density])
         error = np.abs((means[1::2] - means[0::2]) * 2 - long_gain[:, None]) * 100
-        worst = error.max(axis=0)[::SETTLE_STEP]
-        good = np.flatnonzero(worst <= GAIN_RESOLUTION_PCT)
-        settle = int(good[0]) * SETTLE_STEP if good.size else None
-        results[ratio] = {"window_periods": window, "settle_periods": settle,
-                          "worst_pct": float(worst[good[0]]) if good.size else None}
+        settle, worst = settled_from(error.max(axis=0), GAIN_RESOLUTION_PCT, SETTLE_STEP)
+        results[ratio] = {"window_periods": window, "settle_periods": settle, "worst_pct": worst}
     return results
+
+
+def settled_from(error, limit, step):
+    """(settling, worst error from there on) for the first start on a grid of `step` after which the
+    error stays within `limit` at every later start searched, or (None, None).
+
+    A start where the error merely dips inside the limit does not count: the bench's window starts
+    at one point, and a small change of the loop moves the dips."""
+    error = np.asarray(error, dtype=float)
+    if error.ndim != 1 or error.size == 0 or not np.all(np.isfinite(error)):
+        raise ValueError("the error must be a non-empty row of finite numbers")
+    worst_after = np.maximum.accumulate(error[::-1])[::-1][::step]
+    good = np.flatnonzero(worst_after <= limit)
+    if not good.size:
+        return None, None
+    return int(good[0]) * step, float(worst_after[good[0]])
 
 
 def gain_periods(lengths):
