@@ -98,6 +98,22 @@ def test_choice_takes_the_shortest_gain_record_then_the_least_area(order):
     assert study.choose(dict(ties), rows) == "second"
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_choice_on_equal_record_and_area_takes_the_smaller_gain_budget(order):
+    rows, _ = study.limits()
+    # "a" sorts first by name but has the larger budget
+    entries = [("a", dict(WORST, gain_budget_pct=1.18)), ("b", dict(WORST, gain_budget_pct=0.83))]
+    if order:
+        entries.reverse()
+    assert study.choose(dict(entries), rows) == "b"
+
+
+def test_choice_on_a_full_tie_fails():
+    rows, _ = study.limits()
+    with pytest.raises(ValueError, match="tie"):
+        study.choose({"a": dict(WORST), "b": dict(WORST)}, rows)
+
+
 def test_choice_without_a_passing_candidate_fails():
     rows, _ = study.limits()
     with pytest.raises(ValueError):

@@ -320,12 +320,16 @@ def passes(worst, rows):
 
 def choose(table_of_worst, rows):
     """Among the candidates that keep every margin, the one of the shortest gain record, which every
-    gain run in CI pays for, then the one of least area."""
-    passing = [(worst["gain_periods"], worst["area_um2"], label) for label, worst in table_of_worst.items()
-               if passes(worst, rows)]
+    gain run in CI pays for, then the one of least area, then the one of the smallest gain budget,
+    the row with the least margin. A tie on all three is an error, not a choice by name."""
+    passing = [(worst["gain_periods"], worst["area_um2"], worst["gain_budget_pct"], label)
+               for label, worst in table_of_worst.items() if passes(worst, rows)]
     if not passing:
         raise ValueError("no candidate keeps its margins under every row")
-    return min(passing)[2]
+    passing.sort()
+    if len(passing) > 1 and passing[0][:3] == passing[1][:3]:
+        raise ValueError(f"candidates {passing[0][3]} and {passing[1][3]} tie on record, area and gain budget")
+    return passing[0][3]
 
 
 CANDIDATES = [Candidate(r1, c1, r2, c2, trim) for r1, c1, r2, c2, trim in itertools.product(
