@@ -214,11 +214,17 @@ def test_welch_detrend_removes_a_ramp():
 
 def test_settling_is_not_a_dip_inside_the_limit():
     # the error dips to 0.05 % at start 2 and comes back to 0.3 %; it stays inside from start 6
-    error = [0.5, 0.4, 0.05, 0.3, 0.2, 0.12, 0.09, 0.08, 0.1, 0.07]
+    error = [0.5, 0.4, 0.05, 0.3, 0.2, 0.12, 0.09, 0.08, 0.1, 0.07, 0.06, 0.05]
     assert study.settled_from(error, 0.1, 1) == (6, 0.1)
     assert study.settled_from(error, 0.1, 2) == (6, 0.1)
     # just past the limit at the last start searched
     assert study.settled_from(error[:-1] + [0.1001], 0.1, 1) == (None, None)
+
+
+def test_settling_in_the_second_half_of_the_row_is_not_taken():
+    # inside from start 6 of 12 is taken, from start 7 of 12 is not: too few later starts judged
+    assert study.settled_from([0.3] * 6 + [0.05] * 6, 0.1, 1) == (6, 0.05)
+    assert study.settled_from([0.3] * 7 + [0.05] * 5, 0.1, 1) == (None, None)
 
 
 @pytest.mark.parametrize("order", [0, 1])

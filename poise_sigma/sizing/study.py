@@ -415,11 +415,12 @@ def settled_from(error, limit, step):
     error stays within `limit` at every later start searched, or (None, None).
 
     A start where the error merely dips inside the limit does not count: the bench's window starts
-    at one point, and a small change of the loop moves the dips."""
+    at one point, and a small change of the loop moves the dips. Only a start in the first half of
+    the row is taken, so that at least as many later starts are judged as come before it."""
     error = np.asarray(error, dtype=float)
     if error.ndim != 1 or error.size == 0 or not np.all(np.isfinite(error)):
         raise ValueError("the error must be a non-empty row of finite numbers")
-    worst_after = np.maximum.accumulate(error[::-1])[::-1][::step]
+    worst_after = np.maximum.accumulate(error[::-1])[::-1][:error.size // 2 + 1:step]
     good = np.flatnonzero(worst_after <= limit)
     if not good.size:
         return None, None
