@@ -32,7 +32,7 @@ work that will build it; its row on signoff/pending keeps it open.
        so the sndr bench drops 8 (poise_sigma/sizing/values.toml, doc/sizing.rst). The sndr bench is not built
        yet.
      - tests/test_spectrum.py: a record that keeps its fill words is refused as not settled. The study's
-       warm-up runs read -6.7 to 10.8 dB with the fill words kept.
+       warm-up runs read -6.2 to 10.9 dB with the fill words kept.
    * - R3
      - Rin and Rfb drawn 0.69 um wide give a 30-sample gain error near the 2 % row.
      - high

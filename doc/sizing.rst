@@ -20,28 +20,28 @@ Chosen values
      - Drawn as
    * - Rin
      - 200 kOhm
-     - xhigh_po, 2 segments of 5.73 x 286.5 um
+     - xhigh_po, 2 segments of 5.73 x 283.7 um
    * - Rfb
-     - 201 kOhm (Rin + 0.5 %)
-     - xhigh_po, 2 segments of 5.73 x 287.9 um, interdigitated with Rin
+     - 202 kOhm (Rin + 1 %)
+     - xhigh_po, 2 segments of 5.73 x 286.6 um, interdigitated with Rin
    * - C1
      - 1.25 pF
      - 2 MiM units of 17.5 x 17.5 um
    * - R2
-     - 1 MOhm
-     - xhigh_po, 2 segments of 0.69 um
+     - 2 MOhm
+     - xhigh_po, 2 segments of 0.69 x 341.7 um
    * - C2
-     - 10 pF
-     - 16 MiM units, in one common-centroid array with C1
+     - 5 pF
+     - 8 MiM units, in one common-centroid array with C1
    * - VCM divider
      - 2 x 1 MOhm
-     - xhigh_po, 0.69 um, a matched pair
+     - xhigh_po, 2 segments of 0.69 x 170.8 um each, a matched pair
    * - VCM decoupling
      - 2 pF
      - 3 MiM units
 
 The time constants are R1 C1 = 0.25 us and R2 C2 = 10 us, against the plan's starting row of 0.5 us and 10 us.
-Rfb is drawn 0.5 % longer than Rin. This trim centres the systematic gain error over the corners, which is
+Rfb is drawn 1 % longer than Rin. This trim centres the systematic gain error over the corners, which is
 always negative because X moves with the input.
 
 .. list-table:: Worst figures over nine corners and both views of the resistors (numpy loop)
@@ -54,15 +54,16 @@ always negative because X moves with the input.
    * - SNDR, long form (256 words, -6 dBFS)
      - at least 40 dB
      - 10 dB
-     - 58.5 dB (ff_27)
+     - 57.7 dB (ff_27, card's coefficients)
    * - THD
      - at most -40 dBc
      - 10 dB
-     - -59.3 dBc (ff_125)
+     - -58.5 dBc (ff_27, card's coefficients)
    * - gain error, systematic + driver + 3 sigma of the ratio
      - at most 2 %
      - 0.5 %
-     - 1.18 % (0.83 % systematic at ff_125 with the card's coefficients, 0.35 % from the ratio)
+     - 0.83 % (0.29 % systematic at ss_m40 with the card's coefficients, 0.2 % for the driver, 0.35 % from
+       the ratio)
    * - supply current at mid-scale
      - at most 40 uA
      - 10 uA
@@ -70,11 +71,11 @@ always negative because X moves with the input.
    * - area (passives as drawn by our generators, comparator, 30 % for routing)
      - at most 60,000 um2
      - 10,000 um2
-     - 43,550 um2
+     - 38,965 um2
    * - linearity, 10 % to 90 % (stretch row)
      - at most 0.4 %
      - none
-     - 0.04 %
+     - 0.06 % (ff_m40, card's coefficients)
 
 Transfer functions
 ------------------
@@ -137,38 +138,44 @@ to 0.1 uV. At the chosen values, tt_27, with a 2.1 kHz tone at -20 dBFS and 65,5
 
    * - Frequency
      - STF, loop
-     - STF, circuit with k = 375
+     - STF, circuit with k = 358
      - STF, paper's method with k = 1
      - STF, paper eq. 6
    * - 2.1 kHz
-     - 0.997
+     - 1.001
+     - 1.004
      - 1.000
      - 1.000
-     - 1.000
+   * - 10 kHz
+     - 1.002
+     - 1.004
+     - 1.007
+     - 0.993
    * - 20 kHz
-     - 0.997
-     - 1.000
-     - 0.999
+     - 1.001
+     - 1.004
+     - 1.028
      - 0.985
    * - 50 kHz
-     - 0.993
-     - 1.000
-     - 0.968
+     - 1.004
+     - 1.005
+     - 1.178
      - 0.978
    * - 100 kHz
-     - 0.997
-     - 1.002
-     - 0.707
+     - 1.025
+     - 1.006
+     - 1.272
      - 0.976
 
-The effective gain k = E[v y] / E[y^2] of the comparator in the loop is 375, so the STF is flat well past the
-band, as the whole-circuit function with that k predicts. The paper's method with k = 1 predicts a resonance
-and a fall that the loop does not show. The output noise, taken as white quantization error of the measured
-variance through the whole-circuit NTF, agrees with the loop's own noise density within 2.9 dB in every octave
-from 20 to 640 kHz (doc/sizing/ntf.png). The 10 to 20 kHz octave reads 7.3 dB above the model, because the tone's
-harmonics fall there, and the octave above 640 kHz reads 5.4 dB above it, where the half-period delay and the
-sampling leave the continuous-time model. The paper's equation 7 lies 5 to 42 dB above the loop's noise in the
-same octaves.
+The effective gain k = E[v y] / E[y^2] of the comparator in the loop is 358, so the STF is flat well past the
+band, as the whole-circuit function with that k predicts. The paper's method with k = 1 predicts a rise of 18 %
+at 50 kHz and 27 % at 100 kHz that the loop does not show. The output noise, taken as white quantization error
+of the measured variance through the whole-circuit NTF, agrees with the loop's own noise density within 1.7 dB
+in every octave from 40 to 640 kHz (doc/sizing/ntf.png). The 10 to 20 kHz octave, which holds the tone's fifth
+to ninth harmonics, reads 7.7 dB above the model. The 20 to 40 kHz octave reads 4.1 dB above it, and the study
+does not separate the cause. The octave above 640 kHz reads 5.8 dB above the model, where the half-period delay
+and the sampling leave the continuous-time model. The paper's equation 7 lies 4 to 41 dB above the loop's noise
+in the octaves from 10 to 640 kHz.
 
 The DC transfer (doc/sizing/dc_transfer.png) is compared with its hand value from the movement of X:
 density x VDD = VDD + (Rfb/Rin) VIN - (1 + Rfb/Rin) mean(X). A test holds the loop's gain at the chosen values at
@@ -184,7 +191,7 @@ signed-off block. The output is filtered by the paper's second-order 16 kHz low-
 (section IV, an XSPICE s_xfer). The same ramp in the numpy loop, filtered by the study's exact discretisation of
 the same filter, agrees with ngspice within 0.17 % of VDD at every 10 us sample (doc/sizing/paper_ramp.png).
 The study's filter, fed ngspice's own bits, gives the deck's filtered output within 0.17 % as well, and both
-bit densities over the ramp are 0.500. The ngspice run takes about 30 s on one core (100,000 periods).
+bit densities over the ramp are 0.500. The ngspice run took 53 s on one core in the study's run (100,000 periods).
 
 The derived NTF is compared with both simulations on the noise above the band, over 65,536 periods in the
 middle of the ramp. The numpy loop's quantizer gain there is k = 278, and the quantization error is taken as
@@ -241,16 +248,23 @@ The sweep runs 72 candidates: R1 of 200 and 300 kOhm, C1 of 1.25, 2.5 and 5 pF, 
 10 pF, and a trim of Rfb of 0, 0.5 and 1 %. Each candidate runs at the half-period loop delay of the retiming
 flip-flop, from power-on for the SNDR and from mid-scale for the DC inputs, at 18 cases. A candidate passes when
 it keeps every margin of the table above, when the short form of the sndr bench settles from power-on within the
-8 words that the bench drops (ss_m40, 16 runs over the trip point and the start phase), and when some sinc3
-window resolves the gain to 0.1 %. Of those, the study takes the candidate of the shortest gain record, because
-every gain run in CI pays for it, then the one of least area.
+8 words that the bench drops (ss_m40 in both views, 32 runs over the trip point and the start phase), and when
+some sinc3 window resolves the gain to 0.1 % (next section). Of those, the study takes the candidate of the
+shortest gain record, because every gain run in CI pays for it, then the one of least area, then the one of the
+smallest gain budget, which is the row with the least margin. A tie on all three stops the study.
+
+Five candidates pass with the shortest record, 766 periods per input. Two of them, R1 200 kOhm, C1 1.25 pF,
+R2 2 MOhm and C2 5 pF with a trim of 0.5 % and of 1 %, also have the least area (38,965 um2). The 1 % trim has
+the smaller gain budget (0.83 % against 1.18 %) and is taken. Its SNDR is 1.4 dB lower (57.7 dB against
+59.1 dB), which leaves 17.7 dB to the row.
 
 Without a trim no candidate with R2 C2 = 10 us keeps the gain margin: the plan's starting row reaches 1.72 %
 (a systematic error of -1.38 to -0.57 %). R2 C2 = 20 us brings the systematic error down to -0.87 to -0.33 %,
 but the short record then does not settle from power-on at ss_m40 before its end (every one of those candidates
-reads 40 words). The trim keeps R2 C2 at 10 us and wins the margin back at the ratio instead. doc/sizing/sndr_tau.png shows the long-form SNDR against R1 C1 and R2 C2 at tt_27.
+reads 40 words). The trim keeps R2 C2 at 10 us and wins the margin back at the ratio instead.
+doc/sizing/sndr_tau.png shows the long-form SNDR against R1 C1 and R2 C2 at tt_27.
 
-The trim needs a pair whose two resistors differ in length by 0.5 % (1.4 um on each 286.5 um segment). The
+The trim needs a pair whose two resistors differ in length by 1 % (2.84 um on each 283.7 um segment). The
 resistor pair primitive draws equal lengths today, so the modulator's layout must add that.
 
 Record lengths
@@ -270,13 +284,26 @@ Record lengths
    * - gain
      - settling periods, then one sinc3-weighted mean
      - about 116, then 384
-     - 32, then 382 (a sinc3 of 128), for 0.1 % at tt_27, ss_m40 and ff_125 in both views and four trip points
+     - 0, then 766 (a sinc3 of 256), for 0.1 % at tt_27, ss_m40 and ff_125 in both views and four trip points
 
-A gain run then takes 2 x (32 + 382) = 828 periods, against the 2 x 500 of the plan's CI table.
+The gain bench starts X, Y and VCM at VDD/2 and reads the gain from one sinc3-weighted mean of DOUT at 25 % and
+one at 75 % of VDD. For each sinc3 ratio the study slides the window's start over the first 5,000 periods and
+compares the gain it gives with the gain over 18,000 periods of the same run, at every case and trip point. The
+settling is the first start after which the error stays within 0.1 % at every later start searched, taken only
+in the first half of the starts so that at least as many starts are judged after it as before. A start where
+the error merely dips inside 0.1 % does not count. At exactly 25 % and 75 % of VDD the loop locks to patterns of
+four periods and slips between them as X drifts, so the error of a short window moves with its start and with
+small changes of R and C. A window taken at a dip would resolve the gain at the values studied and lose that with
+a small change of the loop.
 
-With the fill words kept, the short form reads -6.7 to 10.8 dB at ss_m40 (finding R2 of the plan's review),
-and spectrum.settled() refuses such a record. A sinc3 of 64 or 96 does not resolve 0.1 % at any settling within
-5,000 periods, and one of 192 needs 574 periods.
+At the chosen values a sinc3 of 256 stays within 0.097 % from the very start, and one of 384, 512 or 768 within
+0.068, 0.045 and 0.042 %. Sinc3 ratios of 64 to 192 do not stay within 0.1 % from any start in the first
+2,500 periods. A gain run then takes 2 x 766 = 1,532 periods, against the 2 x 500 of the plan's CI table. Over
+the table's 48 gain runs in one CI signoff that is 73,500 periods in place of 48,000, so the gain bench must be
+costed again when the plan's CI table is rebalanced from the modulator's measured cost per period.
+
+With the fill words kept, the short form reads -6.2 to 10.9 dB at ss_m40 (finding R2 of the plan's review), and
+spectrum.settled() refuses such a record.
 
 What the study leaves out
 -------------------------

@@ -39,7 +39,7 @@ On a fresh machine, two commands build and test everything:
 ```
 make          # every GDS and SPICE netlist into build/, in a virtual environment .venv
 make test     # the guard-ring check, unit tests, then signoff run on signoff/primitives.toml and signoff/modulator.toml
-make sizing   # the sizing study, about ten minutes on one core; it rewrites the values and doc/sizing/
+make sizing   # the sizing study, about 20 minutes on one core; it rewrites the values and doc/sizing/
 ```
 
 `.ci/run` installs the Debian packages it needs, runs `make test` and prints signoff/pending.
