@@ -117,13 +117,13 @@ def corner_header(process, temperature, res=None, cap=None):
     check_corner(process, res, cap)
     lines = list(library_section(kit_root() / LIBRARY, process))
     if res is not None:
-        if not any("res_nom" in line for line in lines):
-            raise SimulationError(f"section {process} of the kit's library names no passive corner to replace")
         swapped = {"res_nom": f"res_{res}", "cap_nom": f"cap_{cap}",
                    "res_typical__cap_typical": f"res_{res}__cap_{cap}"}
         for old, new in swapped.items():
+            if not any(old in line for line in lines):
+                raise SimulationError(f"section {process} of the kit's library names no {old} to replace")
             lines = [line.replace(old, new) for line in lines]
-    return "\n".join(lines + [f".temp {temperature:g}"]) + "\n"
+    return "\n".join(lines + [".option seed=1", f".temp {temperature:g}"]) + "\n"
 
 
 def kit_root():

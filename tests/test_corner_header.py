@@ -21,7 +21,7 @@ def samples():
     for block in re.split(r"(?m)^(?=\* run at )", SAMPLES.read_text())[1:]:
         title, *lines = block.strip().split("\n")
         found[title] = [line.strip().replace(SAMPLE_ROOT, os.environ["PDK_ROOT"].rstrip("/") + "/")
-                        for line in lines if line.startswith((".param", ".include", ".temp"))]
+                        for line in lines if line.startswith((".param", ".include", ".option", ".temp"))]
     return found
 
 
@@ -32,7 +32,7 @@ def samples():
 ])
 def test_header_matches_signoff_line_for_line(title, process, temperature, res, cap):
     expected = samples()[title]
-    assert len(expected) == 19
+    assert len(expected) == 20
     assert ngspice.corner_header(process, temperature, res, cap).strip().split("\n") == expected
 
 
@@ -53,6 +53,16 @@ def test_swapped_settings_give_another_header():
 def test_bad_names_raise(process, res, cap, message):
     with pytest.raises(ValueError, match=message):
         ngspice.corner_header(process, 27, res, cap)
+
+
+@pytest.mark.parametrize("missing", ["res_nom", "cap_nom", "res_typical__cap_typical"])
+def test_a_library_without_a_passive_setting_to_swap_fails(missing, monkeypatch):
+    lines = list(ngspice.library_section(ngspice.kit_root() / ngspice.LIBRARY, "ss"))
+    kept = [line for line in lines if missing not in line]
+    assert len(kept) < len(lines)
+    monkeypatch.setattr(ngspice, "library_section", lambda path, section: kept)
+    with pytest.raises(ngspice.SimulationError, match=missing):
+        ngspice.corner_header("ss", -40, "high", "high")
 
 
 def test_missing_kit_fails(monkeypatch):

@@ -9,6 +9,14 @@ def same(a, b):
     return sympy.simplify(a - b) == 0
 
 
+def differ(a, b):
+    """Apart by more than 1 % at 10 kHz with the paper's values. simplify() can miss a zero, so an
+    inequality is shown by numbers."""
+    paper_values = d.values(50e3, 10e-12, 1e6, 10e-12)
+    first, second = (complex(d.evaluate(e, paper_values, 10e3)) for e in (a, b))
+    return abs(first - second) > 0.01 * max(abs(first), abs(second))
+
+
 def test_first_order_gives_the_papers_equations_2_to_4():
     stf, ntf, dt = d.first_order()
     assert same(stf, 1 / (1 + s * R1 * C1))
@@ -26,15 +34,15 @@ def test_second_order_by_the_papers_method():
 
 def test_without_the_load_of_r2_c2_our_ntf_is_the_papers_equation_7():
     assert same(d.ours(loading=0)[1], d.paper()[1])
-    assert not same(d.ours(loading=1)[1], d.paper()[1])
+    assert differ(d.ours(loading=1)[1], d.paper()[1])
 
 
 def test_our_stf_and_ntf_add_to_one_and_the_papers_do_not():
     stf, ntf, _ = d.ours()
     assert same(stf + ntf, 1)
     paper_stf, paper_ntf, _ = d.paper()
-    assert not same(paper_stf + paper_ntf, 1)
-    assert not same(paper_stf, d.ours(loading=0)[0])
+    assert differ(paper_stf + paper_ntf, sympy.Integer(1))
+    assert differ(paper_stf, d.ours(loading=0)[0])
 
 
 def test_distortion_term_at_dc_is_minus_two_and_the_papers_print_is_not():

@@ -34,7 +34,7 @@ def integrate(loop, bits, vin, periods, steps=4000):
             t = (k + (step + 0.5) / steps) * period
             if step == round(loop.delay * steps):
                 high = not bits[k]
-            source = vin
+            source = vin(t) if callable(vin) else vin
             k1 = derivative(state, high, source)
             k2 = derivative(state + h / 2 * k1, high, source)
             k3 = derivative(state + h / 2 * k2, high, source)
@@ -57,6 +57,47 @@ def test_batch_equals_single_runs():
     for index, (loop, vin) in enumerate(zip(loops, (0.5, 1.2))):
         alone = simulate(loop, 3000, [vin])
         assert np.array_equal(both.bits[index], alone.bits[0])
+
+
+def test_a_batch_of_different_nodes_fails():
+    # both reduce to three nodes, but the second holds rin's inner node where the first holds VCM
+    with_divider = Loop(**BASE, divider=1e6, decoupling=2e-12)
+    with_body = Loop(**BASE, rin_body=20e-15)
+    with pytest.raises(ValueError, match="same nodes"):
+        simulate([with_divider, with_body], 100, 0.45)
+
+
+@pytest.mark.parametrize("averages_from", [2.5, -1, 100, True])
+def test_averages_from_outside_the_record_or_not_whole_fails(averages_from):
+    with pytest.raises(ValueError):
+        simulate(Loop(**BASE), 100, 0.45, averages_from=averages_from)
+
+
+def test_averages_from_the_last_period_is_taken():
+    record = simulate(Loop(**BASE), 100, 0.45, averages_from=99)
+    assert np.isfinite(record.means["x"][0])
+
+
+def test_each_bit_is_y_above_the_trip_point():
+    record = simulate(Loop(**BASE), 400, 0.7, trace=True)
+    assert np.array_equal(record.bits[0] == 1, record.trace[0] > 0.9)
+
+
+def test_a_ramp_input_is_sampled_in_its_own_period():
+    # The loop holds the input at the middle of each part of a period, which on this ramp leaves Y
+    # within 2.2 uV of the fine integration. A ramp half a period late moves Y by about 0.4 mV.
+    loop = Loop(**BASE)
+    slope = 1.2 / (12 * loop.period)
+
+    def ramp(t):
+        return 0.3 + slope * t
+
+    record = simulate(loop, 12, ramp, trace=True)
+    reference = integrate(loop, record.bits[0], ramp, 12)
+    assert np.max(np.abs(record.trace[0] - reference)) < 1e-5
+    for late in (0.5, 1.0):
+        shifted = integrate(loop, record.bits[0], lambda t: ramp(t - late * loop.period), 12)
+        assert np.max(np.abs(record.trace[0] - shifted)) > 1e-4
 
 
 def test_density_follows_the_input():

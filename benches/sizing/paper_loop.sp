@@ -7,7 +7,8 @@
 .param filter_hz=16k filter_q=0.33
 
 * The rising edges of CLK fall half a period after each multiple of the period, so the samples that
-* .option interp takes at those multiples sit mid-period, a whole half period away from every edge.
+* .option interp takes at those multiples sit half a period from every rising edge. The falling edges
+* land on the samples, which is harmless because the flip-flop takes only rising edges.
 .option trtol=1 interp
 
 VVDD vdd 0 {vdd}
@@ -23,8 +24,8 @@ R2 x y {r2}
 C2 y 0 {c2}
 
 * ideal comparator
-* The comparison and the clock reach the flip-flop 1 ps after the edge, and the feedback starts its
-* 1 ns ramp there.
+* The clock reaches the flip-flop 1 ps after the edge and the decision leaves it 1 ps later, so the
+* feedback starts its 1 ns ramp 2 ps after the edge.
 ACLOCK [clk] [clock] clock_bridge
 ACOMPARE [%vd(y vcm)] [above] compare_bridge
 ADECIDE above clock null null decision below decision_flop

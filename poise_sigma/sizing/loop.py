@@ -199,8 +199,8 @@ def simulate(loops, periods, vin, start="mid", averages_from=0, trace=False):
         raise ValueError(f"periods must be a positive whole number, not {periods!r}")
     if start not in ("mid", "zero"):
         raise ValueError(f"start must be 'mid' or 'zero', not {start!r}")
-    if not 0 <= averages_from < periods:
-        raise ValueError("averages_from must lie inside the record")
+    if isinstance(averages_from, bool) or not isinstance(averages_from, int) or not 0 <= averages_from < periods:
+        raise ValueError("averages_from must be a whole number of periods inside the record")
     periods_s = {loop.period for loop in loops}
     if len(periods_s) != 1 or len({loop.delay for loop in loops}) != 1:
         raise ValueError("every loop of a batch must share its clock and delay")
@@ -231,6 +231,9 @@ def simulate(loops, periods, vin, start="mid", averages_from=0, trace=False):
         for high in (False, True):
             found = [discrete(loop, high, span) if span > 0 else None for loop in loops]
             if span > 0:
+                # The comparator reads Y and VCM by their place in the first loop's node list.
+                if any(f[0] != found[0][0] for f in found):
+                    raise ValueError("every loop of a batch must reduce to the same nodes")
                 if names is None:
                     names = found[0][0]
                 per_state.append([np.stack([f[k] for f in found]) for k in range(1, 5)])

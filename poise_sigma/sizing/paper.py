@@ -127,6 +127,7 @@ def decisions(times, dout, clock, vdd, periods):
     expected = period * np.arange(1, periods + 1)
     if np.max(np.abs(times - expected)) > 1e-6 * period:
         raise ngspice.SimulationError("the samples of DOUT are not at the multiples of the period")
+    # rising edges of CLK at (n + 0.5) periods, as VCLK in the deck has them
     after_edge = (times / period - 0.5) % 1.0
     to_edge = np.minimum(after_edge, 1.0 - after_edge) * period
     if np.min(to_edge) < RAMP + CLEARANCE:

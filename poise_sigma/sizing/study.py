@@ -463,10 +463,14 @@ def compare_paper(ngspice_run, delay):
     index = np.clip(np.round(times / period).astype(int) - 1, 0, bits.size - 1)
     difference = 100 * (ours[index] - values) / PAPER["vdd"]
     ngspice_python = lowpass(bits * PAPER["vdd"], period, *PAPER_FILTER, initial=0.0)[index]
+    quarter = bits.size // 4
     return {
         "worst_pct": float(np.max(np.abs(difference))),
         "filter_check_pct": float(np.max(np.abs(100 * (ngspice_python - values) / PAPER["vdd"]))),
+        "loop_pct": float(np.max(np.abs(100 * (ours[index] - ngspice_python) / PAPER["vdd"]))),
         "density_ngspice": float(bits.mean()), "density_numpy": float(ours_bits.mean()),
+        "quarters_ngspice": [float(bits[:quarter].mean()), float(bits[-quarter:].mean())],
+        "quarters_numpy": [float(ours_bits[:quarter].mean()), float(ours_bits[-quarter:].mean())],
         "times": times, "ngspice": values, "numpy": ours[index],
     }
 
