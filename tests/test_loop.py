@@ -127,7 +127,7 @@ def test_a_body_capacitance_lumps_half_a_segment_at_each_end():
 
 @pytest.mark.parametrize("field, value", [("rin", 0), ("c2", -1e-12), ("delay", 1.0), ("delay", -0.1),
                                           ("ron_high", -1.0), ("rfb_segments", 0), ("rin", float("nan")),
-                                          ("divider", 1e6)])
+                                          ("divider", 1e6), ("decoupling", 2e-12)])
 def test_bad_values_raise(field, value):
     with pytest.raises(ValueError):
         Loop(**dict(BASE, **{field: value}))
@@ -145,6 +145,11 @@ def test_bad_runs_raise(arguments):
 def test_loops_of_a_batch_share_the_clock():
     with pytest.raises(ValueError):
         simulate([Loop(**BASE), Loop(**BASE, clock=10e6)], 10, 0.9)
+
+
+def test_loops_of_a_batch_share_the_delay():
+    with pytest.raises(ValueError):
+        simulate([Loop(**BASE), Loop(**BASE, delay=0.25)], 10, 0.9)
 
 
 def test_expm_of_a_diagonal_matrix():
