@@ -37,6 +37,10 @@ def test_numpy_and_ngspice_bits_agree_through_one_filter(compared):
     assert compared["loop_pct"] < 0.35
 
 
+def test_a_half_period_delay_is_told_apart_through_one_filter(ramp):
+    assert study.compare_paper(ramp, 0.5)["loop_pct"] > 0.35
+
+
 def test_python_filter_agrees_with_the_decks_filter(compared):
     # the same ngspice bits through the study's filter and through the deck's s_xfer
     assert compared["filter_check_pct"] < 0.2

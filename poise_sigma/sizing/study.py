@@ -857,6 +857,8 @@ def main(argv=None):
         ngspice_run = paper.run(ROOT / "build" / "sizing" / "paper")
         paper_result = compare_paper(ngspice_run, PAPER_DELAY)
         paper_result["ngspice_seconds"] = ngspice_run.seconds
+        # the same comparison with the retimed loop's half-period delay, which it must tell apart
+        paper_result["loop_pct_half_period"] = compare_paper(ngspice_run, 0.5)["loop_pct"]
         paper_result["noise"] = paper_noise(ngspice_run.bits, PAPER_DELAY)
     tau = sndr_against_tau(table, tt)
     plots(folder, chosen, table, case_list, transfer, paper_result, tau)
