@@ -192,10 +192,10 @@ signed-off block. The output is filtered by the paper's second-order 16 kHz low-
 the same filter, agrees with ngspice within 0.17 % of VDD at every 10 us sample (doc/sizing/paper_ramp.png).
 The study's filter, fed ngspice's own bits, gives the deck's filtered output within 0.17 % as well. Both bit
 streams through the study's filter, which leaves the two filters' difference out, agree within 0.23 %. A numpy
-loop with a quarter or a half period of feedback delay reads 0.48 % there against the same ngspice record (run
-once, not kept in results.toml), so this comparison tells the delay apart where the 1 % on the filtered ramp
-does not. The bit densities over the ramp are 0.500, and 0.128 and 0.872 over its first and last quarters, in
-both simulations. The ngspice run took 46 s on one core in the study's run (100,000 periods).
+loop with the retimed loop's half-period feedback delay reads 0.48 % there against the same ngspice record, so
+this comparison tells the delay apart where the 1 % on the filtered ramp does not. The bit densities over the
+ramp are 0.500, and 0.128 and 0.872 over its first and last quarters, in both simulations. The ngspice run took
+50 s on one core in the study's run (100,000 periods).
 
 The derived NTF is compared with both simulations on the noise above the band, over 65,536 periods in the
 middle of the ramp. The numpy loop's quantizer gain there is k = 278, and the quantization error is taken as
@@ -231,9 +231,9 @@ white with the variance that the numpy loop shows.
 
 tests/test_paper_confirmation.py runs the ramp in CI. It holds the filtered outputs to 1 % of VDD, both bit
 streams through one filter to 0.35 %, the densities over the first and last quarters to 0.005 of 0.125 and
-0.875, and the noise of ngspice and of the derived NTF to 3 dB of the numpy loop's in every octave. Note that
-ngspice reads 2.5 and 2.3 dB above the numpy loop in the two lowest octaves, so two simulations of one loop use most of
-that 3 dB.
+0.875, a half-period delay above 0.35 %, and the noise of ngspice and of the derived NTF to 3 dB of the numpy
+loop's in every octave. Note that ngspice reads 2.5 and 2.3 dB above the numpy loop in the two lowest octaves,
+so two simulations of one loop use most of that 3 dB.
 
 Corners
 -------
