@@ -175,6 +175,14 @@ def test_compare_paper_refuses_an_empty_run():
         study.compare_paper(empty, 0.01)
 
 
+def test_compare_paper_refuses_a_run_too_short_for_its_quarters():
+    # three bits give empty quarters, whose means would be NaN
+    short = paper.LoopRun(bits=np.array([1, 0, 1], dtype=np.uint8), times=np.array([1e-5]),
+                          filtered=np.array([2.5]), parameters={}, seconds=0.0, analysis_seconds=0.0)
+    with pytest.raises(ValueError, match="four bits"):
+        study.compare_paper(short, 0.01)
+
+
 def test_welch_reads_a_known_white_density():
     rng = np.random.default_rng(7)
     rate = 1e6

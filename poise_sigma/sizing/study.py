@@ -456,8 +456,8 @@ def compare_paper(ngspice_run, delay):
     bits = np.asarray(ngspice_run.bits, dtype=float)
     times = np.asarray(ngspice_run.times, dtype=float)
     values = np.asarray(ngspice_run.filtered, dtype=float)
-    if bits.size == 0 or times.size == 0 or times.size != values.size:
-        raise ValueError("the ngspice run holds no bits or no filtered samples")
+    if bits.size < 4 or times.size == 0 or times.size != values.size:
+        raise ValueError("the ngspice run holds fewer than four bits or no filtered samples")
     period = 1 / PAPER["clock"]
     ours_bits, ours = paper_numpy(delay, bits.size)
     index = np.clip(np.round(times / period).astype(int) - 1, 0, bits.size - 1)
