@@ -6,10 +6,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .blocks import comparator
+from .blocks import comparator, retimer
 from .primitives import GENERATORS
 
-BLOCKS = {"comparator": comparator.comparator}
+BLOCKS = {"comparator": comparator.comparator, "retimer": retimer.retimer}
 
 
 def value(text):

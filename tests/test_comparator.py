@@ -6,9 +6,10 @@ import klayout.db as db
 import pytest
 
 from poise_sigma import tech
+from poise_sigma import route
 from poise_sigma.blocks import comparator
 
-LEAST = comparator.STUB + round(float(tech.MET4_SPACE) * 1000)
+LEAST = route.STUB + round(float(tech.MET4_SPACE) * 1000)
 
 
 @pytest.fixture(scope="module")
@@ -32,31 +33,30 @@ def test_every_part_is_instantiated(block):
 def test_stubs_of_two_nets_just_too_close_fail():
     for stubs in ([("a", 0, 0, 1000), ("b", LEAST - 5, 0, 1000)], [("b", LEAST - 5, 0, 1000), ("a", 0, 0, 1000)]):
         with pytest.raises(ValueError, match="met4 stubs"):
-            comparator.check_stubs(stubs)
+            route.check_stubs(stubs)
 
 
 def test_stubs_at_their_spacing_pass():
-    comparator.check_stubs([("a", 0, 0, 1000), ("b", LEAST, 0, 1000)])
-    comparator.check_stubs([("a", 0, 0, 1000), ("a", 10, 0, 1000)])
+    route.check_stubs([("a", 0, 0, 1000), ("b", LEAST, 0, 1000)])
+    route.check_stubs([("a", 0, 0, 1000), ("a", 10, 0, 1000)])
 
 
 def test_stubs_apart_in_height_pass():
-    comparator.check_stubs([("a", 0, 0, 1000), ("b", 0, 1000 + LEAST, 3000)])
+    route.check_stubs([("a", 0, 0, 1000), ("b", 0, 1000 + LEAST, 3000)])
 
 
 def test_tracks_keep_overlapping_trunks_apart():
-    placed = comparator.tracks({"a": (0, 5000), "b": (4000, 9000), "c": (6000, 8000)})
+    placed = route.tracks({"a": (0, 5000), "b": (4000, 9000), "c": (6000, 8000)})
     assert placed["a"] != placed["b"] and placed["b"] != placed["c"]
 
 
 def test_tracks_share_only_with_room_between():
-    room = round(float(tech.MET3_SPACE) * 1000) + 2 * comparator.OVERHANG
-    assert comparator.tracks({"a": (0, 1000), "b": (1000 + room + 5, 2000)}) == {"a": 0, "b": 0}
-    assert comparator.tracks({"a": (0, 1000), "b": (1000 + room, 2000)}) == {"a": 0, "b": 1}
-    assert comparator.tracks({"b": (1000 + room, 2000), "a": (0, 1000)}) == {"a": 0, "b": 1}
+    room = round(float(tech.MET3_SPACE) * 1000) + 2 * route.OVERHANG
+    assert route.tracks({"a": (0, 1000), "b": (1000 + room + 5, 2000)}) == {"a": 0, "b": 0}
+    assert route.tracks({"a": (0, 1000), "b": (1000 + room, 2000)}) == {"a": 0, "b": 1}
+    assert route.tracks({"b": (1000 + room, 2000), "a": (0, 1000)}) == {"a": 0, "b": 1}
 
 
 def test_two_parts_of_one_name_are_refused(monkeypatch):
-    monkeypatch.setattr(comparator, "PARTS", comparator.PARTS + comparator.PARTS[:1])
     with pytest.raises(ValueError, match="share a name"):
-        comparator.check_names()
+        route.check_names(comparator.PARTS + comparator.PARTS[:1], comparator.NAME)
