@@ -15,7 +15,8 @@ MORE = [dict(ratios=[1, 4], w=10, l=10, rows=5, columns=5),
         dict(ratios=[1, 1], w=6, l=6, rows=6, columns=6, dummies=True),
         dict(ratios=[1, 1, 1, 1], w=12, l=12, rows=4, columns=4),
         dict(ratios=[1, 2], w=9, l=9, rows=3, columns=3, dummies=True),
-        dict(ratios=[1, 4], w=8, l=8, rows=4, columns=10)]
+        dict(ratios=[1, 4], w=8, l=8, rows=4, columns=10),
+        dict(ratios=[1], w=6, l=6, rows=2, columns=2, dummies=True)]
 LINE = re.compile(r"^X[UD](\d+)_(\d+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+)$")
 
 
@@ -63,6 +64,25 @@ def test_ports_and_their_metals():
     assert block.ports == ["T1", "T2", "BOT", "DUMMY"]
     assert block.layers == {"T1": tech.MET4, "T2": tech.MET4, "BOT": tech.MET3, "DUMMY": tech.MET4}
     assert mim.mim_array(db.Layout(), [1, 1, 2], 9, 9, 4, 4).ports == ["T1", "T2", "T3", "BOT"]
+    single = mim.mim_array(db.Layout(), [1], 17.5, 17.5, 1, 3)
+    assert single.ports == ["T1", "BOT"] and single.layers == {"T1": tech.MET4, "BOT": tech.MET3}
+
+
+def test_one_group_is_a_plain_array():
+    assert mim.pattern([1], 1, 3) == [[0, 0, 0]]
+    assert mim.pattern([1], 3, 3) == [[0] * 3] * 3
+    block = mim.mim_array(db.Layout(), [1], 17.5, 17.5, 1, 3)
+    assert block.netlist == (".subckt mim_1_w17p5_l17p5_1x3 T1 BOT\n"
+                             + "".join(f"XU0_{column} T1 BOT sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5\n"
+                                       for column in range(3))
+                             + ".ends\n")
+    groups, capm = traced_groups(block.cell)
+    assert list(groups) == ["T1"] and sorted(groups["T1"]) == sorted(capm) and len(capm) == 3
+
+    # one bus along the row, and one spine, on the left
+    assert len(boxes(block.cell, tech.MET5)) == 1
+    spine = block.pins["T1"][0]
+    assert spine.right < block.pins["BOT"][0].left
 
 
 def test_name_depends_on_the_parameters_alone():
@@ -88,7 +108,8 @@ BAD = [
     (dict(ratios=[1, 1, 2], l=8.75), "l = 8.75 um is too small .* at least 8.76 um"),
     (dict(w=6.002), "w = 6.002 um is off the 0.005 um grid"),
     (dict(l="6"), "l must be a length"),
-    (dict(ratios=[1]), "ratios = \\[1\\] must name at least two groups"),
+    (dict(ratios=[]), "ratios = \\[\\] must name at least one group"),
+    (dict(ratios=[1], l=2.35), "l = 2.35 um is too small .* at least 2.36 um"),
     (dict(ratios=[1, 0]), "ratios = .* positive whole numbers, not 0"),
     (dict(ratios=[4, -1]), "ratios = .* positive whole numbers, not -1"),
     (dict(ratios=[1, 1.5]), "ratios = .* positive whole numbers, not 1.5"),
@@ -119,6 +140,7 @@ def test_good_neighbours_of_the_bad_parameters():
     assert mim.mim_array(db.Layout(), [1, 4], 6, 6, 1, 5).name == "mim_1to4_w6_l6_1x5"
     assert mim.mim_array(db.Layout(), [1, 1, 1], 9, 9, 2, 3).name == "mim_1to1to1_w9_l9_2x3"
     assert mim.mim_array(db.Layout(), [1, 4], 6, 6, 3, 5).name == "mim_1to4_w6_l6_3x5"
+    assert mim.mim_array(db.Layout(), [1], 2.23, 2.36, 1, 1).name == "mim_1_w2p23_l2p36_1x1"
 
 
 # common-centroid pattern, read back from the drawn shapes

@@ -76,8 +76,8 @@ def check_count(name, value):
 def check_ratios(ratios):
     if isinstance(ratios, (str, bytes)) or not isinstance(ratios, (list, tuple)):
         raise ValueError(f"ratios must be a list of whole numbers, not {ratios!r}")
-    if len(ratios) < 2:
-        raise ValueError(f"ratios = {list(ratios)} must name at least two groups")
+    if not ratios:
+        raise ValueError(f"ratios = {list(ratios)} must name at least one group")
     for value in ratios:
         if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
             raise ValueError(f"ratios = {list(ratios)} must hold positive whole numbers, not {value!r}")
