@@ -22,7 +22,7 @@ def subcircuit_ports(netlist, name):
 def top_labels(cell):
     layout = cell.layout()
     found = set()
-    for metal in (tech.MET1, tech.MET3, tech.MET4):
+    for metal in (tech.MET1, tech.MET2, tech.MET3, tech.MET4):
         index = layout.find_layer(*tech.label_layer(metal))
         if index is not None:
             found |= {text.string for text in db.Texts(cell.shapes(index)).each()}

@@ -11,7 +11,8 @@ from poise_sigma.primitives import GENERATORS, guard, mos
 POINTS = tomllib.loads((Path(__file__).parent / "cases" / "primitive_points.toml").read_text())
 CASES = [(kind, entry) for kind, entries in POINTS.items() for entry in entries]
 MOS_CASES = [case for case in CASES if case[0] in ("device", "input_pair", "cross_pair")]
-LABEL_LAYERS = {tech.label_layer(tech.MET1): tech.MET1, tech.label_layer(tech.NWELL): tech.NWELL,
+LABEL_LAYERS = {tech.label_layer(tech.MET1): tech.MET1, tech.label_layer(tech.MET2): tech.MET2,
+                tech.label_layer(tech.NWELL): tech.NWELL,
                 tech.label_layer(tech.MET3): tech.MET3, tech.label_layer(tech.MET4): tech.MET4,
                 tech.SUBSTRATE_LABEL: None}
 

@@ -436,6 +436,14 @@ rows = 4
 columns = 4
 dummies = true
 
+# MiM array, one group, the modulator's VCM decoupling (3 units of 17.5 um)
+[[mim]]
+ratios = [1]
+w = 17.5
+l = 17.5
+rows = 1
+columns = 3
+
 # xhigh_po pair, narrowest width, two segments each
 [[resistor_pair]]
 w = 0.35
@@ -477,3 +485,19 @@ w = 5.73
 l = 286.5
 segments = 2
 order = "ABAB"
+
+# Rin (A) and Rfb (B) as the sizing study trims them, Rfb 1 % long
+[[resistor_pair]]
+w = 5.73
+l = 283.74
+segments = 2
+order = "ABBA"
+l_b = 286.58
+
+# R2 (A) and the VCM divider (B) of the modulator, with every inner node a port
+[[resistor_pair]]
+w = 0.69
+l = 341.68
+segments = 2
+order = "ABBA"
+taps = true
