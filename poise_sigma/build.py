@@ -6,10 +6,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .blocks import comparator, retimer
+from .blocks import comparator, modulator, retimer
 from .primitives import GENERATORS
 
-BLOCKS = {"comparator": comparator.comparator, "retimer": retimer.retimer}
+BLOCKS = {"comparator": comparator.comparator, "retimer": retimer.retimer, "modulator": modulator.modulator}
 
 
 def value(text):

@@ -33,11 +33,15 @@ class Part:
         return "p" if self.parameters["model"].startswith("pfet") else "n"
 
 
-@dataclasses.dataclass
+@dataclasses.dataclass(eq=False)
 class Pin:
+    """A point that a met4 stub joins to its net's trunk. layer is the metal at the point (met1, met2 or met4);
+    a pin with no height lies on a vertical ring side; an exit ("up" or "down") leaves its trunk on met4."""
     net: str
     x: int
     y: int
+    layer: tuple = tech.MET1
+    leaving: str = None
 
 
 def box_nm(dbox):
@@ -143,37 +147,42 @@ def spans_of(pins):
     return spans
 
 
-def route(canvas, pins, channel_bottom, exits=(), exit_bottom=None):
+def route(canvas, pins, channel_bottom, ends=(None, None)):
     """Join each net's pins by met4 stubs to one met3 trunk in the channel: ({net: trunk box}, tracks used,
-    {net: exit pad}).
-
-    A pin with no height lies on a vertical ring side, and its trunk ends on it through a stack. An exit is a
-    pin whose met4 stub runs down from its trunk to exit_bottom, where the level above picks the net up."""
+    {net: exit pad}). ends are the heights where exits down and up stop."""
     by_net = {}
-    for pin in list(pins) + list(exits):
+    for pin in pins:
         by_net.setdefault(pin.net, []).append(pin)
-    spans = spans_of(list(pins) + list(exits))
+    spans = spans_of(pins)
     placed = tracks(spans)
     trunks, stubs, pads = {}, [], {}
-    leaving = {id(pin) for pin in exits}
     for net, found in by_net.items():
         y = channel_bottom + TRUNK // 2 + placed[net] * TRACK
         low, high = spans[net]
         trunks[net] = (low - OVERHANG, y - TRUNK // 2, high + OVERHANG, y + TRUNK // 2)
         canvas.box(tech.MET3, trunks[net])
         for pin in found:
-            if id(pin) in leaving:
+            if pin.leaving:
+                end = ends[0] if pin.leaving == "down" else ends[1] - STUB
+                pads[net] = (pin.x - STUB // 2, end, pin.x + STUB // 2, end + STUB)
+                bottom, top = sorted((end + STUB // 2, y))
                 canvas.box(tech.VIA3, centred(pin.x, y, nm(tech.VIA3_SIZE)))
-                pads[net] = (pin.x - STUB // 2, exit_bottom, pin.x + STUB // 2, exit_bottom + STUB)
-                canvas.box(tech.MET4, (pin.x - STUB // 2, exit_bottom, pin.x + STUB // 2, y + STUB // 2))
-                stubs.append((net, pin.x, exit_bottom, y))
+                canvas.box(tech.MET4, (pin.x - STUB // 2, bottom - STUB // 2, pin.x + STUB // 2, top + STUB // 2))
+                stubs.append((net, pin.x, bottom, top))
                 continue
             if pin.y is None:
                 canvas.box(tech.MET1, centred(pin.x, y, 320, TRUNK))
                 stack(canvas, pin.x, y, tech.MET3, (PAD[0], TRUNK))
                 pin.y = y
                 continue
-            stack(canvas, pin.x, pin.y, tech.MET4)
+            if pin.layer == tech.MET1:
+                stack(canvas, pin.x, pin.y, tech.MET4)
+            elif pin.layer == tech.MET2:
+                canvas.box(tech.VIA2, centred(pin.x, pin.y, nm(tech.VIA2_SIZE)))
+                canvas.box(tech.MET3, centred(pin.x, pin.y, *PAD))
+                canvas.box(tech.VIA3, centred(pin.x, pin.y, nm(tech.VIA3_SIZE)))
+            elif pin.layer != tech.MET4:
+                raise ValueError(f"pin of {net} on {pin.layer}: only met1, met2 and met4 pins are joined")
             canvas.box(tech.VIA3, centred(pin.x, y, nm(tech.VIA3_SIZE)))
             bottom, top = sorted((pin.y, y))
             canvas.box(tech.MET4, (pin.x - STUB // 2, bottom - STUB // 2, pin.x + STUB // 2, top + STUB // 2))
@@ -182,12 +191,13 @@ def route(canvas, pins, channel_bottom, exits=(), exit_bottom=None):
     return trunks, max(placed.values()) + 1, pads
 
 
-def two_rows(layout, name, ports, parts, blocks, p_start=None, exits=()):
+def two_rows(layout, name, ports, parts, blocks, p_start=None, exits=None):
     """NMOS parts in a row, a routing channel, and PMOS parts in a row inside an n-well ring, all inside a
     substrate ring. Returns (top cell, {port: exit pad box in nm}).
 
-    p_start(n_placed) gives the PMOS row's first x. Each port in exits gets a met4 stub from its trunk to
-    below the substrate ring. Every other port is labelled on its trunk, VDD and VSS on their rings."""
+    p_start(n_placed) gives the PMOS row's first x. Each port in exits ({port: "down" or "up"}) gets a met4
+    stub from its trunk to beyond the substrate ring. Ports are labelled on their trunks, VDD and VSS on
+    their rings."""
     layout.dbu = 0.001
     top = layout.cell(name) or layout.create_cell(name)
     top.clear()
@@ -212,9 +222,9 @@ def two_rows(layout, name, ports, parts, blocks, p_start=None, exits=()):
     exit_pins = []
     taken = [pin.x for pin in pins]
     spans = spans_of(pins)
-    for port in exits:
+    for port, leaving in (exits or {}).items():
         x = free_column(spans[port][0], taken)
-        exit_pins.append(Pin(port, x, None))
+        exit_pins.append(Pin(port, x, None, tech.MET4, leaving))
         taken.append(x)
     count = max(tracks(spans_of(pins + exit_pins)).values()) + 1
 
@@ -238,8 +248,8 @@ def two_rows(layout, name, ports, parts, blocks, p_start=None, exits=()):
     substrate = guard.guard_ring(layout, "ptap", (clear[2] - clear[0]) / 1000, (clear[3] - clear[1]) / 1000)
     top.insert(db.CellInstArray(substrate.cell.cell_index(), db.Trans(db.Point(clear[0], clear[1]))))
 
-    exit_bottom = clear[1] + nm(substrate.cell.dbbox().bottom) - EXIT
-    trunks, used, pads = route(canvas, pins, channel_bottom, exit_pins, exit_bottom)
+    ends = (clear[1] + nm(substrate.cell.dbbox().bottom) - EXIT, clear[1] + nm(substrate.cell.dbbox().top) + EXIT)
+    trunks, used, pads = route(canvas, pins + exit_pins, channel_bottom, ends)
     assert used == count
 
     # port labels

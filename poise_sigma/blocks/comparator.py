@@ -65,12 +65,13 @@ def schematic(blocks):
 
 # Layout
 
-EXITS = ["INP", "INN", "CLK", "Q", "QB", "VDD", "VSS"]
+# The clock and the decision leave upwards, away from the loop's filter below.
+EXITS = {"INP": "down", "INN": "down", "VDD": "down", "VSS": "down", "CLK": "up", "Q": "up", "QB": "up"}
 
 
 def comparator(layout=None):
     """Draw the comparator and write its subcircuit: a Block with ports INP INN CLK Q QB VDD VSS, each brought
-    out below the substrate ring on met4."""
+    out beyond the substrate ring on met4."""
     route.check_names(PARTS, NAME)
     layout = layout or db.Layout()
     layout.dbu = 0.001

@@ -48,6 +48,7 @@ PARTS = [
 ]
 
 GENERATORS = {"device": mos.device}
+EXITS = {"FEEDBACK": "down", "VDD": "down", "VSS": "down", "CLK": "up", "DECISION": "up", "DOUT": "up"}
 
 
 def draw_parts(layout):
@@ -59,12 +60,12 @@ def schematic(blocks):
 
 
 def retimer(layout=None):
-    """Draw the retimer and write its subcircuit: a Block whose ports are brought out below its substrate ring
+    """Draw the retimer and write its subcircuit: a Block whose ports are brought out beyond its substrate ring
     on met4."""
     route.check_names(PARTS, NAME)
     layout = layout or db.Layout()
     layout.dbu = 0.001
     blocks = draw_parts(layout)
-    top, pads = route.two_rows(layout, NAME, PORTS, PARTS, blocks, None, PORTS)
+    top, pads = route.two_rows(layout, NAME, PORTS, PARTS, blocks, None, EXITS)
     return Block(NAME, top, list(PORTS), schematic(blocks), {port: [dbox(box)] for port, box in pads.items()},
                  layers={port: tech.MET4 for port in pads}, layout=layout)
