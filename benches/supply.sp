@@ -16,6 +16,9 @@ XDUT vin clk dout vcm vdd vss modulator
 .ic v(xdut.x)={vdd/2} v(xdut.y)={vdd/2} v(vcm)={vdd/2}
 .option trtol=1
 .option klu
+* The first Newton attempt at the operating point overflows the xhigh_po body expression (an error that voids
+* the run), so the operating point starts from gmin stepping.
+.option noopiter
 
 .control
 * step limit and window

@@ -36,10 +36,28 @@ def composite(name, ports, instances):
     """A subcircuit over other blocks' subcircuits, each written once: instances are (label, block, {port: net})."""
     lines, seen = [], set()
     for _, block, _ in instances:
-        if block.name not in seen:
-            seen.add(block.name)
-            lines.append(block.netlist.rstrip())
+        for definition in subcircuits(block.netlist):
+            defined = definition.split()[1]
+            if defined not in seen:
+                seen.add(defined)
+                lines.append(definition)
     body = [f".subckt {name} {' '.join(ports)}"]
     body += [f"X{label} {' '.join(nets[port] for port in block.ports)} {block.name}" for label, block, nets in instances]
     body.append(".ends")
     return "\n\n".join(lines + ["\n".join(body)]) + "\n"
+
+
+def subcircuits(netlist):
+    """The .subckt ... .ends definitions of a netlist, in order; a block nested twice shares its primitives."""
+    found, current = [], []
+    for line in netlist.strip().split("\n"):
+        if line.lower().startswith(".subckt"):
+            current = [line]
+        elif current:
+            current.append(line)
+            if line.lower().startswith(".ends"):
+                found.append("\n".join(current))
+                current = []
+    if current:
+        raise ValueError("a netlist ends inside a .subckt")
+    return found

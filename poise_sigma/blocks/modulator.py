@@ -122,7 +122,7 @@ def modulator(layout=None, table=None):
     # each head runs right on met1 to a via column of its own; the feedback head comes first
     heads = [("input_feedback", "B1"), ("input_feedback", "B2"), ("input_feedback", "A2"), ("filter_divider", "A1"),
              ("filter_divider", "A2"), ("input_feedback", "A1"), ("filter_divider", "B1"),
-             ("filter_divider", "B2"), ("input_feedback", "VSS")]
+             ("filter_divider", "B2"), ("input_feedback", "VSS"), ("filter_divider", "VSS")]
     lower_pins = []
     for index, (name, port) in enumerate(heads):
         block, at = blocks[name], (wide_at if name == "input_feedback" else narrow_at)
