@@ -1,0 +1,77 @@
+"""Cost of one clock period of the extracted modulator in the supply bench's loop, from ngspice's rusage."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from poise_sigma import ngspice  # noqa: E402
+
+PERIOD_NS = 50
+CORNERS = {"tt_27": ("tt", 27, None, None), "ss_m40": ("ss", -40, "high", "high"),
+           "ff_125": ("ff", 125, "low", "low"), "tt_m40": ("tt", -40, None, None)}
+ANALYSIS = re.compile(r"^Transient analysis time = *(\S+)\s*$", re.M)
+POINTS = re.compile(r"^Transient timepoints = *(\S+)\s*$", re.M)
+ITERATIONS = re.compile(r"^Transient iterations = *(\S+)\s*$", re.M)
+
+
+class CostError(RuntimeError):
+    pass
+
+
+def deck(netlist, corner, periods, klu, step_limit_ns):
+    """The supply bench's loop at mid-scale for a number of periods, with rusage at the end."""
+    if periods < 1:
+        raise CostError(f"periods = {periods}; a cost needs at least one period")
+    if corner not in CORNERS:
+        raise CostError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    lines = ["* cost of one clock period of the modulator", ngspice.corner_header(*CORNERS[corner]),
+             f".include {Path(netlist).resolve()}",
+             "VDD vdd 0 1.8", "VSS vss 0 0", "VIN vin 0 0.9",
+             f"VCLK clk 0 PULSE(0 1.8 35n 100p 100p 24.9n {PERIOD_NS}n)",
+             "XDUT vin clk dout vcm vdd vss modulator",
+             ".ic v(xdut.x)=0.9 v(xdut.y)=0.9 v(vcm)=0.9",
+             ".option trtol=1", ".option noopiter"]
+    if klu:
+        lines.append(".option klu")
+    lines += [".control", f"tran 0.1n {periods * PERIOD_NS}n 0 {step_limit_ns}n", "rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read(log, periods):
+    """{ms_per_period, points_per_period, iterations_per_point} from an ngspice log; a missing figure raises."""
+    found = {}
+    for name, pattern in (("analysis", ANALYSIS), ("points", POINTS), ("iterations", ITERATIONS)):
+        match = pattern.search(log)
+        if match is None:
+            raise CostError(f"the log has no '{pattern.pattern.split('=')[0].strip('^ *')}' line")
+        try:
+            found[name] = float(match.group(1))
+        except ValueError:
+            raise CostError(f"unreadable {name} figure {match.group(1)!r}") from None
+    if found["points"] <= 0:
+        raise CostError("the log reports no time points")
+    return {"ms_per_period": 1000 * found["analysis"] / periods, "points_per_period": found["points"] / periods,
+            "iterations_per_point": found["iterations"] / found["points"]}
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", help="extracted modulator netlist")
+    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("folder", help="run folder of its own")
+    parser.add_argument("--periods", type=int, default=200)
+    parser.add_argument("--klu", action="store_true")
+    parser.add_argument("--step-limit-ns", type=float, default=0.5)
+    options = parser.parse_args(arguments)
+    log = ngspice.simulate(deck(options.netlist, options.corner, options.periods, options.klu,
+                                options.step_limit_ns), options.folder, timeout=3600)
+    figures = read(log, options.periods)
+    print(" ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,48 @@
+"""The period-cost reader, on a log of an ngspice run of the modulator (40 periods at tt_27)."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+LOG = (ROOT / "tests" / "fixtures" / "period_cost.log").read_text()
+spec = importlib.util.spec_from_file_location("period_cost", ROOT / "benches" / "period_cost.py")
+period_cost = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(period_cost)
+
+
+def test_figures_of_a_known_log():
+    found = period_cost.read(LOG, 40)
+    assert found["ms_per_period"] == pytest.approx(22179.1 / 40)
+    assert found["points_per_period"] == pytest.approx(4490 / 40)
+    assert found["iterations_per_point"] == pytest.approx(14518 / 4490)
+
+
+def test_twice_the_periods_halve_the_cost():
+    assert period_cost.read(LOG, 80)["ms_per_period"] == pytest.approx(period_cost.read(LOG, 40)["ms_per_period"] / 2)
+
+
+@pytest.mark.parametrize("line", ["Transient analysis time", "Transient timepoints", "Transient iterations ="])
+def test_a_missing_figure_fails(line):
+    text = "\n".join(row for row in LOG.split("\n") if not row.startswith(line))
+    with pytest.raises(period_cost.CostError):
+        period_cost.read(text, 40)
+
+
+def test_a_garbled_figure_fails():
+    with pytest.raises(period_cost.CostError, match="unreadable"):
+        period_cost.read(LOG.replace("Transient analysis time = 22.1791", "Transient analysis time = 22.1x91"), 40)
+
+
+def test_no_periods_and_an_unknown_corner_are_refused():
+    with pytest.raises(period_cost.CostError, match="at least one"):
+        period_cost.deck("modulator.spice", "tt_27", 0, True, 0.5)
+    with pytest.raises(period_cost.CostError, match="not one of"):
+        period_cost.deck("modulator.spice", "nokit_27", 10, True, 0.5)
+
+
+def test_deck_runs_the_loop_at_trtol_1():
+    text = period_cost.deck("modulator.spice", "ss_m40", 100, True, 0.5)
+    assert ".option trtol=1" in text and ".option klu" in text and "tran 0.1n 5000n 0 0.5n" in text
+    assert ".option klu" not in period_cost.deck("modulator.spice", "ss_m40", 100, False, 0.5)
