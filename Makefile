@@ -7,7 +7,7 @@ SOURCES := $(shell find poise_sigma -name '*.py')
 GRID := tests/cases/primitive_points.toml
 RING_LISTS := $(shell find poise_sigma -name '*.rings.toml')
 
-.PHONY: all rings extracted unit signoff test sizing clean
+.PHONY: all rings extracted unit signoff test sizing picture clean
 
 all: $(BUILD)/.built
 
@@ -29,6 +29,10 @@ $(VENV)/.study: $(VENV)/.installed
 # It writes poise_sigma/sizing/passives.toml, poise_sigma/sizing/values.toml and doc/sizing/.
 sizing: $(VENV)/.study
 	$(VPYTHON) -m poise_sigma.sizing.study doc/sizing
+
+# The modulator's layout for doc/modulator.rst.
+picture: all
+	$(VPYTHON) -m poise_sigma.picture $(BUILD)/gds/modulator.gds doc/modulator/layout.png
 
 # Each block's ring list sits beside its source as BLOCK.rings.toml.
 rings: all

@@ -1,0 +1,57 @@
+"""The feedback edge of the modulator's schematic in the supply bench: retimed, and with the driver following
+the comparator's SR latch directly."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from poise_sigma import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "supply.sp"
+SCHEMATIC = ROOT / "build" / "spice" / "modulator.spice"
+# The clocked inverter's two clocked devices held on, so that the held node follows the decision at once.
+BYPASS = {"Xgated_p held CLK stack_p VDD ": "Xgated_p held VSS stack_p VDD ",
+          "Xgated_n held clock_b stack_n VSS ": "Xgated_n held VDD stack_n VSS "}
+
+specification = importlib.util.spec_from_file_location("supply_edges", ROOT / "benches" / "supply_edges.py")
+supply_edges = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(supply_edges)
+
+
+def spread(tmp_path, changes):
+    if not SCHEMATIC.is_file():
+        pytest.fail(f"{SCHEMATIC} is missing; run make first")
+    text = SCHEMATIC.read_text()
+    for old, new in changes.items():
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    netlist = tmp_path / "modulator.spice"
+    netlist.write_text(text)
+    run = tmp_path / "run"
+    found = ngspice.run(DECK, netlist, run)
+    lines = supply_edges.measure(run)
+    return found, ngspice.figures("\n".join(lines))
+
+
+def test_retimed_feedback_edge_holds_its_time(tmp_path):
+    found, edges = spread(tmp_path, {})
+    assert edges["feedback_edges"][0] >= 20
+    assert edges["feedback_spread_ns"][0] < 0.5
+    assert 5 < found["idd_ua"][0] < 40
+
+
+@pytest.fixture(scope="module")
+def bypassed(tmp_path_factory):
+    return spread(tmp_path_factory.mktemp("bypass"), BYPASS)[1]["feedback_spread_ns"][0]
+
+
+def test_feedback_after_the_latch_breaks_the_spread_row(bypassed):
+    assert bypassed > 2 * 0.5
+
+
+@pytest.mark.xfail(strict=True, reason="the driver after the SR latch spreads its edge by 1.6 ns at tt_27 in the "
+                   "mid-scale limit cycle, where most decisions see millivolts; several nanoseconds were expected")
+def test_feedback_after_the_latch_spreads_by_several_nanoseconds(bypassed):
+    assert bypassed > 2
