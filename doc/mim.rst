@@ -4,8 +4,8 @@ MiM unit array
 The modulator's C1 (2.5 pF) and C2 (10 pF) are one array of equal sky130_fd_pr__cap_mim_m3_1 units, four
 for C1 and sixteen for C2, placed so that both groups have their centroid at the centre of the array. Both
 bottom plates go to VSS, so the array has one bottom plate for all groups, a met3 sheet under every unit, and
-a top plate per group. The same generator draws any number of groups of two or more with integer ratios, and
-an optional ring of dummy units around them.
+a top plate per group. The same generator draws any number of groups with integer ratios, and an optional
+ring of dummy units around them.
 
 The generator is ``mim_array(layout, ratios, w, l, rows, columns, dummies=False)``. Each unit is a capm
 rectangle of w by l um (w along x, as Magic extracts it), and the core holds rows by columns units, shared
@@ -30,6 +30,10 @@ the top plate first and no m=::
    * - DUMMY (with dummies)
      - met4 ring through the dummy units
      - the dummies' top plates
+
+A single group (``ratios = [1]``) gives a plain array with one top plate, such as the modulator's VCM
+decoupling capacitor of three 17.5 um units in a row (1 x 3). Every unit belongs to T1, each row has one bus
+to a spine on the left, and the ports are T1 and BOT, with DUMMY when there is a ring.
 
 The dummies' top plates have a port of their own. A dummy whose top plate were tied to BOT would be a
 capacitor shorted on itself, which LVS drops, so nothing would check that the ring is drawn and wired. With
@@ -57,8 +61,8 @@ plate. Neither the kit's model nor the extraction gives that path a resistance, 
 
 The least unit follows from the pad and the buses. The width must hold the pad with its via3 0.14 um inside
 the capm (capm.4), so w is at least 2.23 um. The length must hold one bus per group, so l is at least
-3.2 n - 1.6 + 0.76 um for n groups, which is 5.56 um for two groups and 8.76 um for three. Both are above the
-kit's least of 1 um (capm.1).
+3.2 n - 1.6 + 0.76 um for n groups, which is 2.36 um for one group, 5.56 um for two and 8.76 um for three.
+All are above the kit's least of 1 um (capm.1).
 
 Layers and rules
 ----------------
@@ -130,22 +134,23 @@ whole array. For 1 : 4 on 4 x 5 (top row first):
 
 The ratios must divide rows x columns. A pattern of this kind exists only when every group has an even count,
 or when rows and columns are both odd and exactly one group has an odd count. Any other case (1 : 3 on 2 x 2,
-1 : 1 : 1 on 1 x 3, 1 : 1 on 3 x 2) raises a ValueError. So do fewer than two groups, a ratio that is not a
+1 : 1 : 1 on 1 x 3, 1 : 1 on 3 x 2) raises a ValueError. So do an empty list of ratios, a ratio that is not a
 positive whole number, w or l under 1 um, off the 5 nm grid or under the least unit above, rows or columns
 under 1, and a dummies value that is not true or false. Every check runs before anything is drawn.
 
 tests/test_mim.py reads the groups back from the drawn layout. It follows each met5 bus to the via4 on its
-labelled spine and takes the capm rectangles under the bus's other via4s. Every grid point and five more
-sizes must have each group's centroid within half a pitch of the array's centre in x and in y. A pattern
-with the two groups side by side must fail, as must a pattern 0.625 pitch off in x or y, while one exactly
-0.5 pitch off passes. A pattern in which only the small group is off fails whichever group that is.
+labelled spine and takes the capm rectangles under the bus's other via4s. Every grid point and six more
+sizes, one of them a single group with dummies, must have each group's centroid within half a pitch of the
+array's centre in x and in y. The one-group array of the grid must give one line per unit on T1 and BOT and
+a single bus that reaches all three units. A pattern with the two groups side by side must fail, as must a
+pattern 0.625 pitch off in x or y, while one exactly 0.5 pitch off passes. A pattern in which only the small group is off fails whichever group that is.
 
 Grid
 ----
 
-All five points pass ``signoff run signoff/primitives.toml --only drc,lvs,pex`` (the kit's KLayout deck and
-Magic's full rules, LVS and extraction), with the other 54 grid cells (59 of 59). The areas are those of the
-grid cells, which include the substrate ring that the grid adds.
+All six points pass ``signoff run signoff/primitives.toml --only drc,lvs,pex`` (the kit's KLayout deck and
+Magic's full rules, LVS and extraction), with the other 62 grid cells (68 of 68, at commit cfb48ef). The
+areas are those of the grid cells, which include the substrate ring that the grid adds.
 
 .. list-table::
    :header-rows: 1
@@ -168,6 +173,9 @@ grid cells, which include the substrate ring that the grid adds.
    * - grid_mim_1to1to2_w9_l9_4x4_ring
      - three groups, 1 : 1 : 2, with dummies
      - 4,134.2
+   * - grid_mim_1_w17p5_l17p5_1x3
+     - one group, the modulator's VCM decoupling
+     - 1,224.8
 
 The modulator's array spends 22 of its 42 units on the dummy ring. Without the ring the same 20 units would
 take about 6,700 um2 of unit pitch, against the plan's estimate of 9,500 um2 for all 14.5 pF of MiM.

@@ -8,10 +8,10 @@ ABBA or ABAB order, with one dummy segment at each end of the row. A dummy is co
 head and sits on VSS, so both its ends and its body are at VSS. The resistors have no bends, because
 a bend adds a corner square that neither the model nor LVS knows exactly.
 
-The generator is ``resistor_pair(layout, w, l, segments, order="ABBA")``. W and L are the width and length
-of one segment in um, and ``segments`` is the number of segments per resistor. In ABBA order the pattern
-repeats every two segments of each resistor (ABBAABBA for four), so the count must be even, and the two
-resistors' centroids coincide. ABAB order takes any count (ABABAB for three). The cell is named after every
+The generator is ``resistor_pair(layout, w, l, segments, order="ABBA", l_b=None, taps=False)``. W and L are
+the width and length of one segment in um, and ``segments`` is the number of segments per resistor. In ABBA
+order the pattern repeats every two segments of each resistor (ABBAABBA for four), so the count must be
+even, and the two resistors' centroids coincide. ABAB order takes any count (ABABAB for three). The cell is named after every
 parameter, for example res_xhigh_po_pair_w5p73_l286p5_s2_abba.
 
 .. list-table::
@@ -29,14 +29,49 @@ parameter, for example res_xhigh_po_pair_w5p73_l286p5_s2_abba.
      - resistor B, the free head of its last segment
    * - VSS
      - both dummies, and the body terminal (sub) of every segment, which is the substrate
+   * - A_1 ... A_(n-1), with taps
+     - resistor A, the node between its segments k and k + 1, on met2
+   * - B_1 ... B_(n-1), with taps
+     - resistor B, likewise
 
 The kit's xhigh_po device has a third terminal for the body. We draw no well under the resistors, so the
 body is the substrate, and the block around the pair must tie the substrate to VSS with a ring, as the grid
-cell does. Every port is labelled on met1 in the cell's top cell.
+cell does. Every port is labelled in the cell's top cell, the taps on met2 and the others on met1.
 
-A width under 0.35 um or over 5.73 um, a width or length off the 5 nm grid, a length under 0.51 um, a
-count that is not a whole number of at least 1, an odd count in ABBA order and an unknown order raise a
-ValueError that names the parameter, before anything is drawn.
+A width under 0.35 um or over 5.73 um, a width, l or l_b off the 5 nm grid, an l or l_b under 0.51 um, a
+count that is not a whole number of at least 1, an odd count in ABBA order, an unknown order, a taps value
+that is not true or false and taps on one segment each raise a ValueError that names the parameter, before
+anything is drawn.
+
+Unequal lengths and taps
+------------------------
+
+``l_b`` gives B's segments a length of their own, so that a ratio other than one can be trimmed in length
+while the pattern stays as it is. The sizing study trims Rfb 1 % long, which gives Rin as A in segments of
+283.74 um and Rfb as B in segments of 286.58 um. Every segment starts at y = 0, so B's top heads
+stand higher or lower than A's, and the dummies keep A's length. The cell name gains a part such as
+_lb286p58 only when l_b differs from l, so a pair of equal lengths keeps its name and netlist.
+
+The bottom links are as before. At the top, A's links and the dummies' VSS track stay at A's length and
+cross B's heads or bodies in met2. When the lengths differ by less than 1.12 um, B's own middle track would
+come within a pitch (0.56 um) of one of them, and the two tracks would merge. B's top links then move inside
+B's head, to the height of A's middle track while B's head reaches it, and otherwise to the end of B's head
+away from A's tracks. The trial grid tests/cases/length_trial_points.toml holds nineteen pairs with B from
+1.12 um shorter than A to 20 % longer, taps on some, and B at the least length under a longer A. All passed
+``signoff run --only drc,lvs,pex`` at commit 04e50e5, on a configuration of their own. Two of them (B 0.3 um
+longer and 0.8 um shorter), drawn with a trial edit that left B's links on B's own middle track, merged the
+tracks, which LVS found and DRC did not.
+
+With ``taps=True`` every inner node of each resistor becomes a port, for a divider's tap. The modulator's
+narrow pair (0.69 um, two segments of 341.68 um each, ABBA) holds R2 as A and the VCM divider as B, and B_1
+is VCM. A tap keeps the name the subcircuit gives the node, A_k between A's segments k and k + 1, and its pin
+is the met2 link track, labelled at its middle. The taps follow the five ports of the table, A's in chain
+order and then B's. A pair of one segment each has no inner node, so taps on it raise a ValueError rather
+than give a cell without the ports asked for. The cell name ends in _taps.
+
+signoff's LVS holds sizes to 1 %, about the size of the Rfb trim, so LVS alone can hardly tell a trimmed
+pair from an untrimmed one. The subcircuit's lines and Magic's extraction of the grid cell (A's segments at
+283.74 um and B's at 286.58 um) show the trim.
 
 Kit device, extraction and LVS
 ------------------------------
@@ -98,7 +133,7 @@ Grid
 
 The grid wraps each point in a substrate ring, and the configuration joins the pair's own VSS with the
 ring's. Grid cells are extracted with capacitance only. ``signoff run signoff/primitives.toml --only
-drc,lvs,pex`` passed all six resistor grid cells (60 of 60 grid cells in all).
+drc,lvs,pex`` passed all eight resistor grid cells (68 of 68 grid cells in all, at commit cfb48ef).
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +180,18 @@ drc,lvs,pex`` passed all six resistor grid cells (60 of 60 grid cells in all).
      - ABAB
      - Rin and Rfb in the other order
      - 11,522
+   * - 5.73
+     - 283.74, B 286.58
+     - 2
+     - ABBA
+     - Rin and Rfb as trimmed, Rfb 1 % long
+     - 11,525
+   * - 0.69
+     - 341.68
+     - 2
+     - ABBA, taps
+     - R2 and the VCM divider, with the taps A_1 and B_1
+     - 3,156
 
 Rin and Rfb
 -----------
@@ -334,6 +381,9 @@ parameters. It also traces the drawn layout with no help from the generator. It 
 vias and met2, walks from each port's label through the heads to the other port, and reads the order of
 the segments from their x positions. The order must be the one asked for, the centroids of A and B must
 coincide in ABBA order and differ in ABAB order, and a layout with its links removed must fail the trace.
+With l_b from 5 nm to 4 um either side of l, and at the least length, every link must stay a met2 piece of
+its own, every via must sit inside its met1 and met2, and the chains must still trace. Each tap's label must
+take the net between the two segments that the chain from port 1 to port 2 joins there.
 
 Run time
 --------
