@@ -222,7 +222,7 @@ def test_links_stay_apart_and_land_for_any_l_b(l, l_b, segments, order):
     assert met2.space_check(round(tech.MET2_SPACE * 1000)).is_empty()
     assert (via.sized(round(tech.MET1_VIA_ENCLOSURE * 1000)) - met1).is_empty()
     assert (via.sized(round(tech.MET2_VIA_ENCLOSURE * 1000)) - met2).is_empty()
-    found, a, b = drawn_order(block.cell)
+    _, a, b = drawn_order(block.cell)
     assert len(a) == len(b) == segments
 
 
