@@ -23,8 +23,8 @@ work that will build it; its row on signoff/pending keeps it open.
        against the plan's 40. It runs with KLU and a 50 ps step limit.
      - ngspice's own run time of the comparator bench per setting at tt_27, ss_125 and ss_m40 (about 12 s
        a run as chosen, against 62 to 67 s before), and the wall time of a whole ``.ci/run`` pinned to two
-       cores (569 s, before the bench was made cheaper), in doc/comparator.rst. The loop benches are not
-       built yet (the modulator).
+       cores (569 s, before the bench was made cheaper), in doc/comparator.rst. The extracted modulator's cost
+       per period and the CI table rebalanced from it are in doc/modulator.rst ("Simulation cost").
    * - R2
      - sndr from power-on with every decimated word in the FFT reads 8 to 10 dB.
      - high
@@ -97,3 +97,80 @@ The plan allowed the comparator's input-length fault to go uncaught if the compa
 the input pair's L doubled, signoff catches it at ss_125 alone, where Q falls 10.07 ns after the clock edge
 against the 10 ns row, and the comparator stays as designed (doc/comparator.rst, "Planted fault"). The catch is
 narrow, so a later change to the comparator or its bench can turn it into a listed miss.
+
+Second round
+------------
+
+The plan's second round of review (S1 to S8 of "Design review of the plan") came after the comparator was
+built and a clock period of the extracted loop was timed. This table follows each finding to the modulator as
+laid out, or to the part that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - S1
+     - The kit's xhigh_po evaluates an expression of its voltages at every iteration, so each segment costs
+       simulation time in every period, and a CI table timed with ideal R and C does not close.
+     - high
+     - The modulator holds 12 xhigh_po devices: Rin and Rfb in two segments each and R2 and the VCM divider in
+       one row of four segments of one length, each row with a dummy at each end. Separate pairs for R2 and
+       the divider would hold 16. The CI table is rebalanced from the measured cost, and it does not close on
+       two cores.
+     - The cost per period of the extracted modulator at tt_27 and ss_m40, both extractions, with and without
+       KLU, and the rebalanced CI table, in doc/modulator.rst ("Simulation cost"). In a 40-period probe at
+       tt_27 the 12 devices cost 82 ms of 167 ms per period against ideal resistors.
+   * - S2
+     - The 32-word sndr record cannot tell a 10 dB loss from the scatter of two correct loops.
+     - medium
+     - Not built yet. The sndr bench's spread of 16 numpy runs, the noise in bins 5 to 16 and the 256-word long
+       form come with the modulator's SNDR and THD rows.
+     - Not built yet (the sndr bench's model and noise gaps, and the long form).
+   * - S3
+     - The converter's start-up row "peak VOUT at most 1.8 V" cannot fail.
+     - low
+     - Not built yet. The row becomes the start-up time to 0.8 V at 100 uA (doc/converter.rst).
+     - Not built yet (the converter's start-up bench).
+   * - S4
+     - A feedback driver after the SR latch moves each feedback edge with the latch's regeneration time, an
+       error at the loop's input that nothing shapes.
+     - medium
+     - The retimer (poise_sigma/blocks/retimer.py) completes a flip-flop with the SR latch as its master: a
+       clocked inverter passes the decision while CLK is low and holds it while CLK is high, and the driver and
+       the DOUT buffer follow it.
+     - Our own row feedback_spread_ns (supply bench, at most 0.5 ns) passes at nine corners after extraction,
+       0.009 to 0.294 ns. tests/test_retiming.py: with the driver after the latch the spread reads 1.6 ns at
+       tt_27, which the row catches; the plan's "several nanoseconds" is not reached and that case is an
+       expected failure (doc/modulator.rst).
+   * - S5
+     - A 20-device flip-flop adds about 8 ms to every simulated period.
+     - high
+     - The retimer's flip-flop part is 6 transistors (the clock inverter and the clocked inverter), and the
+       retimer with its pre-driver, driver and buffer 12.
+     - The cost per period of the whole extracted modulator with the retimer in place (doc/modulator.rst).
+   * - S6
+     - At the half-period loop delay the worst gain error sum comes to 1.8 to 2.0 % against the 2 % row.
+     - medium
+     - The sizing study draws Rfb 1 % longer than Rin and keeps the worst budget at 0.83 % over nine corners
+       (doc/sizing.rst). The driver's on-resistance is 174 and 309 Ohm at ss_m40, 0.09 % and 0.15 % of 200 kOhm,
+       inside the plan's 0.2 % (doc/modulator.rst).
+     - Not built yet (the gain rows at nine corners and over 30 samples).
+   * - S7
+     - Text left behind by the retiming: a comparator bench loaded by the driver, and budgets and models at a
+       delay of 0.1 period.
+     - low
+     - The comparator bench's Q is loaded by the retimer's input devices and QB by nothing, as in the modulator
+       (doc/comparator.rst). The sizing study's loop works at the half-period delay (doc/sizing.rst).
+     - The comparator row at nine corners with the retimer's load. The sndr bench's model gap is not built yet.
+   * - S8
+     - At ngspice's default trtol of 7 the extracted comparator takes wrong decisions in the loop.
+     - high
+     - The supply bench, the only loop bench so far, runs at ``.option trtol=1``. Its settings were checked
+       once against a step limit and reltol ten times finer at tt_27.
+     - At tt_27 the finer run gives 17.12 uA against the bench's 17.03 uA and the same feedback spread to
+       0.001 ns (doc/modulator.rst). The gain and sndr benches will each need their own check.

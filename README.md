@@ -20,12 +20,13 @@ blocks are assembled from the primitives, so every layout and netlist is built f
 | interdigitated xhigh_po resistor pair | built; its six grid points pass drc, lvs and pex alone, and its ratio and resistance rows pass |
 | MiM unit array (common centroid, optional dummy ring) | built; its five grid points pass drc, lvs and pex alone, its unit-capacitance row passes at all nine corners, and its planted spacing fault is caught |
 | sizing study (`make sizing`): transfer functions, numpy loop, sinc3 model, spectrum code, chosen values | built; the chosen values in poise_sigma/sizing/values.toml keep every margin over nine corners in the numpy loop, and the loop agrees with ngspice on the paper's ramp within 0.17 % of VDD |
-| modulator loop, decimator, converter, views | not built yet |
+| modulator loop (layout, schematic, retimer, supply bench) | built; drc, lvs and pex pass for the modulator, the comparator and the retimer, the area and supply rows and our own feedback-edge row pass at all nine corners after extraction, and the clock-via and MiM-spacing faults are caught |
+| modulator's gain, sndr and linearity benches, decimator, converter, views | not built yet |
 
 signoff/pending lists every open item with its reason. doc/primitives.rst describes the primitives and their
 grid, doc/switch.rst the switch cells, doc/resistor.rst the resistor pair, doc/mim.rst the MiM array,
-doc/input_pair.rst the input pair's offset, doc/comparator.rst the comparator, doc/sizing.rst the sizing study
-and doc/design_review.rst the project's review of the plan.
+doc/input_pair.rst the input pair's offset, doc/comparator.rst the comparator, doc/sizing.rst the sizing study,
+doc/modulator.rst the modulator as laid out and doc/design_review.rst the project's review of the plan.
 
 ## Set-up
 
@@ -40,6 +41,7 @@ On a fresh machine, two commands build and test everything:
 make          # every GDS and SPICE netlist into build/, in a virtual environment .venv
 make test     # the guard-ring check, unit tests, then signoff run on signoff/primitives.toml and signoff/modulator.toml
 make sizing   # the sizing study, about 20 minutes on one core; it rewrites the values and doc/sizing/
+make picture  # the modulator's layout as doc/modulator/layout.png
 ```
 
 `.ci/run` installs the Debian packages it needs, runs `make test` and prints signoff/pending.
@@ -48,9 +50,9 @@ make sizing   # the sizing study, about 20 minutes on one core; it rewrites the 
 
 | Folder | Contents |
 |---|---|
-| poise_sigma/ | technology table, drawing helpers, the primitive grid (grid.py) and the guard-ring check (rings.py) |
+| poise_sigma/ | technology table, drawing helpers, the row placer and channel router (route.py), the primitive grid (grid.py), the guard-ring check (rings.py) and the layout picture (picture.py) |
 | poise_sigma/primitives/ | MOS devices and pairs, guard rings, switch cells, the resistor pair, the MiM array |
-| poise_sigma/blocks/ | the comparator, with the list of devices that each of its guard rings must enclose |
+| poise_sigma/blocks/ | the comparator, the retimer (retiming flip-flop, feedback driver, DOUT buffer) and the modulator, with the list of devices that each block's guard rings must enclose |
 | poise_sigma/sizing/ | the loop model, the sinc3 model, the spectrum code, the derivation and the sizing study, with the chosen values (values.toml) and the corner passives (passives.toml) that the study writes |
 | benches/ | ngspice benches, run by signoff on the extracted cells; benches/sizing/ holds the study's decks |
 | signoff/ | the locked specification, the project's configurations and the open list |
