@@ -137,7 +137,6 @@ def modulator(layout=None, table=None):
     lower_pins.append(Pin("VCM", tap_x, tap_y, tech.MET2))
 
     # top band, right to left: retimer over the feedback column, loop capacitors, comparator, decoupling
-    band = [blocks[name] for name in ("retimer", "loop_capacitors", "comparator", "decoupling")]
     feedback_x = lower_pins[0].x
     retimer_exit = box_nm(blocks["retimer"].pins["FEEDBACK"][0])
     xs = {"retimer": feedback_x - centre(retimer_exit)[0]}
@@ -174,7 +173,7 @@ def modulator(layout=None, table=None):
     ring_x = min(narrow_box[0], left) - RING
     sample = guard.guard_ring(layout, "ptap", 1, 1)
     side = box_nm(sample.pins["VSS"][2])
-    ring_pin = Pin("VSS", ring_x + nm(sample.cell.dbbox().left) + (side[0] + side[2]) // 2 - nm(sample.inner.left), None)
+    ring_pin = Pin("VSS", ring_x + (side[0] + side[2]) // 2, None)
     zero = {name: 0 for name in xs}
     channel = [pin for pin, upper in band_pins(zero) if not upper] + lower_pins + [ring_pin]
     count = max(route.tracks(route.spans_of(channel)).values()) + 1
@@ -210,8 +209,8 @@ def modulator(layout=None, table=None):
     trunks.update(upper_trunks)
 
     # substrate ring round everything
-    extent = (ring_x, -RING, max(heads_end + BESIDE + len(heads) * COLUMN, bbox(blocks["retimer"])[2] + xs["retimer"]) + RING,
-              max(box[3] for box in upper_trunks.values()) + RING)
+    right_end = max(heads_end + BESIDE + len(heads) * COLUMN, bbox(blocks["retimer"])[2] + xs["retimer"])
+    extent = (ring_x, -RING, right_end + RING, max(box[3] for box in upper_trunks.values()) + RING)
     ring = guard.guard_ring(layout, "ptap", (extent[2] - extent[0]) / 1000, (extent[3] - extent[1]) / 1000)
     top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans(db.Point(extent[0], extent[1]))))
 
