@@ -6,6 +6,7 @@ import re
 import klayout.db as db
 import pytest
 
+from poise_sigma import tech
 from poise_sigma.block import composite, subcircuits
 from poise_sigma.blocks import modulator, retimer
 
@@ -92,3 +93,14 @@ def test_shared_primitives_written_once():
     assert len(names) == len(set(names))
     with pytest.raises(ValueError, match="inside a .subckt"):
         subcircuits(".subckt a X\nR1 X 0 1k\n")
+
+
+def test_vss_trunk_ends_on_the_substrate_ring(block):
+    """LVS joins the ring to VSS through the substrate, so only the metal shows whether the trunk reaches it."""
+    layout = block.layout
+    metal = db.Region(block.cell.begin_shapes_rec(layout.layer(*tech.MET1)))
+    metal.merge()
+    ring = next(instance for instance in block.cell.each_inst() if instance.cell.name.startswith("guard_ptap"))
+    ring_metal = db.Region(ring.cell.begin_shapes_rec(layout.layer(*tech.MET1))).transformed(ring.trans)
+    joined = metal.interacting(ring_metal)
+    assert joined.area() > ring_metal.area()
