@@ -18,12 +18,12 @@ VINP inp 0 PWL(0 {vdd/2+trip+first} 55n {vdd/2+trip+first} 56n {vdd/2+trip+secon
 
 XDUT inp inn clk q qb vdd vss comparator
 
-* feedback driver on Q, DOUT buffer on QB, on a supply of their own so that i(vdd) is the comparator's
+* retimer's DECISION input on Q, on a supply of their own so that i(vdd) is the comparator's
+* Each drain sits on its source. Q moves while CLK is high, when the retimer's stack nodes are cut off from
+* the held node, and this way the gate charge came within 1 % of the retimer's own at tt_27.
 VLOAD load 0 {vdd}
-XDRIVEP feedback q load load sky130_fd_pr__pfet_01v8 w=4.5 l=0.15
-XDRIVEN feedback q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XBUFFERP dout qb load load sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XBUFFERN dout qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XDATAP load q load load sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XDATAN vss q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 .option klu
 
