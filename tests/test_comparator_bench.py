@@ -7,11 +7,16 @@ from pathlib import Path
 import pytest
 
 from poise_sigma import ngspice
+from poise_sigma.blocks import retimer
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "comparator.sp"
 STANDIN = ROOT / "tests" / "cases" / "comparator_standin.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
+RETIMER = ROOT / "build" / "spice" / "retimer.spice"
+CHARGE = ROOT / "tests" / "cases" / "decision_charge.sp"
+OLD_LOAD = ["XDRIVEP feedback q load load sky130_fd_pr__pfet_01v8 w=4.5 l=0.15",
+            "XDRIVEN feedback q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15"]
 KNOWN = {"OFFSET": "0.007", "CLOCKED": "digital_clock", "CLOCK_DELAY": "2.0n", "FAST_DELAY": "1.0n",
          "RISE_DELAY": "1.0n", "FALL_DELAY": "2.0n", "CURRENT": "5u"}
 # 1 mV takes the 2.0 ns flip-flop and 10 mV the 1.0 ns one
@@ -98,6 +103,56 @@ def test_deck_without_its_cells_fails(tmp_path):
     deck.write_text("\n".join(line for line in DECK.read_text().split("\n") if not line.startswith(".include")))
     with pytest.raises(ngspice.SimulationError, match="exactly once"):
         ngspice.run(deck, standin(tmp_path), tmp_path / "run")
+
+
+def load_lines():
+    """The deck's instance lines other than the comparator's."""
+    lines = DECK.read_text().split("\n")
+    return [line for line in lines if line[:1].upper() == "X" and line.split()[0].upper() != "XDUT"]
+
+
+def bench_devices():
+    """(name, drain, gate, source, body, model, w, l) of each kit device that the deck adds to the comparator."""
+    found = []
+    for line in load_lines():
+        words = line.split()
+        sizes = dict(word.split("=") for word in words[6:])
+        found.append((*words[:6], float(sizes["w"]), float(sizes["l"])))
+    return found
+
+
+def test_load_is_the_retimers_decision_input():
+    """Q carries the gates of the retimer's data devices and QB nothing, all off the comparator's supply."""
+    wanted = sorted((f"sky130_fd_pr__{part.parameters['model']}", part.parameters["w"], part.parameters["l"])
+                    for part in retimer.PARTS if part.nets["G"] == "DECISION"
+                    for _ in range(part.parameters["fingers"]))
+    devices = bench_devices()
+    assert sorted((model, w, l) for _, _, gate, _, _, model, w, l in devices if gate.lower() == "q") == wanted
+    assert len(devices) == len(wanted)
+    for name, drain, _, source, body, *_ in devices:
+        assert drain == source and body == source, name
+        assert {drain, source, body}.isdisjoint({"vdd", "q", "qb"}), name
+
+
+def gate_charge(folder, load):
+    """Figures of the charge deck: the charge per volt, in fF, that the retimer's DECISION input and the given
+    load lines draw for the same edges of Q."""
+    assert RETIMER.is_file(), "run 'make' first: the retimer's schematic is missing"
+    deck = Path(folder) / "charge.sp"
+    deck.write_text(CHARGE.read_text().replace("BENCH_LOAD", "\n".join(load)))
+    return ngspice.run(deck, RETIMER, Path(folder) / "run")
+
+
+def test_load_draws_the_retimers_gate_charge(tmp_path):
+    found = gate_charge(tmp_path, load_lines())
+    for edge in ("rising", "falling"):
+        assert found[f"bench_{edge}_ff"][0] == pytest.approx(found[f"retimer_{edge}_ff"][0], rel=0.02)
+        assert found[f"retimer_{edge}_ff"][0] == pytest.approx(1.9, rel=0.1)
+
+
+def test_old_feedback_driver_load_is_told_apart(tmp_path):
+    found = gate_charge(tmp_path, OLD_LOAD)
+    assert found["bench_rising_ff"][0] > 3 * found["retimer_rising_ff"][0]
 
 
 def test_nan_figure_is_kept():
