@@ -23,10 +23,10 @@ rising clock edge.
      - 20 MHz clock; reset while low, decision on the rising edge
    * - Q
      - output
-     - high when INP was above INN at the last rising edge; drives the feedback driver
+     - high when INP was above INN at the last rising edge; drives the retimer's DECISION input
    * - QB
      - output
-     - complement of Q; drives the DOUT buffer
+     - complement of Q; not used outside the comparator
    * - VDD
      - supply
      - 1.8 V
@@ -77,7 +77,7 @@ Sizing
      - the smallest load on the latch nodes
    * - NAND SR latch
      - 0.84 / 0.15
-     - drives the feedback driver and the DOUT buffer
+     - drives the retimer's DECISION input
 
 The input L sets three things at once. A longer L gives less contention current while a decision is held
 and better matching, but less current to pull a latch node down, so a slower decision, and more gate
@@ -88,10 +88,10 @@ commit e76b363 measured 10 to 59 ns for the 1 mV decision, with trip points of -
 falls only through its input device, so the decision time grows with the latch node's capacitance over the
 input device's current. We then placed the PMOS latch over the input pair's via stacks, which cut the wiring
 to about 25 fF per node, and shortened L to 2 um with W = 3 um. At ss_125, the slowest corner, the 1 mV
-decision then takes 5.7 ns, and the 10 ns row has 43 % of margin at every corner.
+decision now takes 6.0 ns, and the 10 ns row has 40 % of margin at every corner.
 
-The contention current is the price. It is 13.3 uA while a decision is held at ff_125 (4.4 uA per um of
-input width), so the comparator averages 15.8 uA there over the bench's sequence of decisions. The plan's
+The contention current is the price. It is 13.5 uA while a decision is held at ff_125 (4.5 uA per um of
+input width), so the comparator averages 16.0 uA there over the bench's sequence of decisions. The plan's
 budget of 4 uA per um was set for L = 4 um. The supply row of 40 uA still has room, since the plan's other
 items at ff_125 are 3.4 uA through Rfb, 1.4 uA in the VCM divider and the drivers' switching, but the supply
 bench is not built yet.
@@ -101,8 +101,8 @@ partly with the decision, and kicks Y (10 pF) and VCM (2 pF of decoupling). The 
 a shift of VCM, which is an offset, not a gain error. The kickback has not been simulated yet; the sndr bench
 will show its effect on the loop.
 
-The trip point sits at -12 to -13 mV at every corner. This is systematic: the two latch nodes do not see the
-same wiring. It is an offset of the modulator, not a gain error, because the loop's feedback cancels the
+The trip point sits at -8.4 to -10.2 mV at every corner. This is systematic: the two latch nodes do not see
+the same wiring. It is an offset of the modulator, not a gain error, because the loop's feedback cancels the
 mean input current whatever the comparator's trip point is. Mismatch was not simulated for this row. The input
 pair alone gives an offset sigma of 3.26 mV over 30 samples at tt_27 (doc/input_pair.rst), and the
 comparator's own Monte Carlo has not been run.
@@ -140,9 +140,9 @@ and the check then fails that ring as missing. The same layout also fails DRC an
 Bench
 -----
 
-benches/comparator.sp runs at each corner on the extracted comparator, with the feedback driver's input on Q
-and the DOUT buffer's input on QB, both from a supply of their own. It first checks that 100 mV below and
-above the input common mode give low and high decisions, then finds the trip point by a 14-step bisection of
+benches/comparator.sp runs at each corner on the extracted comparator, with Q loaded as in the modulator
+(see below). It first checks that 100 mV below and above the input common mode give low and high decisions,
+then finds the trip point by a 14-step bisection of
 single decisions between -100 and +100 mV and prints it as offset_mv. The last bracket is 12.2 uV wide and the
 bench prints its middle, so the trip point is found to within 6.1 uV. It then drives the comparator 100 mV
 below the trip point for one cycle and 1 mV above it on the next, then 100 mV above and 1 mV below, and
@@ -151,6 +151,22 @@ in place of 1 mV gives the regeneration time constant, tau_ps = (t(1 mV) - t(10 
 sign. The bench also prints the mean supply current over the sequence (idd_ua) and while a decision is held
 (holding_ua). It runs with the KLU solver, a step limit of 50 ps for the single decisions and for the
 sequence, and ngspice's default tolerances. The section on bench cost below gives the reasons.
+
+In the modulator Q drives only the retimer's DECISION input, which is the gates of data_p (pfet_01v8,
+1.26 / 0.15) and data_n (nfet_01v8, 0.42 / 0.15), and QB drives nothing outside the comparator. The bench
+loads Q with these two kit devices and leaves QB open. They run from a supply of their own, so i(vdd) stays
+the comparator's. Q changes while CLK is high, when the retimer's gated devices are off and the data device
+that is on holds its stack node at its own rail, so in the bench each drain is tied to its source. With the
+same edges of Q at tt and 27 C, this load draws 1.90 fF of gate charge per volt against 1.92 fF (Q rising) and
+1.91 fF (Q falling) for the retimer's schematic (tests/cases/decision_charge.sp, run by
+tests/test_comparator_bench.py at commit 3507c0a). Until the retimer existed, the bench loaded Q with a
+feedback driver (4.5 / 0.15 and 1.5 / 0.15, 7.4 fF in the same deck) and QB with a DOUT buffer. Against that
+load every resolve time is 0.06 to 0.13 ns shorter, and at ss_125, the slowest case, Q rises in 6.00 ns
+against 6.09 ns. The trip points moved by 50 uV at most, about the scatter found at ff_125 in the section on
+bench cost, and tau by 4 % at most (ff_27, Q rising), where the trip point moved most. The mean supply current
+moved by less than 0.1 uA and the holding current not at all. The old load's figures come from ``signoff sim
+signoff/modulator.toml comparator -j 2`` at commit 478378a, the new ones from the same command at commit
+8377ca7.
 
 tests/test_comparator_bench.py runs the bench on a stand-in comparator of known offset (7 mV), known delays
 (3.0 ns rising and 4.0 ns falling at 1 mV, each 1.0 ns less above 5 mV of overdrive, so tau is 1.0 ns / ln 10
@@ -161,11 +177,18 @@ Offsets of +101 mV and -101 mV, a stand-in that decides on the falling clock edg
 must not give those answers. The same file runs the bench on the extracted comparator with 0.5 fF added to
 latch_p, and requires both resolve times and a moved trip point. Run by hand on the same netlist at commit
 b12870d, the trip point moved from -13.0 mV to -10.7 mV at tt_27 and both resolve times stayed near 4.5 ns.
+Two more tests hold the load. One requires the deck's load to be the retimer's data devices at their sizes in
+poise_sigma/blocks/retimer.py, each with its drain on its source and none on VDD or QB. The other runs
+tests/cases/decision_charge.sp, which gave the gate charges above, and requires the load's within 2 % of the
+retimer's, while the old feedback driver must draw more than three times as much.
 
 Results
 -------
 
-From ``signoff run signoff/modulator.toml`` at commit 712465a, extracted with wire resistance, no mismatch.
+From ``signoff sim signoff/modulator.toml comparator -j 2`` at commit 8377ca7, extracted with wire resistance,
+no mismatch. The table's earlier run, at commit 712465a, gave trip points of -11.7 to -13.4 mV and tau under
+420 ps. The old bench at commit 478378a already gave the trip points and tau below, to within the differences
+given under Bench, so they moved with changes since commit 712465a and not with the load.
 
 .. list-table::
    :header-rows: 1
@@ -179,82 +202,83 @@ From ``signoff run signoff/modulator.toml`` at commit 712465a, extracted with wi
      - while holding (uA)
    * - tt_m40
      - 4.51
-     - 4.55
-     - 251
-     - -12.1
+     - 4.46
+     - 291
+     - -8.7
      - 11.3
-     - 6.7
+     - 7.0
    * - tt_27
-     - 4.50
-     - 4.61
-     - 308
-     - -13.0
-     - 12.1
-     - 8.5
+     - 4.71
+     - 4.46
+     - 429
+     - -9.7
+     - 12.4
+     - 8.8
    * - tt_125
-     - 4.70
-     - 5.03
-     - 397
-     - -13.2
-     - 13.4
-     - 10.6
+     - 5.40
+     - 4.67
+     - 690
+     - -10.2
+     - 13.7
+     - 10.8
    * - ss_m40
-     - 5.50
-     - 5.56
-     - 288
-     - -11.7
-     - 9.8
-     - 5.1
+     - 5.48
+     - 5.45
+     - 324
+     - -8.4
+     - 9.9
+     - 5.3
    * - ss_27
-     - 5.23
-     - 5.38
-     - 299
-     - -13.2
-     - 10.7
-     - 6.7
+     - 5.31
+     - 5.22
+     - 374
+     - -9.5
+     - 10.8
+     - 6.9
    * - ss_125
-     - 5.33
-     - 5.70
-     - 412
-     - -13.4
-     - 11.6
-     - 8.5
-   * - ff_m40
-     - 3.85
-     - 3.87
-     - 253
-     - -12.0
-     - 13.1
+     - 6.00
+     - 5.36
+     - 703
+     - -10.2
+     - 11.8
      - 8.7
+   * - ff_m40
+     - 3.93
+     - 3.78
+     - 317
+     - -8.8
+     - 13.2
+     - 9.0
    * - ff_27
-     - 3.95
-     - 4.11
-     - 297
-     - -12.6
-     - 14.1
-     - 10.7
+     - 4.27
+     - 3.90
+     - 458
+     - -9.7
+     - 14.2
+     - 10.9
    * - ff_125
-     - 4.18
-     - 4.52
-     - 379
-     - -12.8
-     - 15.9
-     - 13.3
+     - 4.87
+     - 4.15
+     - 649
+     - -9.8
+     - 16.0
+     - 13.5
 
 Planted fault
 -------------
 
 tests/faults/comparator_input_length.patch doubles the input pair's L to 4 um in both the layout and the
-schematic, and the fault entry of signoff/modulator.toml expects it to fail the row comparator_resolve_ns.
-``signoff run signoff/modulator.toml --only faults`` catches it at ss_125 alone, where Q falls 10.07 ns after
-the clock edge. That is 0.07 ns past the 10 ns row, so the catch is narrow. The same patch in a copy of the
-project, run with ``signoff sim signoff/modulator.toml comparator --corner ss_125 -j 1``, gave 10.072 ns with
-the bench as it was before (Sparse, 10 ps steps, 16 bisection steps) and 10.070 ns with KLU, 5 ps steps,
-10 ps steps for the single decisions, 16 bisection steps and reltol 1e-4, so the catch does not depend on the
-bench's settings. At ss_27 and ss_m40 the fault gives 9.31 ns and 9.39 to 9.40 ns with either bench, which the
-row does not catch.
+schematic, and the fault entry of signoff/modulator.toml expects it to fail the row comparator_resolve_ns. We
+applied it with ``patch -p1`` to a copy of the project at commit 8377ca7, built that with ``make`` and ran
+``signoff sim signoff/modulator.toml comparator -j 2`` there. The row fails at three corners. At tt_125 and
+ss_125 Q rises 11.45 and 11.16 ns after the clock edge. At ff_125 Q does not rise in the cycle of the 1 mV
+decision at all, and the bench reports 54.17 ns, the time to the next cycle's 100 mV decision. The same copy
+with the old load gave 11.38, 11.30 and 54.25 ns, so the load does not decide the catch. At ss_27 and ss_m40,
+which the row does not catch, Q rises in 9.59 and 9.34 ns (9.68 and 9.44 ns with the old load). At commit
+712465a the fault was caught at ss_125 alone, 0.07 ns past the row. ``signoff run signoff/modulator.toml
+--only faults`` was not run at commit 8377ca7.
 
-The table gives every corner under the fault, from the same run as the results above.
+The table gives every corner under the fault, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -265,50 +289,50 @@ The table gives every corner under the fault, from the same run as the results a
      - tau, larger (ps)
      - trip point (mV)
    * - tt_m40
-     - 7.69
-     - 7.72
-     - 447
-     - -10.9
+     - 7.84
+     - 7.59
+     - 553
+     - -8.0
    * - tt_27
-     - 7.89
-     - 8.09
-     - 558
-     - -11.0
+     - 8.69
+     - 7.75
+     - 919
+     - -8.7
    * - tt_125
-     - 8.40
-     - 8.86
-     - 661
-     - -10.9
+     - 11.45
+     - 8.22
+     - 1974
+     - -8.6
    * - ss_m40
-     - 9.33
-     - 9.40
-     - 480
-     - -11.0
+     - 9.34
+     - 9.23
+     - 544
+     - -7.8
    * - ss_27
-     - 9.13
-     - 9.31
-     - 570
-     - -11.4
+     - 9.59
+     - 9.06
+     - 803
+     - -8.6
    * - ss_125
-     - 9.52
-     - 10.07
-     - 731
-     - -11.1
+     - 11.16
+     - 9.41
+     - 1430
+     - -8.8
    * - ff_m40
-     - 6.57
-     - 6.66
-     - 440
-     - -10.5
+     - 6.84
+     - 6.50
+     - 581
+     - -8.0
    * - ff_27
-     - 6.99
-     - 7.08
-     - 531
-     - -11.0
+     - 7.87
+     - 6.76
+     - 928
+     - -8.7
    * - ff_125
-     - 7.55
-     - 7.78
-     - 608
-     - -10.8
+     - 54.17
+     - 7.26
+     - none
+     - -8.3
 
 Bench cost
 ----------
