@@ -9,9 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from poise_sigma import ngspice  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 50
-CORNERS = {"tt_27": ("tt", 27, None, None), "ss_m40": ("ss", -40, "high", "high"),
-           "ff_125": ("ff", 125, "low", "low"), "tt_m40": ("tt", -40, None, None)}
+CORNERS = {corner.name: corner for corner in ngspice.corners(ROOT / "signoff" / "modulator.limits.toml")}
 ANALYSIS = re.compile(r"^Transient analysis time = *(\S+)\s*$", re.M)
 POINTS = re.compile(r"^Transient timepoints = *(\S+)\s*$", re.M)
 ITERATIONS = re.compile(r"^Transient iterations = *(\S+)\s*$", re.M)
@@ -27,7 +27,7 @@ def deck(netlist, corner, periods, klu, step_limit_ns):
         raise CostError(f"periods = {periods}; a cost needs at least one period")
     if corner not in CORNERS:
         raise CostError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
-    lines = ["* cost of one clock period of the modulator", ngspice.corner_header(*CORNERS[corner]),
+    lines = ["* cost of one clock period of the modulator", CORNERS[corner].header(),
              f".include {Path(netlist).resolve()}",
              "VDD vdd 0 1.8", "VSS vss 0 0", "VIN vin 0 0.9",
              f"VCLK clk 0 PULSE(0 1.8 35n 100p 100p 24.9n {PERIOD_NS}n)",
@@ -51,8 +51,8 @@ def read(log, periods):
             found[name] = float(match.group(1))
         except ValueError:
             raise CostError(f"unreadable {name} figure {match.group(1)!r}") from None
-    if found["points"] <= 0:
-        raise CostError("the log reports no time points")
+    if found["points"] <= 0 or found["analysis"] <= 0:
+        raise CostError("the log reports no time points or no analysis time")
     return {"ms_per_period": 1000 * found["analysis"] / periods, "points_per_period": found["points"] / periods,
             "iterations_per_point": found["iterations"] / found["points"]}
 

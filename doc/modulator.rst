@@ -151,7 +151,7 @@ interdigitated pair. That coupling carries the derivative of the feedback wavefo
 opposite sign at each edge, so it adds no charge over a period and moves the in-band feedback by about
 2 pi x 20 kHz x 3.1 fF x 200 kOhm, under 1e-4 of the signal.
 
-.. list-table:: Area, from the placed cells' boxes at commit 478378a
+.. list-table:: Area, from the placed cells' boxes at commit 8624dd1
    :header-rows: 1
 
    * - Part
@@ -177,10 +177,10 @@ opposite sign at each edge, so it adds no charge over a period and moves the in-
      - 935
    * - channels, spacing and the substrate ring
      -
-     - 17,024
+     - 16,968
    * - modulator (signoff's modulator.area_um2)
-     - 367.8 x 102.6
-     - 37,731
+     - 367.3 x 102.6
+     - 37,674
 
 The area row's limit is 60,000 um2. The block is not packed tight: the left end above the Rin/Rfb row and below
 the band is empty.

@@ -1,4 +1,5 @@
-"""The period-cost reader, on a log of an ngspice run of the modulator (40 periods at tt_27)."""
+"""The period-cost reader, on the log of benches/period_cost.py run on the extracted modulator (20 periods at
+tt_27 with KLU)."""
 
 import importlib.util
 from pathlib import Path
@@ -13,26 +14,31 @@ spec.loader.exec_module(period_cost)
 
 
 def test_figures_of_a_known_log():
-    found = period_cost.read(LOG, 40)
-    assert found["ms_per_period"] == pytest.approx(22179.1 / 40)
-    assert found["points_per_period"] == pytest.approx(4490 / 40)
-    assert found["iterations_per_point"] == pytest.approx(14518 / 4490)
+    found = period_cost.read(LOG, 20)
+    assert found["ms_per_period"] == pytest.approx(4256.31 / 20)
+    assert found["points_per_period"] == pytest.approx(3533 / 20)
+    assert found["iterations_per_point"] == pytest.approx(9980 / 3533)
 
 
 def test_twice_the_periods_halve_the_cost():
-    assert period_cost.read(LOG, 80)["ms_per_period"] == pytest.approx(period_cost.read(LOG, 40)["ms_per_period"] / 2)
+    assert period_cost.read(LOG, 40)["ms_per_period"] == pytest.approx(period_cost.read(LOG, 20)["ms_per_period"] / 2)
 
 
 @pytest.mark.parametrize("line", ["Transient analysis time", "Transient timepoints", "Transient iterations ="])
 def test_a_missing_figure_fails(line):
     text = "\n".join(row for row in LOG.split("\n") if not row.startswith(line))
     with pytest.raises(period_cost.CostError):
-        period_cost.read(text, 40)
+        period_cost.read(text, 20)
 
 
 def test_a_garbled_figure_fails():
     with pytest.raises(period_cost.CostError, match="unreadable"):
-        period_cost.read(LOG.replace("Transient analysis time = 22.1791", "Transient analysis time = 22.1x91"), 40)
+        period_cost.read(LOG.replace("Transient analysis time = 4.25631", "Transient analysis time = 4.2x631"), 20)
+
+
+def test_no_analysis_time_fails():
+    with pytest.raises(period_cost.CostError, match="no analysis time"):
+        period_cost.read(LOG.replace("Transient analysis time = 4.25631", "Transient analysis time = 0"), 20)
 
 
 def test_no_periods_and_an_unknown_corner_are_refused():
