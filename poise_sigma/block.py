@@ -34,12 +34,14 @@ class Block:
 
 def composite(name, ports, instances):
     """A subcircuit over other blocks' subcircuits, each written once: instances are (label, block, {port: net})."""
-    lines, seen = [], set()
+    lines, seen = [], {}
     for _, block, _ in instances:
         for definition in subcircuits(block.netlist):
             defined = definition.split()[1]
+            if defined in seen and seen[defined] != definition:
+                raise ValueError(f"two different subcircuits are named {defined}")
             if defined not in seen:
-                seen.add(defined)
+                seen[defined] = definition
                 lines.append(definition)
     body = [f".subckt {name} {' '.join(ports)}"]
     body += [f"X{label} {' '.join(nets[port] for port in block.ports)} {block.name}" for label, block, nets in instances]
@@ -52,6 +54,8 @@ def subcircuits(netlist):
     found, current = [], []
     for line in netlist.strip().split("\n"):
         if line.lower().startswith(".subckt"):
+            if current:
+                raise ValueError(f"{line.split()[1]} starts inside {current[0].split()[1]}")
             current = [line]
         elif current:
             current.append(line)
@@ -60,4 +64,6 @@ def subcircuits(netlist):
                 current = []
     if current:
         raise ValueError("a netlist ends inside a .subckt")
+    if not found:
+        raise ValueError("a netlist holds no .subckt")
     return found

@@ -33,6 +33,12 @@ class Part:
         return "p" if self.parameters["model"].startswith("pfet") else "n"
 
 
+def inverter(name, source, output, n_size, p_size):
+    """An inverter as two parts, {name}_n and {name}_p."""
+    return [Part(f"{name}_n", "device", n_size, dict(D=output, G=source, S="VSS", B="VSS")),
+            Part(f"{name}_p", "device", p_size, dict(D=output, G=source, S="VDD", B="VDD"))]
+
+
 @dataclasses.dataclass(eq=False)
 class Pin:
     """A point that a met4 stub joins to its net's trunk. layer is the metal at the point (met1, met2 or met4);

@@ -104,3 +104,19 @@ def test_vss_trunk_ends_on_the_substrate_ring(block):
     ring_metal = db.Region(ring.cell.begin_shapes_rec(layout.layer(*tech.MET1))).transformed(ring.trans)
     joined = metal.interacting(ring_metal)
     assert joined.area() > ring_metal.area()
+
+
+def test_netlists_that_cannot_be_split_fail():
+    with pytest.raises(ValueError, match="starts inside"):
+        subcircuits(".subckt a X\n.subckt b Y\n.ends\n.ends\n")
+    with pytest.raises(ValueError, match="no .subckt"):
+        subcircuits("R1 X 0 1k\n")
+
+
+def test_two_subcircuits_of_one_name_and_other_bodies_fail():
+    first = retimer.retimer()
+    other = copy.copy(first)
+    other.netlist = first.netlist.replace("w=1.26", "w=1.3", 1)
+    nets = {port: port for port in retimer.PORTS}
+    with pytest.raises(ValueError, match="two different subcircuits"):
+        composite("pair", retimer.PORTS, [("a", first, nets), ("b", other, nets)])

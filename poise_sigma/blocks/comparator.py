@@ -22,9 +22,8 @@ GATE_N = dict(model="nfet_01v8", w=0.84, l=0.15, fingers=1)
 GATE_P = dict(model="pfet_01v8", w=0.84, l=0.15, fingers=1)
 
 
-def inverter(name, source, output, n_size=BUFFER_N, p_size=BUFFER_P):
-    return [Part(f"{name}_n", "device", n_size, dict(D=output, G=source, S="VSS", B="VSS")),
-            Part(f"{name}_p", "device", p_size, dict(D=output, G=source, S="VDD", B="VDD"))]
+def inverter(name, source, output):
+    return route.inverter(name, source, output, BUFFER_N, BUFFER_P)
 
 
 def nand(name, first, second, output, stack):
@@ -65,13 +64,13 @@ def schematic(blocks):
 
 # Layout
 
-# The clock and the decision leave upwards, away from the loop's filter below.
-EXITS = {"INP": "down", "INN": "down", "VDD": "down", "VSS": "down", "CLK": "up", "Q": "up", "QB": "up"}
+# The clock and the decision leave upwards, away from the loop's filter below. QB drives nothing outside.
+EXITS = {"INP": "down", "INN": "down", "VDD": "down", "VSS": "down", "CLK": "up", "Q": "up"}
 
 
 def comparator(layout=None):
-    """Draw the comparator and write its subcircuit: a Block with ports INP INN CLK Q QB VDD VSS, each brought
-    out beyond the substrate ring on met4."""
+    """Draw the comparator and write its subcircuit: a Block with ports INP INN CLK Q QB VDD VSS, those of
+    EXITS brought out beyond the substrate ring on met4."""
     route.check_names(PARTS, NAME)
     layout = layout or db.Layout()
     layout.dbu = 0.001

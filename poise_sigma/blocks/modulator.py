@@ -147,27 +147,28 @@ def modulator(layout=None, table=None):
         left = xs[name] + box[0]
 
     # the channel's height from its track count, then the band above it
+    exits = {"comparator": comparator.EXITS, "retimer": retimer.EXITS}
+
+    def tab(name, band_y):
+        """Where the met3 tab under a MiM sheet meets its via3 and stub."""
+        sheet, plate = bbox(blocks[name]), box_nm(blocks[name].pins["BOT"][0])
+        return snap_down((sheet[0] + sheet[2]) // 2) + xs[name], plate[1] - TAB + band_y[name]
+
     def band_pins(band_y):
         found = []
         for name in ("comparator", "retimer"):
-            block = blocks[name]
-            for port, pads in block.pins.items():
-                x, y = centre(box_nm(pads[0]))
-                if block is blocks["comparator"] and port == "QB":
-                    continue
-                found.append((Pin(NETS[name][port], x + xs[name], y + band_y[name], tech.MET4), y > 0))
+            for port, leaving in exits[name].items():
+                x, y = centre(box_nm(blocks[name].pins[port][0]))
+                found.append((Pin(NETS[name][port], x + xs[name], y + band_y[name], tech.MET4), leaving == "up"))
         for name in ("loop_capacitors", "decoupling"):
             block = blocks[name]
             for port in block.ports:
-                box = box_nm(block.pins[port][0])
                 if port == "BOT":
-                    sheet = bbox(block)
-                    x = snap_down((sheet[0] + sheet[2]) // 2) + xs[name]
-                    y = box[1] - TAB + band_y[name]
-                    found.append((Pin("VSS", x, y, tech.MET4), False))
-                else:
-                    found.append((Pin(NETS[name][port], centre(box)[0] + xs[name], box[1] + band_y[name] + 200,
-                                      tech.MET4), False))
+                    found.append((Pin("VSS", *tab(name, band_y), tech.MET4), False))
+                    continue
+                box = box_nm(block.pins[port][0])
+                found.append((Pin(NETS[name][port], centre(box)[0] + xs[name], box[1] + band_y[name] + 200,
+                                  tech.MET4), False))
         return found
 
     ring_x = min(narrow_box[0], left) - RING
@@ -192,9 +193,7 @@ def modulator(layout=None, table=None):
         place(canvas, blocks[name], db.Trans(db.Vector(xs[name], band_y[name])))
     found = band_pins(band_y)
     for name in ("loop_capacitors", "decoupling"):
-        plate = box_nm(blocks[name].pins["BOT"][0])
-        x = snap_down((bbox(blocks[name])[0] + bbox(blocks[name])[2]) // 2) + xs[name]
-        y = plate[1] - TAB + band_y[name]
+        x, y = tab(name, band_y)
         canvas.box(tech.MET3, (x - 400, y - 400, x + 400, y + TAB + 400))
         canvas.box(tech.VIA3, centred(x, y, nm(tech.VIA3_SIZE)))
 

@@ -5,7 +5,7 @@ import klayout.db as db
 from .. import route, tech
 from ..block import Block, composite
 from ..primitives import mos
-from ..route import Part
+from ..route import Part, inverter
 from ..shapes import dbox
 
 NAME = "retimer"
@@ -14,10 +14,10 @@ PORTS = ["DECISION", "CLK", "FEEDBACK", "DOUT", "VDD", "VSS"]
 # sizes
 CLOCK_N = dict(model="nfet_01v8", w=0.42, l=0.15, fingers=1)
 CLOCK_P = dict(model="pfet_01v8", w=0.84, l=0.15, fingers=1)
-# The clocked devices are 0.5 um long: at ff_125 a 0.15 um one leaked the held node by 0.4 V in one half period.
 DATA_N = dict(model="nfet_01v8", w=0.42, l=0.15, fingers=1)
-GATED_N = dict(model="nfet_01v8", w=0.42, l=0.5, fingers=1)
 DATA_P = dict(model="pfet_01v8", w=1.26, l=0.15, fingers=1)
+# The clocked devices are 0.5 um long: at ff_125 a 0.15 um one leaked the held node by 0.4 V in one half period.
+GATED_N = dict(model="nfet_01v8", w=0.42, l=0.5, fingers=1)
 GATED_P = dict(model="pfet_01v8", w=1.26, l=0.5, fingers=1)
 PREDRIVE_N = dict(model="nfet_01v8", w=0.75, l=0.15, fingers=1)
 PREDRIVE_P = dict(model="pfet_01v8", w=1.5, l=0.15, fingers=1)
@@ -26,11 +26,6 @@ DRIVE_N = dict(model="nfet_01v8", w=2, l=0.15, fingers=2)
 DRIVE_P = dict(model="pfet_01v8", w=3, l=0.15, fingers=4)
 BUFFER_N = dict(model="nfet_01v8", w=0.42, l=0.15, fingers=1)
 BUFFER_P = dict(model="pfet_01v8", w=0.84, l=0.15, fingers=1)
-
-
-def inverter(name, source, output, n_size, p_size):
-    return [Part(f"{name}_n", "device", n_size, dict(D=output, G=source, S="VSS", B="VSS")),
-            Part(f"{name}_p", "device", p_size, dict(D=output, G=source, S="VDD", B="VDD"))]
 
 
 # The comparator's SR latch is the master: it changes only after the rising edge of CLK. The clocked
