@@ -32,14 +32,33 @@ def spread(tmp_path, changes):
     run = tmp_path / "run"
     found = ngspice.run(DECK, netlist, run)
     lines = supply_edges.measure(run)
-    return found, ngspice.figures("\n".join(lines))
+    return found, ngspice.figures("\n".join(lines)) | {"run": run}
 
 
-def test_retimed_feedback_edge_holds_its_time(tmp_path):
-    found, edges = spread(tmp_path, {})
+@pytest.fixture(scope="module")
+def retimed(tmp_path_factory):
+    return spread(tmp_path_factory.mktemp("retimed"), {})
+
+
+def test_retimed_feedback_edge_holds_its_time(retimed):
+    found, edges = retimed
     assert edges["feedback_edges"][0] >= 20
     assert edges["feedback_spread_ns"][0] < 0.5
     assert 5 < found["idd_ua"][0] < 40
+
+
+def test_dout_is_the_complement_of_feedback(retimed):
+    """Sampled 5 ns before each falling edge of CLK, where both have settled since the last one."""
+    columns = supply_edges.read(retimed[1]["run"] / supply_edges.RECORD)
+    times = columns["time"]
+    samples, index = 0, 0
+    for fall in supply_edges.crossings(columns, "clk", -1):
+        while times[index] < fall - 5e-9:
+            index += 1
+        half = columns["vdd"][index] / 2
+        assert (columns["dout"][index] > half) != (columns["feedback"][index] > half), f"at {times[index]:.4g} s"
+        samples += 1
+    assert samples == supply_edges.PERIODS
 
 
 @pytest.fixture(scope="module")

@@ -16,7 +16,7 @@ CLOCK_N = dict(model="nfet_01v8", w=0.42, l=0.15, fingers=1)
 CLOCK_P = dict(model="pfet_01v8", w=0.84, l=0.15, fingers=1)
 DATA_N = dict(model="nfet_01v8", w=0.42, l=0.15, fingers=1)
 DATA_P = dict(model="pfet_01v8", w=1.26, l=0.15, fingers=1)
-# The clocked devices are 0.5 um long: at ff_125 a 0.15 um one leaked the held node by 0.4 V in one half period.
+# The clocked devices are 0.5 um long: at ff_125 0.15 um ones let the held node drift 0.56 V in one half period.
 GATED_N = dict(model="nfet_01v8", w=0.42, l=0.5, fingers=1)
 GATED_P = dict(model="pfet_01v8", w=1.26, l=0.5, fingers=1)
 PREDRIVE_N = dict(model="nfet_01v8", w=0.75, l=0.15, fingers=1)
