@@ -123,8 +123,9 @@ laid out, or to the part that will build it.
        the divider would hold 16. The CI table is rebalanced from the measured cost, and it does not close on
        two cores.
      - The cost per period of the extracted modulator at tt_27 and ss_m40, both extractions, with and without
-       KLU, and the rebalanced CI table, in doc/modulator.rst ("Simulation cost"). In a 40-period probe at
-       tt_27 the 12 devices cost 82 ms of 167 ms per period against ideal resistors.
+       KLU, and the rebalanced CI table, in the modulator's notes ("Simulation cost", "CI table"). At tt_27 with
+       a 2 ns step limit the 12 devices cost about 86 of 154 ms per period, and a dummy as much as a working
+       segment.
    * - S2
      - The 32-word sndr record cannot tell a 10 dB loss from the scatter of two correct loops.
      - medium
@@ -134,7 +135,7 @@ laid out, or to the part that will build it.
    * - S3
      - The converter's start-up row "peak VOUT at most 1.8 V" cannot fail.
      - low
-     - Not built yet. The row becomes the start-up time to 0.8 V at 100 uA (doc/converter.rst).
+     - Not built yet. The row becomes the start-up time to 0.8 V at 100 uA (the converter's notes).
      - Not built yet (the converter's start-up bench).
    * - S4
      - A feedback driver after the SR latch moves each feedback edge with the latch's regeneration time, an
@@ -146,26 +147,27 @@ laid out, or to the part that will build it.
      - Our own row feedback_spread_ns (supply bench, at most 0.5 ns) passes at nine corners after extraction,
        0.009 to 0.294 ns. tests/test_retiming.py: with the driver after the latch the spread reads 1.6 ns at
        tt_27, which the row catches; the plan's "several nanoseconds" is not reached and that case is an
-       expected failure (doc/modulator.rst).
+       expected failure (the modulator's notes, "Supply and the feedback edge").
    * - S5
      - A 20-device flip-flop adds about 8 ms to every simulated period.
      - high
      - The retimer's flip-flop part is 6 transistors (the clock inverter and the clocked inverter), and the
        retimer with its pre-driver, driver and buffer 12.
-     - The cost per period of the whole extracted modulator with the retimer in place (doc/modulator.rst).
+     - The cost per period of the whole extracted modulator with the retimer in place (the modulator's notes,
+       "Simulation cost").
    * - S6
      - At the half-period loop delay the worst gain error sum comes to 1.8 to 2.0 % against the 2 % row.
      - medium
      - The sizing study draws Rfb 1 % longer than Rin and keeps the worst budget at 0.83 % over nine corners
-       (doc/sizing.rst). The driver's on-resistance is 174 and 309 Ohm at ss_m40, 0.09 % and 0.15 % of 200 kOhm,
-       inside the plan's 0.2 % (doc/modulator.rst).
+       ("Sizing of the loop"). The driver's on-resistance is 174 and 309 Ohm at ss_m40, 0.09 % and 0.15 % of
+       200 kOhm, inside the plan's 0.2 % (the modulator's notes, "Retimer").
      - Not built yet (the gain rows at nine corners and over 30 samples).
    * - S7
      - Text left behind by the retiming: a comparator bench loaded by the driver, and budgets and models at a
        delay of 0.1 period.
      - low
      - The comparator bench's Q is loaded by the retimer's input devices and QB by nothing, as in the modulator
-       (doc/comparator.rst). The sizing study's loop works at the half-period delay (doc/sizing.rst).
+       (the comparator's notes). The sizing study's loop works at the half-period delay ("Sizing of the loop").
      - The comparator row at nine corners with the retimer's load. The sndr bench's model gap is not built yet.
    * - S8
      - At ngspice's default trtol of 7 the extracted comparator takes wrong decisions in the loop.
@@ -173,4 +175,4 @@ laid out, or to the part that will build it.
      - The supply bench, the only loop bench so far, runs at ``.option trtol=1``. Its settings were checked
        once against a step limit and reltol ten times finer at tt_27.
      - At tt_27 the finer run gives 17.12 uA against the bench's 17.03 uA and the same feedback spread to
-       0.001 ns (doc/modulator.rst). The gain and sndr benches will each need their own check.
+       0.001 ns (the modulator's notes). The gain and sndr benches will each need their own check.

@@ -11,8 +11,8 @@ buffer drives DOUT with the opposite level, so that DOUT's density is VIN/VDD. V
 matched 1 MOhm resistors with a MiM decoupling capacitor.
 
 Every part is drawn by our own code (poise_sigma/blocks/modulator.py) from the primitives and two blocks, the
-comparator (doc/comparator.rst) and the retimer below. The values are the sizing study's
-(poise_sigma/sizing/values.toml, doc/sizing.rst), which the generator reads.
+comparator (see its own notes) and the retimer below. The values are those of "Sizing of the loop", which the
+generator reads from poise_sigma/sizing/values.toml.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,7 @@ Parts
      - 1.25 pF, 5 pF
      - one common-centroid MiM array of 2 x 5 units of 17.5 um (2 for C1, 8 for C2)
    * - VCM decoupling
-     - 2 pF
+     - 2 pF (1.87 pF at tt_27)
      - a MiM array of 1 x 3 units of 17.5 um
    * - comparator
      -
@@ -112,21 +112,27 @@ so that the decimator's load never touches the feedback edge.
      - 0.42/0.15
      - 0.84/0.15
 
-The retimer has 12 transistors, against the 20 of the transmission-gate flip-flop that the plan's probe timed.
-The held node is dynamic for the half period while CLK is high. With 0.15 um clocked devices it leaked by 0.4 V
-in that half period at ff_125 in a schematic probe, so both clocked devices are 0.5 um long, which held the drift
-under 0.1 V at every corner. The PMOS side is wider so that the feedback edge comes at the same delay after
-the clock for a rising and a falling FEEDBACK. In the same probe (the retimer's schematic with Rfb and 0.15 pF at
-FEEDBACK, a data pattern 3 ns after each rising edge) the delay from the falling edge of CLK to FEEDBACK was 0.31
-to 0.49 ns, and its spread over rising and falling edges at most 0.07 ns at any of the nine corners.
+The retimer has 12 transistors (16 devices for ngspice, since the driver is drawn in fingers), against the 20
+of the transmission-gate flip-flop that the plan's probe timed. The held node is dynamic for the half period
+while CLK is high, so both clocked devices are 0.5 um long to cut their leakage. The PMOS side is wider so that
+the feedback edge comes at about the same delay after the clock for a rising and a falling FEEDBACK.
+
+``python benches/retimer_timing.py`` runs the retimer's schematic alone at the nine corners, with Rfb to 0.9 V
+and 0.15 pF at FEEDBACK, 10 fF at DOUT and a new decision 3 ns after each rising edge. At commit 0105397 the
+delay from the falling edge of CLK to FEEDBACK was 0.375 to 0.552 ns, its spread over rising and falling edges
+at most 0.060 ns at one corner (tt_m40), and the held node moved by at most 0.097 V while CLK was high
+(tt_125, ss_125, ff_125). The same script on a copy of the netlist with 0.15 um clocked devices (``sed
+'s/ l=0\.5$/ l=0.15/'``) let the held node drift 0.557 V at ff_125.
 
 The driver's on-resistance is in series with Rfb, and the plan allows it +0.2 % of gain error against 200 kOhm,
-which is 400 Ohm. At ss_m40 ngspice gives 174 Ohm for the NMOS (two 2 um fingers) and 309 Ohm for the PMOS
-(four 3 um fingers) at 10 mV across them, 0.09 % and 0.15 % of 200 kOhm. By hand from the kit's model card at
-ss_m40 (BSIM4 bins nshort_model.32 and pshort_model.24: u0 with its ute at -40 C, the mobility degradation of ua
-and ub, toxe, lint, wint, rdsw, and the threshold of the operating point), the channel and series resistances
-come to 142 Ohm and 244 Ohm, 18 % and 21 % under ngspice's figures. The rest is the series resistance that the
-kit's device adds around the BSIM4 core, and it leaves both inside 400 Ohm.
+which is 400 Ohm. ``python benches/driver_resistance.py ss_m40`` (commit 0105397) gives 174 Ohm for the NMOS
+(two 2 um fingers) and 309 Ohm for the PMOS (four 3 um fingers) with 10 mV across them, 0.09 % and 0.15 % of
+200 kOhm. The same script works the figure by hand from the bin of the kit's model card that ngspice picks
+(u0 with its ute at -40 C, the mobility degradation of ua and ub, toxe, lint, wint, rdsw, and the threshold at
+the operating point) and gets 142 Ohm and 244 Ohm, 18 % and 21 % under ngspice. For the NMOS the hand channel
+figure agrees within 1 % with 1/gds of the BSIM4 device that ngspice prints, so the gap lies between the
+device's own conductance and the current at its terminals, and we have not traced it. Both figures stay inside
+400 Ohm. At ss_125, the worst corner for the NMOS, the script gives 288 Ohm and 320 Ohm.
 
 Layout
 ------
@@ -145,11 +151,18 @@ upwards into a second channel above the band, which carries CLK, DECISION and DO
 and Y. The MiM arrays' bottom plates reach the channel's VSS trunk through a met3 tab under each sheet, and a
 substrate ring surrounds the whole block.
 
-In the extracted netlist (capacitance only), X couples 0.002 fF to CLK and Y 0.06 fF to CLK, 0.06 fF to DECISION
-and 0.22 fF to FEEDBACK. X couples 3.1 fF to FEEDBACK, most of it where Rfb's head sits beside X's heads in the
-interdigitated pair. That coupling carries the derivative of the feedback waveform into X, a charge of the
-opposite sign at each edge, so it adds no charge over a period and moves the in-band feedback by about
-2 pi x 20 kHz x 3.1 fF x 200 kOhm, under 1e-4 of the signal.
+In the netlist of ``signoff extract signoff/modulator.toml modulator`` (capacitance only, commit 478378a),
+summing the coupling capacitors between two nets, X couples 0.002 fF to CLK, and Y 0.06 fF to CLK, 0.06 fF to
+DECISION and 0.22 fF to FEEDBACK. X couples 3.1 fF to FEEDBACK, the largest coupling of a loop node; we have not
+traced where along the two nets it lies. That coupling carries the derivative of the feedback waveform into X,
+a charge of opposite sign at each edge, so it adds no charge over a period and moves the in-band feedback by
+about 2 pi x 20 kHz x 3.1 fF x 200 kOhm, under 1e-4 of the signal.
+
+DECISION runs beside CLK across the top channel. In the same netlist it carries about 51 fF, of which 16.6 fF
+couples to CLK, against the 1.9 fF of the retimer's input devices that the comparator's bench puts on Q. In a run of the comparator's bench by hand with those
+capacitors added (commit 8377ca7), the 1 mV decision took 5.14 and 4.77 ns at tt_27 and 6.45 and 5.79 ns
+at ss_125 (rising and falling Q), inside the 10 ns row but about 0.5 ns longer than the bench reports. A
+shield or a wider gap between the two trunks would cut it.
 
 .. list-table:: Area, from the placed cells' boxes at commit 8624dd1
    :header-rows: 1
@@ -263,9 +276,12 @@ operating point from gmin stepping (``.option noopiter``).
 
 Both rows pass at every corner, the supply with 17.6 uA of margin at ff_125 against 40 uA. At mid-scale the
 loop settles into a limit cycle of 13 to 14 periods (runs of six or seven equal bits), so only about 40 of the
-256 periods hold a feedback edge. The sizing study's numpy loop at the same values and the comparator's -12.5 mV
-trip point gives the same kind of cycle, 10 to 12 periods long (47 edges in 256 periods), with the idle tone
-near 1.5 MHz, far above the band.
+256 periods hold a feedback edge, and the idle tone lies near 1.5 MHz, far above the band. The sizing study's
+numpy loop (poise_sigma.sizing.loop.simulate at the chosen values with the divider and the decoupling, VIN at
+0.9 V, 300 periods from mid-scale, the last 256 counted) gives the same kind of cycle, 10 to 12 periods long,
+with 47 edges for a trip point of -12.5 mV and 51 edges for none. The modulator's schematic behaves otherwise:
+in tests/test_retiming.py it toggles in about every other period (125 edges in 256 periods at tt_27). We have not
+found what the extraction adds that lengthens the cycle so much beyond the schematic's.
 
 At tt_27 with wire resistance (``signoff sim`` on a copy of the configuration with ``parasitics = "rc"`` for the
 modulator, commit 17cb2e9) the bench gives 16.65 uA and 0.123 ns, against 17.03 uA and 0.140 ns with capacitance
@@ -289,26 +305,29 @@ At tt_27 the supply is set beside a hand sum of its parts:
      - 0.90
      - 1.8 V / 2 MOhm
    * - comparator
-     - 12.1
-     - its own bench's mean supply at tt_27 (doc/comparator.rst)
+     - 12.36
+     - its own bench's mean supply at tt_27, with the retimer's input as its load (the comparator's notes,
+       "Results")
    * - feedback driver switching
-     - 0.41
-     - 150 fF x 1.8 V x 1.52 MHz: half of one Rfb segment's body capacitance (88 fF) at FEEDBACK, half of that
-       again at the middle of Rfb, 18 fF of extracted wiring at FEEDBACK, and 19.5 rising edges in 12.8 us
+     - 0.53
+     - 194 fF x 1.8 V x 1.52 MHz: the kit puts half of each Rfb segment's body capacitance at either end, so
+       88 fF at FEEDBACK swinging 1.8 V and 176 fF at the middle of Rfb swinging about half of that, 18 fF of
+       extracted wiring at FEEDBACK, and 19.5 rising edges in 12.8 us
    * - sum
-     - 15.6
+     - 16.01
      -
 
-The bench's 17.03 uA lies 9 % above the sum, inside the 25 % asked for. The rest is the retimer's own switching
+The bench's 17.03 uA lies 6 % above the sum, inside the 25 % asked for. The rest is the retimer's own switching
 (its clock inverter toggles every period) and the comparator's current in the loop's own sequence of decisions,
 which differs from its bench's.
 
 tests/test_retiming.py runs the bench on the modulator's schematic at tt_27, retimed and with the retimer's two
 clocked devices held on, so that the driver follows the SR latch directly. Retimed, the spread stays under
-0.5 ns. With the driver after the latch it reads 1.6 ns, which the 0.5 ns row catches. The plan expected several
-nanoseconds, and the case that asks for more than 2 ns is kept as an expected failure: in the mid-scale limit
-cycle most decisions see millivolts at Y, so the latch's regeneration time moves less than it would for inputs
-near the threshold.
+0.5 ns (0.036 ns, with 125 feedback edges in 256 periods). With the driver after the latch it reads 1.6 ns
+(88 edges), which the 0.5 ns row catches. The plan expected several nanoseconds, and the case that asks for more
+than 2 ns is kept as an expected failure. We have not measured the spread of Y at the decisions, which sets how
+far the regeneration time can move. The same test checks, 5 ns before every falling edge of the window, that
+DOUT is the complement of FEEDBACK.
 
 Simulation cost
 ---------------
@@ -317,7 +336,7 @@ The cost of one clock period is the transient analysis time that ngspice's rusag
 periods run: benches/period_cost.py runs the supply bench's loop (VIN at VDD/2, trtol 1, 0.5 ns step limit) for
 100 periods on one core, on the extracted modulator with every resistor segment, dummy and the retimer in place.
 
-.. list-table:: Cost of one period, extracted modulator at commit 478378a, 100 periods, 0.5 ns step limit
+.. list-table:: Cost of one period, 100 periods, 0.5 ns step limit
    :header-rows: 1
 
    * - Extraction
@@ -328,22 +347,22 @@ periods run: benches/period_cost.py runs the supply bench's loop (VIN at VDD/2, 
    * - capacitance only
      - tt_27
      - KLU
-     - 247 and 279 (two runs)
+     - 224 (191 to 260)
      - 178
    * - capacitance only
      - tt_27
      - Sparse
-     - 240
-     - 178
+     - 235 (204 to 280)
+     - 179
    * - capacitance only
      - ss_m40
      - KLU
-     - 242
-     - 177
+     - 193 (190 to 245)
+     - 176
    * - capacitance only
      - ss_m40
      - Sparse
-     - 229
+     - 214 (205 to 235)
      - 177
    * - wire resistance
      - tt_27
@@ -367,18 +386,21 @@ periods run: benches/period_cost.py runs the supply bench's loop (VIN at VDD/2, 
      - 159
 
 Each figure is ``python benches/period_cost.py NETLIST CORNER FOLDER --periods 100 [--klu]`` on the netlist of
-``signoff extract`` (capacitance only as configured, and with ``parasitics = "rc"`` for the modulator in a copy
-of the configuration). The capacitance-only runs ran one at a time, the wire-resistance runs two at a time, on
-the shared eight-core machine with a load average of 2 to 4, and the two runs of one setting at tt_27 differ by
-13 %, which is the scatter to allow for. With capacitance only the matrix has 347 equations and KLU gains
-nothing; with wire resistance KLU halves the cost.
+``signoff extract``, capacitance only as configured, or with ``parasitics = "rc"`` for the modulator in a copy of
+the configuration. The capacitance-only figures are the median of three runs at commit df2d247, each run alone,
+with the range in parentheses. The wire-resistance figures are single runs at commit 478378a, two at a time. The
+machine is shared, and one setting scattered by up to 37 % from run to run, so a difference under about a third
+means little. With capacitance only the matrix has 347 equations and KLU gains nothing; with wire resistance KLU
+nearly halves the cost.
 
-Two more runs at tt_27 with KLU and a 2 ns step limit show where the time goes: 169 ms per period (114 time
-points) with the kit's resistors, and 64 ms with the 12 xhigh_po devices replaced by ideal resistors (the
-dummies dropped). The resistors are about 105 ms of every period, nearly 9 ms per device, against the 2.8 ms
-per segment of the plan's probe, which took 83 time points per period. The comparator, the retimer and the
-wiring are the other 64 ms. A check of the figures against the wall clock: the supply bench's 300 periods at
-tt_27 took 74 s of ngspice's elapsed time when it ran alone, about 250 ms per period with the model loading.
+Three more settings at tt_27, with KLU and a 2 ns step limit, show where the time goes (median of five runs
+each, taken in turn at commit df2d247, about 114 time points per period): 154 ms per period with every device,
+124 ms with the four dummies taken out of the netlist, and 68 ms with all 12 xhigh_po devices replaced by ideal
+resistors and the dummies dropped. The resistors are about 86 ms of every period: about 7 ms for each of the
+eight working segments and 7.5 ms for each dummy, which costs as much as a working segment. The plan's probe
+found 2.8 ms per segment at 83 time points per period. The comparator, the retimer and the wiring are the other
+68 ms. A check of the figures against the wall clock: the supply bench's 300 periods at tt_27 took 74 s of
+ngspice's elapsed time in its first run, 247 ms per period with the model loading.
 
 CI table
 --------
@@ -394,34 +416,42 @@ above, it reads:
    * - Runs in one CI signoff
      - Clock periods each
      - Periods
-     - Core-minutes at 169 ms per period
+     - Core-minutes at 154 ms
+     - Core-minutes at 224 ms
    * - sndr, 9 corners
      - 40 x 128 = 5,120
      - 46,080
-     - 130
+     - 118
+     - 172
    * - gain, 9 corners, 30 Monte Carlo samples and the 9 runs of the Rfb fault
      - 2 x 766 = 1,532
      - 73,536
-     - 207
+     - 189
+     - 275
    * - linearity, 3 corners
      - 5 x 766 = 3,830
      - 11,490
-     - 32
+     - 30
+     - 43
    * - supply, 9 corners
      - 300
      - 2,700
-     - 11 (at the supply bench's 0.5 ns step limit)
+     -
+     - 10
    * - all
      -
      - 133,806
-     - 380
+     -
+     - 500
 
-The table does not close on two cores. The loop benches alone would take about 190 minutes of a two-core
-machine, against 60 minutes for the whole of CI. The sndr bench alone takes 130 core-minutes, before the
-d_cosim decimator adds its own cost. No record was cut below its statistics to make it fit. The levers left are
-the cost of a period (the resistors are 62 % of it at tt_27, each working segment of Rin, Rfb and R2 is worth
-about 12 ms, and the comparator's extracted devices most of the rest) and the step limit of each bench, which
-its own check against finer settings must allow.
+The cost per period is 154 ms at a 2 ns step limit and 224 ms at the supply bench's 0.5 ns, with capacitance
+only and KLU at tt_27. No loop bench has been checked at 2 ns yet, and the plan warns that a coarse step can hide
+comparator memory, so the 0.5 ns column is the one that holds until each bench's own check allows more. Either
+way the table does not close on two cores. At 224 ms the loop benches alone would take about 250 minutes of a
+two-core machine, and at 154 ms about 175 minutes, against 60 minutes for the whole of CI. The sndr bench alone
+takes 118 to 172 core-minutes, before the d_cosim decimator adds its own cost. No record was cut below its
+statistics to make it fit. The levers left are the cost of a period, where the 12 xhigh_po devices take over half
+and the comparator's extracted devices most of the rest, and the step limit of each bench.
 
 The supply bench is the only loop bench in CI so far. In ``signoff run signoff/modulator.toml`` at commit
 17cb2e9, its nine runs took 76 to 114 s each by ngspice's own clock, run side by side with the comparator's
