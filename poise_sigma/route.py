@@ -153,9 +153,9 @@ def spans_of(pins):
     return spans
 
 
-def route(canvas, pins, channel_bottom, ends=(None, None)):
+def route(canvas, pins, channel_bottom, ends=(None, None), pitch=TRACK):
     """Join each net's pins by met4 stubs to one met3 trunk in the channel: ({net: trunk box}, tracks used,
-    {net: exit pad}). ends are the heights where exits down and up stop."""
+    {net: exit pad}). ends are the heights where exits down and up stop; pitch is the track pitch."""
     by_net = {}
     for pin in pins:
         by_net.setdefault(pin.net, []).append(pin)
@@ -163,7 +163,7 @@ def route(canvas, pins, channel_bottom, ends=(None, None)):
     placed = tracks(spans)
     trunks, stubs, pads = {}, [], {}
     for net, found in by_net.items():
-        y = channel_bottom + TRUNK // 2 + placed[net] * TRACK
+        y = channel_bottom + TRUNK // 2 + placed[net] * pitch
         low, high = spans[net]
         trunks[net] = (low - OVERHANG, y - TRUNK // 2, high + OVERHANG, y + TRUNK // 2)
         canvas.box(tech.MET3, trunks[net])

@@ -204,7 +204,8 @@ def modulator(layout=None, table=None):
     upper = [pin for pin, upper in found if upper]
     band_top = max(bbox(blocks[name])[3] + band_y[name] for name in xs)
     upper_bottom = band_top + CLEAR + route.CHANNEL
-    upper_trunks, _, _ = route.route(canvas, upper, upper_bottom)
+    # CLK and DECISION run side by side across the band, so their tracks are three pitches apart.
+    upper_trunks, _, _ = route.route(canvas, upper, upper_bottom, pitch=3 * route.TRACK)
     trunks.update(upper_trunks)
 
     # substrate ring round everything
