@@ -264,6 +264,16 @@ given under Bench, so they moved with changes since commit 712465a and not with 
      - 16.0
      - 13.5
 
+The comparator's ports leave its rings on met4 stubs, and the stubs of INP and INN run down across the trunks of
+the two latch nodes in its channel. In a trial that moved those two stubs clear of every signal trunk
+(route.py at commit 838618c with the exits moved sideways, not kept), ``signoff sim signoff/modulator.toml
+comparator -j 4`` gave trip points of -9.2 to -12.7 mV, and at tt_125 and ff_125 the 1 mV decision with Q
+rising, after 100 mV the other way, did not come within the cycle (52.9 and 52.5 ns, the bench's end of the
+cycle). The other seven corners resolved in 3.9 to 7.0 ns. So the previous decision leaves a memory of about
+1 mV at 125 C, and whether the row holds there depends on a fraction of a femtofarad of wiring. The same miss
+shows in the planted fault's run at ff_125 below. We kept the layout whose figures are in the table; the memory
+itself is not found yet and stays open.
+
 Planted fault
 -------------
 

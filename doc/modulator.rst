@@ -151,20 +151,22 @@ upwards into a second channel above the band, which carries CLK, DECISION and DO
 and Y. The MiM arrays' bottom plates reach the channel's VSS trunk through a met3 tab under each sheet, and a
 substrate ring surrounds the whole block.
 
-In the netlist of ``signoff extract signoff/modulator.toml modulator`` (capacitance only, commit 478378a),
+In the netlist of ``signoff extract signoff/modulator.toml modulator`` (capacitance only, commit 838618c),
 summing the coupling capacitors between two nets, X couples 0.002 fF to CLK, and Y 0.06 fF to CLK, 0.06 fF to
 DECISION and 0.22 fF to FEEDBACK. X couples 3.1 fF to FEEDBACK, the largest coupling of a loop node; we have not
 traced where along the two nets it lies. That coupling carries the derivative of the feedback waveform into X,
 a charge of opposite sign at each edge, so it adds no charge over a period and moves the in-band feedback by
 about 2 pi x 20 kHz x 3.1 fF x 200 kOhm, under 1e-4 of the signal.
 
-DECISION runs beside CLK across the top channel. In the same netlist it carries about 51 fF, of which 16.6 fF
-couples to CLK, against the 1.9 fF of the retimer's input devices that the comparator's bench puts on Q. In a run of the comparator's bench by hand with those
-capacitors added (commit 8377ca7), the 1 mV decision took 5.14 and 4.77 ns at tt_27 and 6.45 and 5.79 ns
-at ss_125 (rising and falling Q), inside the 10 ns row but about 0.5 ns longer than the bench reports. A
-shield or a wider gap between the two trunks would cut it.
+DECISION runs beside CLK across the top channel, so their trunks there are three track pitches apart. At
+commit 478378a, with the two on neighbouring tracks, DECISION carried about 51 fF, of which 16.6 fF coupled to
+CLK, against the 1.9 fF of the retimer's input devices that the comparator's bench puts on Q. In a run of the
+comparator's bench by hand with those capacitors added (commit 8377ca7), the 1 mV decision took 5.14 and 4.77 ns
+at tt_27 and 6.45 and 5.79 ns at ss_125 (rising and falling Q), inside the 10 ns row but about 0.45 ns longer
+than the bench reports. With the wider pitch, DECISION carries 43 fF and couples 6.7 fF to CLK, and the bench
+has not been run with that load.
 
-.. list-table:: Area, from the placed cells' boxes at commit 8624dd1
+.. list-table:: Area, from the placed cells' boxes at commit 838618c
    :header-rows: 1
 
    * - Part
@@ -190,10 +192,10 @@ shield or a wider gap between the two trunks would cut it.
      - 935
    * - channels, spacing and the substrate ring
      -
-     - 16,968
+     - 17,482
    * - modulator (signoff's modulator.area_um2)
-     - 367.3 x 102.6
-     - 37,674
+     - 367.3 x 104.0
+     - 38,188
 
 The area row's limit is 60,000 um2. The block is not packed tight: the left end above the Rin/Rfb row and below
 the band is empty.
