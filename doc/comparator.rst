@@ -93,7 +93,7 @@ decision now takes 6.0 ns, and the 10 ns row has 40 % of margin at every corner.
 The contention current is the price. It is 13.5 uA while a decision is held at ff_125 (4.5 uA per um of
 input width), so the comparator averages 16.0 uA there over the bench's sequence of decisions. The plan's
 budget of 4 uA per um was set for L = 4 um. The supply row of 40 uA still has room: the modulator's supply
-bench reads 22.4 uA at ff_125 with the comparator, Rfb, the VCM divider and the retimer together (see the
+bench reads 22.3 uA at ff_125 with the comparator, Rfb, the VCM divider and the retimer together (see the
 modulator's notes, "Supply and the feedback edge").
 
 The gate of each input device is 6 um2, about 50 fF. Its charge moves with the tail node at every edge and

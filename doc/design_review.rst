@@ -145,7 +145,7 @@ laid out, or to the part that will build it.
        clocked inverter passes the decision while CLK is low and holds it while CLK is high, and the driver and
        the DOUT buffer follow it.
      - Our own row feedback_spread_ns (supply bench, at most 0.5 ns) passes at nine corners after extraction,
-       0.009 to 0.294 ns. tests/test_retiming.py: with the driver after the latch the spread reads 1.6 ns at
+       0.016 to 0.302 ns. tests/test_retiming.py: with the driver after the latch the spread reads 1.6 ns at
        tt_27, which the row catches; the plan's "several nanoseconds" is not reached and that case is an
        expected failure (the modulator's notes, "Supply and the feedback edge").
    * - S5

@@ -217,7 +217,7 @@ Planted faults
      - drc of the modulator
 
 Each junction of a stub and a trunk has one via3, so the clock fault removes the whole via array at that point.
-Both faults were caught in ``signoff run signoff/modulator.toml`` at commit 17cb2e9 (faults: 5 of 5 items
+Both faults were caught in ``signoff run signoff/modulator.toml`` at commit 838618c (faults: 5 of 5 items
 passed, with the comparator's three).
 
 Supply and the feedback edge
@@ -232,7 +232,7 @@ the number of periods with an edge (supply.feedback_edges). The first Newton att
 overflows the xhigh_po model's body expression, an ngspice error that voids the run, so the deck starts the
 operating point from gmin stepping (``.option noopiter``).
 
-.. list-table:: From ``signoff run signoff/modulator.toml`` at commit 17cb2e9, capacitance-only extraction
+.. list-table:: From ``signoff run signoff/modulator.toml`` at commit 838618c, capacitance-only extraction
    :header-rows: 1
 
    * - Corner
@@ -240,43 +240,43 @@ operating point from gmin stepping (``.option noopiter``).
      - feedback_spread_ns
      - feedback edges in 256 periods
    * - tt_m40
-     - 16.10
-     - 0.294
-     - 40
+     - 16.02
+     - 0.302
+     - 39
    * - tt_27
-     - 17.03
-     - 0.140
+     - 16.98
+     - 0.147
      - 39
    * - tt_125
-     - 18.51
-     - 0.056
-     - 37
+     - 18.52
+     - 0.047
+     - 38
    * - ss_m40
-     - 14.07
-     - 0.268
+     - 13.99
+     - 0.280
      - 33
    * - ss_27
-     - 14.87
-     - 0.077
+     - 14.84
+     - 0.088
      - 33
    * - ss_125
-     - 16.07
-     - 0.172
-     - 31
+     - 16.13
+     - 0.161
+     - 33
    * - ff_m40
-     - 18.65
-     - 0.280
+     - 18.61
+     - 0.286
      - 46
    * - ff_27
-     - 19.61
-     - 0.158
+     - 19.54
+     - 0.163
      - 46
    * - ff_125
-     - 22.43
-     - 0.009
+     - 22.33
+     - 0.016
      - 47
 
-Both rows pass at every corner, the supply with 17.6 uA of margin at ff_125 against 40 uA. At mid-scale the
+Both rows pass at every corner, the supply with 17.7 uA of margin at ff_125 against 40 uA. At mid-scale the
 loop settles into a limit cycle of 13 to 14 periods (runs of six or seven equal bits), so only about 40 of the
 256 periods hold a feedback edge, and the idle tone lies near 1.5 MHz, far above the band. The sizing study's
 numpy loop (poise_sigma.sizing.loop.simulate at the chosen values with the divider and the decoupling, VIN at
@@ -285,13 +285,14 @@ with 47 edges for a trip point of -12.5 mV and 51 edges for none. The modulator'
 in tests/test_retiming.py it toggles in about every other period (125 edges in 256 periods at tt_27). We have not
 found what the extraction adds that lengthens the cycle so much beyond the schematic's.
 
-At tt_27 with wire resistance (``signoff sim`` on a copy of the configuration with ``parasitics = "rc"`` for the
-modulator, commit 17cb2e9) the bench gives 16.65 uA and 0.123 ns, against 17.03 uA and 0.140 ns with capacitance
-only. With a step limit of 0.05 ns and reltol 1e-4, ten times finer, at tt_27 (the deck of the signoff run above,
+The runs below were made at commit 17cb2e9, whose layout had the top channel's tracks at one pitch and the VSS
+trunk short of the substrate ring; there the signoff run gave 17.03 uA and 0.140 ns at tt_27. At tt_27 with wire
+resistance (``signoff sim`` on a copy of the configuration with ``parasitics = "rc"`` for the modulator) the
+bench gives 16.65 uA and 0.123 ns, against those 17.03 uA and 0.140 ns with capacitance only. With a step limit of 0.05 ns and reltol 1e-4, ten times finer, at tt_27 (the deck of the signoff run above,
 run by hand) it gives 17.12 uA, 0.141 ns and the same 39 edges, so the bench's settings move the supply by 0.5 %
 and the spread by 0.001 ns.
 
-At tt_27 the supply is set beside a hand sum of its parts:
+At tt_27 the supply of the run at commit 17cb2e9 is set beside a hand sum of its parts:
 
 .. list-table::
    :header-rows: 1
@@ -456,5 +457,11 @@ statistics to make it fit. The levers left are the cost of a period, where the 1
 and the comparator's extracted devices most of the rest, and the step limit of each bench.
 
 The supply bench is the only loop bench in CI so far. In ``signoff run signoff/modulator.toml`` at commit
-17cb2e9, its nine runs took 76 to 114 s each by ngspice's own clock, run side by side with the comparator's
-runs on the eight-core machine.
+838618c, its nine runs took 67 to 99 s each by ngspice's own clock, run side by side with the comparator's
+runs on six cores of the eight-core machine.
+
+The whole of ``.ci/run`` in a fresh clone at commit fd1657b, pinned to two cores with ``taskset -c 0,1`` and an
+empty HOME, took 1,684 s (28 minutes) of wall time. That covered the virtual environment, the build, signoff's
+extraction, 1,054 unit tests in 895 s, ``signoff run signoff/primitives.toml`` (SIGNOFF PASS) and ``signoff run
+signoff/modulator.toml`` (SIGNOFF OPEN, with only the rows of signoff/pending failing), whose spec check with the
+nine supply runs took 407 s. Other work ran on the machine's other cores meanwhile.
