@@ -1,5 +1,5 @@
-"""The period-cost reader, on the log of benches/period_cost.py run on the extracted modulator (20 periods at
-tt_27 with KLU)."""
+"""The period-cost reader, on the rusage lines that ngspice printed for benches/period_cost.py on the extracted
+modulator (20 periods at tt_27 with KLU), written out here with their neighbours of like names."""
 
 import importlib.util
 from pathlib import Path
@@ -7,7 +7,15 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-LOG = (ROOT / "tests" / "fixtures" / "period_cost.log").read_text()
+LOG = """Total elapsed time (seconds) = 4.694 
+Total iterations = 10061
+Transient iterations = 9980
+Transient timepoints = 3533
+Total analysis time (seconds) = 4.28699
+Transient analysis time = 4.25631
+Transient load time = 3.00271
+Transient iterations for the last time point = 0
+"""
 spec = importlib.util.spec_from_file_location("period_cost", ROOT / "benches" / "period_cost.py")
 period_cost = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(period_cost)
