@@ -11,6 +11,9 @@ from poise_sigma import ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 50
+RISE_NS = 35
+PHASE_NS = 5
+POINTS_RECORD = "time_points.txt"
 CORNERS = {corner.name: corner for corner in ngspice.corners(ROOT / "signoff" / "modulator.limits.toml")}
 ANALYSIS = re.compile(r"^Transient analysis time = *(\S+)\s*$", re.M)
 POINTS = re.compile(r"^Transient timepoints = *(\S+)\s*$", re.M)
@@ -22,7 +25,7 @@ class CostError(RuntimeError):
 
 
 def deck(netlist, corner, periods, klu, step_limit_ns):
-    """The supply bench's loop at mid-scale for a number of periods, with rusage at the end."""
+    """The supply bench's loop at mid-scale for a number of periods, with CLK's time points and rusage at the end."""
     if periods < 1:
         raise CostError(f"periods = {periods}; a cost needs at least one period")
     if corner not in CORNERS:
@@ -30,14 +33,60 @@ def deck(netlist, corner, periods, klu, step_limit_ns):
     lines = ["* cost of one clock period of the modulator", CORNERS[corner].header(),
              f".include {Path(netlist).resolve()}",
              "VDD vdd 0 1.8", "VSS vss 0 0", "VIN vin 0 0.9",
-             f"VCLK clk 0 PULSE(0 1.8 35n 100p 100p 24.9n {PERIOD_NS}n)",
+             f"VCLK clk 0 PULSE(0 1.8 {RISE_NS:g}n 100p 100p 24.9n {PERIOD_NS}n)",
              "XDUT vin clk dout vcm vdd vss modulator",
              ".ic v(xdut.x)=0.9 v(xdut.y)=0.9 v(vcm)=0.9",
              ".option trtol=1", ".option noopiter"]
     if klu:
         lines.append(".option klu")
-    lines += [".control", f"tran 0.1n {periods * PERIOD_NS}n 0 {step_limit_ns}n", "rusage all", ".endc", ".end", ""]
+    lines += [".control", "save v(clk) v(dout)", f"tran 0.1n {periods * PERIOD_NS}n 0 {step_limit_ns}n",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {POINTS_RECORD} v(clk)",
+              "rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def phases(times):
+    """Accepted time points per period in the 5 ns after the rising edge, the 5 ns after the falling edge, and the rest.
+
+    Only whole periods count, each from its rising edge; the time before the first rising edge is left out."""
+    if len(times) < 2:
+        raise CostError(f"the record holds {len(times)} time points")
+    whole = int((times[-1] * 1e9 - RISE_NS) // PERIOD_NS)
+    if whole < 1:
+        raise CostError("the record holds no whole period after the first rising edge")
+    found = {"after_rise": 0, "after_fall": 0, "rest": 0}
+    for time in times:
+        since = time * 1e9 - RISE_NS
+        if not 0 <= since < whole * PERIOD_NS:
+            continue
+        offset = since % PERIOD_NS
+        if offset < PHASE_NS:
+            found["after_rise"] += 1
+        elif PERIOD_NS / 2 <= offset < PERIOD_NS / 2 + PHASE_NS:
+            found["after_fall"] += 1
+        else:
+            found["rest"] += 1
+    return {name: count / whole for name, count in found.items()}
+
+
+def read_points(path):
+    """Times of the record that the deck writes; a missing, empty or garbled record raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise CostError(f"{path} is missing")
+    lines = path.read_text().strip("\n").split("\n")
+    if lines[0].split() != ["time", "v(clk)"]:
+        raise CostError(f"{path} names the columns {lines[0]!r}, not 'time v(clk)'")
+    times = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        try:
+            if len(words) != 2:
+                raise ValueError
+            times.append(float(words[0]))
+        except ValueError:
+            raise CostError(f"{path} line {number} is not a time and a value: {line!r}") from None
+    return times
 
 
 def read(log, periods):
@@ -64,11 +113,13 @@ def main(arguments):
     parser.add_argument("folder", help="run folder of its own")
     parser.add_argument("--periods", type=int, default=200)
     parser.add_argument("--klu", action="store_true")
-    parser.add_argument("--step-limit-ns", type=float, default=0.5)
+    parser.add_argument("--step-limit-ns", type=float, default=PERIOD_NS)
     options = parser.parse_args(arguments)
     log = ngspice.simulate(deck(options.netlist, options.corner, options.periods, options.klu,
                                 options.step_limit_ns), options.folder, timeout=3600)
     figures = read(log, options.periods)
+    figures |= {f"accepted_{name}": value
+                for name, value in phases(read_points(Path(options.folder) / POINTS_RECORD)).items()}
     print(" ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
     return 0
 

@@ -23,7 +23,7 @@ XDUT vin clk dout vcm vdd vss modulator
 .control
 * step limit and window
 * The window is 256 whole periods after 44 periods of settling, 300 periods in all.
-set step_limit = 0.5n
+set step_limit = 50n
 set window_start = 2.2u
 set window_stop = 15u
 
