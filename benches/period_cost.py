@@ -56,7 +56,7 @@ def phases(times):
         raise CostError("the record holds no whole period after the first rising edge")
     found = {"after_rise": 0, "after_fall": 0, "rest": 0}
     for time in times:
-        since = time * 1e9 - RISE_NS
+        since = round(time * 1e9 - RISE_NS, 6)
         if not 0 <= since < whole * PERIOD_NS:
             continue
         offset = since % PERIOD_NS

@@ -178,7 +178,7 @@ def sine_figures(bits):
                                  length=count)
     except ValueError as error:
         raise CheckError(str(error)) from None
-    return {"sndr_db": found["sndr_db"], "thd_dbc": found["thd_dbc"], "settle_words": found["settle_words"]}
+    return {name: found[name] for name in ("sndr_db", "thd_dbc", "tone_dbfs", "settle_words")}
 
 
 def supply_edges():

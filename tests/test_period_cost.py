@@ -60,3 +60,36 @@ def test_deck_runs_the_loop_at_trtol_1():
     text = period_cost.deck("modulator.spice", "ss_m40", 100, True, 0.5)
     assert ".option trtol=1" in text and ".option klu" in text and "tran 0.1n 5000n 0 0.5n" in text
     assert ".option klu" not in period_cost.deck("modulator.spice", "ss_m40", 100, False, 0.5)
+
+
+# time points by phase of the period
+
+def test_points_by_phase():
+    # two whole periods from the rising edge at 35 ns: 3 after each rise, 2 after each fall, 1 between
+    times = [0, 10e-9, 35e-9, 36e-9, 39.9e-9, 50e-9, 60e-9, 64e-9, 85e-9, 86e-9, 89e-9, 100e-9, 110e-9, 111e-9,
+             135e-9, 140e-9]
+    assert period_cost.phases(times) == {"after_rise": 3, "after_fall": 2, "rest": 1}
+
+
+def test_points_of_a_partial_period_are_left_out():
+    assert period_cost.phases([0, 36e-9, 84e-9, 85e-9, 90e-9]) == {"after_rise": 1, "after_fall": 0, "rest": 1}
+    with pytest.raises(period_cost.CostError, match="no whole period"):
+        period_cost.phases([0, 36e-9, 60e-9])
+
+
+def test_a_garbled_points_record_fails(tmp_path):
+    path = tmp_path / "time_points.txt"
+    with pytest.raises(period_cost.CostError, match="missing"):
+        period_cost.read_points(path)
+    path.write_text("time v(clk)\n0 0\n1e-9 x1\n2e-9\n")
+    with pytest.raises(period_cost.CostError, match="line 4"):
+        period_cost.read_points(path)
+    path.write_text("time v(dout)\n0 0\n")
+    with pytest.raises(period_cost.CostError, match="columns"):
+        period_cost.read_points(path)
+
+
+def test_the_cost_deck_records_clk_at_the_loop_settings():
+    text = period_cost.deck("modulator.spice", "tt_27", 100, True, period_cost.PERIOD_NS)
+    assert "tran 0.1n 5000n 0 50n" in text and "wrdata time_points.txt v(clk)" in text
+    assert text.count("rusage all") == 1
