@@ -109,8 +109,8 @@ compared with a hand value once, in a unit test.
      - at most 150 Ohm
      - the binned model card at tt_27, doc/switch.rst
    * - resistor_ratio_mismatch_pct
-     - Rin and Rfb, 5.73 um wide, 100 squares each in two segments, ABBA, 30 samples at tt_27
-     - the mean plus 3 sigma at most 0.35 %
+     - Rin and Rfb, 5.73 um wide, 100 squares each in two segments, ABBA, 300 samples at tt_27
+     - the mean plus 3 sigma at most 0.35 %, and the mean less 3 sigma at least -0.35 % by signoff's sign rule
      - the kit's mismatch coefficient and a Monte Carlo of 300 pairs, doc/resistor.rst
    * - resistor_pair_kohm
      - the same pair, nine corners

@@ -226,10 +226,13 @@ Results
 -------
 
 The row resistor_pair_kohm holds R_A and R_B between 125 and 285 kOhm at every corner. The row
-resistor_ratio_mismatch_pct takes the ratio error over 30 samples at tt_27, and signoff's 3sigma statistic
-gives the mean less 3 sigma and the mean plus 3 sigma, each held to the row's bounds. The row has only a
-maximum of 0.35 %, so the upper end is held and the lower end is not. Both rows pass on the extracted cell
-with ``signoff run signoff/primitives.toml --only spec``.
+resistor_ratio_mismatch_pct takes the ratio error over 300 samples at tt_27, drawn with signoff's seeds 1 to
+300, and signoff's 3sigma statistic gives the mean less 3 sigma and the mean plus 3 sigma, each held to the
+row's bounds. The row has only a maximum of 0.35 %, but signoff also fails a value that meets a lone maximum
+only by being negative, unless the bench lists the figure under as_printed. Our bench does not, so a lower
+end under -0.35 % fails the row too, and in effect both ends are held to 0.35 %. Both rows pass on the
+extracted cell with ``signoff run signoff/primitives.toml --only spec -j 3`` at commit 41e4952 with the ratio
+row changed to 300 samples.
 
 .. list-table::
    :header-rows: 1
@@ -289,42 +292,101 @@ are milder than the plan's budget assumes.
    :header-rows: 1
 
    * - Ratio error, tt_27
+     - Seeds
      - Samples
      - Sigma (%)
      - Mean (%)
      - Mean - 3 sigma, mean + 3 sigma (%)
-   * - ``signoff run signoff/primitives.toml --only spec`` (the row)
+     - Row
+   * - ``signoff run signoff/primitives.toml --only spec -j 3`` (the row)
+     - 1 to 300
+     - 300
+     - 0.1083
+     - -0.0076
+     - -0.333, 0.317
+     - passes
+   * - the first 30 samples of that run, as the row judged them before
+     - 1 to 30
      - 30
      - 0.0813
      - -0.026
      - -0.270, 0.217
-   * - ``signoff sim signoff/primitives.toml resistor_pair --corner tt_27 --samples 300``
+     - passes
+   * - signoff's deck of one sample with its seed changed, run by hand
+     - 1001 to 1300
      - 300
-     - 0.108
-     - -0.008
-     - -0.333, 0.317
-   * - tests/test_resistor_pair.py, 300 pairs in one deck, seed 7
+     - 0.1162
+     - -0.0074
+     - -0.356, 0.341
+     - fails at the lower end
+   * - ``signoff run signoff/primitives.toml --only spec -j 3 --seed 1``
+     - 10001 to 10300
+     - 300
+     - 0.1143
+     - -0.0155
+     - -0.359, 0.328
+     - fails at the lower end
+   * - tests/test_resistor_pair.py, 300 pairs in one deck
+     - 7
      - 300
      - 0.111
      - 0.001
      -
-   * - ``monte_carlo`` of tests/test_resistor_pair.py run by hand, 10 decks of 300 pairs, seeds 11 to 20
+     -
+   * - ``monte_carlo`` of tests/test_resistor_pair.py run by hand, 10 decks of 300 pairs
+     - 11 to 20
      - 3000
      - 0.1148
      - 0.0006
      - -0.344, 0.345
+     -
    * - hand value
+     -
      -
      - 0.1145
      - 0
      - ±0.343
+     -
+
+The first four rows come from commit 41e4952 with the ratio row at 300 samples. For the hand draw we
+copied the run deck and the extracted cell of one sample from signoff's folder of the resistor_pair bench,
+set ``.option seed`` to each of 1001 to 1300, and ran every deck in ngspice 45 in a folder of its own, with
+signoff's start-up file, one thread each and three at a time. The mean and the sample sigma are taken as
+signoff takes them, and the two ends are judged by the rule above. With seed 1 the copied deck gives back
+signoff's first sample to every printed digit. ``--seed 1`` makes signoff draw its samples from seeds 10001 to
+10300. We ran it with ``--out`` to a folder of its own, and it failed the row with "ratio_error_pct is
+-0.35852, at most 0.35 by its sign alone".
 
 The limit sits at the expected figure. The plan's own arithmetic gives 3 sigma of 0.343 % for the Rin and Rfb
-pair against the 0.35 % limit, 2 % of margin, and a 30-sample sigma scatters by 1 / sqrt(2 x 29) = 13 %.
-We split the 3,000 pairs above into 100 groups of 30. The mean plus 3 sigma exceeded 0.35 % in 41 of them,
-and 56 would fail a row bounded at -0.35 % as well. The groups' 3 sigma ran from 0.280 % to 0.412 % (5th to
-95th percentile). The row passes with signoff's fixed seeds because their 30 samples happen to spread by
-0.081 %, 29 % under the hand value. A correct pair of this size passes or fails the row by the draw, so the
+pair against the 0.35 % limit, 2 % of margin. A sample sigma scatters by 1 / sqrt(2 (n - 1)), which is 13 %
+for 30 samples and still 4.1 % for 300, twice the margin. We split the 3,000 pairs above into 100 groups of
+30. The mean plus 3 sigma exceeded 0.35 % in 41 of them, and 56 failed at one end or the other, as signoff
+judges the row. The groups' 3 sigma ran from 0.280 % to 0.412 % (5th to 95th percentile). For larger groups
+we drew 20,000 sets of normal values with the hand sigma and zero mean in numpy (``default_rng(1)``) and
+judged each set as signoff does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - Sets whose upper end fails
+     - Sets that fail at either end
+   * - 30
+     - 41 %
+     - 55 %
+   * - 300
+     - 33 %
+     - 45 %
+   * - 1000
+     - 22 %
+     - 32 %
+   * - 3000
+     - 10 %
+     - 15 %
+
+Two of our three draws of 300 in ngspice fail the row, both at the lower end. The row passes with signoff's
+fixed seeds because their 300 samples spread by 0.108 %, 5 % under the hand value. So a correct pair of this
+size still passes or fails the row by the draw at 300 samples, only a little less often than at 30, and the
 row tells us little about the design. We have left the limit as it is.
 
 Hand values
@@ -403,3 +465,10 @@ the loop, the two dummies 6 ms of it.
 build already made (not a fresh clone), at commit cf4d9cb, took 516 s and ended with exit code 0. The unit
 tests took 273 s of it (tests/test_resistor_pair.py alone took 42 s in an earlier run), and the spec group of
 signoff/primitives.toml, with the resistor pair's 39 runs among its rows, took 40 s.
+
+The ratio row at 300 samples raises the resistor pair's runs to 309. ``signoff run signoff/primitives.toml
+--only spec -j 3`` at commit 41e4952 ran the spec group's 357 decks, at most three at once, in 39 s of wall
+time. We take each run's ngspice time as the span from the creation of its log to the log's last write. The
+300 samples of the ratio row spent 69.0 s of ngspice time in all (0.15 to 0.34 s each, 0.24 s median),
+about 1.2 core-minutes, where the first 30 of them spent 6.8 s. They took 26.6 s of the wall time. The hand
+draw of seeds 1001 to 1300, three at a time, took 21.3 s of wall time and 63.6 s of ngspice time.
