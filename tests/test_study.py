@@ -139,7 +139,16 @@ def test_chosen_values_file_holds_every_key():
     values = study.read_values(VALUES)
     loop = values["loop"]
     assert 1 <= loop["rfb_ohm"] / loop["rin_ohm"] <= 1.01
-    assert values["gain_bench"]["window_periods"] == 3 * values["gain_bench"]["sinc3_ratio"] - 2
+    for name in ("ci", "long_form"):
+        window = values["gain_bench"][name]
+        assert window["window_periods"] == 3 * window["sinc3_ratio"] - 2
+
+
+def test_gain_windows_are_named_apart():
+    gain = study.read_values(VALUES)["gain_bench"]
+    assert gain["ci"]["sinc3_ratio"] == 128 and gain["ci"]["window_periods"] == 382
+    assert gain["long_form"]["sinc3_ratio"] == 256 and gain["long_form"]["window_periods"] == 766
+    assert gain["long_form"]["resolution_pct"] < gain["ci"]["resolution_pct"]
 
 
 def test_values_file_missing_a_key_fails(tmp_path):
@@ -148,6 +157,98 @@ def test_values_file_missing_a_key_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(ValueError, match="warmup_words"):
         study.read_values(path)
+
+
+def without_table(text, name):
+    """The values file's text with one table and its keys left out."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        if line.startswith("["):
+            skipping = line == f"[{name}]"
+        if not skipping:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+@pytest.mark.parametrize("name", ["ci", "long_form"])
+def test_values_file_missing_a_gain_window_fails(tmp_path, name):
+    text = VALUES.read_text()
+    assert f"[gain_bench.{name}]" in text
+    path = tmp_path / "values.toml"
+    path.write_text(without_table(text, f"gain_bench.{name}"))
+    with pytest.raises(ValueError, match=f"gain_bench.{name}"):
+        study.read_values(path)
+
+
+def test_values_file_with_window_keys_directly_under_gain_bench_fails(tmp_path):
+    # the form before the two windows were named apart
+    text = without_table(without_table(VALUES.read_text(), "gain_bench.ci"), "gain_bench.long_form")
+    loose = "[gain_bench]\nsettle_periods = 0\nwindow_periods = 766\nsinc3_ratio = 256\n"
+    path = tmp_path / "values.toml"
+    path.write_text(text + loose)
+    with pytest.raises(ValueError, match="gain_bench.ci"):
+        study.read_values(path)
+    kept = VALUES.read_text().replace("\n[gain_bench.ci]\n", "\n[gain_bench]\nsinc3_ratio = 256\n\n[gain_bench.ci]\n")
+    path.write_text(kept)
+    with pytest.raises(ValueError, match="outside"):
+        study.read_values(path)
+
+
+@pytest.mark.parametrize("old, new", [("window_periods = 382", "window_periods = 383"),
+                                      ("window_periods = 766", "window_periods = 382"),
+                                      ("sinc3_ratio = 128", "sinc3_ratio = 0")])
+def test_values_file_with_a_garbled_gain_window_fails(tmp_path, old, new):
+    text = VALUES.read_text()
+    assert old in text
+    path = tmp_path / "values.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ValueError):
+        study.read_values(path)
+
+
+def test_values_writer_names_both_gain_windows(tmp_path, table):
+    candidate = study.Candidate(200e3, 1.25e-12, 2e6, 5e-12, 0.01)
+    worst = dict(WORST, gain_budget_pct=0.83)
+    records = {"warmup_words": 8,
+               "gain": {"settle_periods": 0, "window_periods": 766, "ratio": 256},
+               "ci_window": {"settle_periods": 0, "window_periods": 382, "sinc3_ratio": 128, "resolution_pct": 0.27}}
+    path = tmp_path / "values.toml"
+    study.write_values(path, candidate, worst, table, records, {"command": "study", "commit": "none"})
+    gain = study.read_values(path)["gain_bench"]
+    assert gain["ci"] == {"settle_periods": 0, "window_periods": 382, "sinc3_ratio": 128, "resolution_pct": 0.27}
+    assert gain["long_form"] == {"settle_periods": 0, "window_periods": 766, "sinc3_ratio": 256,
+                                 "resolution_pct": 0.1}
+
+
+def errors_of(row, ratio=128):
+    return {ratio: np.array(row, dtype=float)}
+
+
+@pytest.mark.parametrize("worst, resolution", [(0.28, 0.28), (0.2801, 0.29), (0.2649, 0.27)])
+def test_ci_window_rounds_its_worst_error_up(worst, resolution):
+    window = study.ci_window(errors_of([0.1, worst, 0.2, 0.1]))
+    assert window["resolution_pct"] == resolution
+    assert window["worst_pct"] == worst and window["worst_start"] == 1
+    assert window["settle_periods"] == 0 and window["window_periods"] == 382
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_ci_window_takes_the_worst_start_and_the_worst_late_start(order):
+    row = [0.12, 0.26, 0.05, 0.08, 0.24, 0.11]
+    if order:
+        row.reverse()
+    window = study.ci_window(errors_of(row))
+    assert window["worst_pct"] == 0.26 and window["resolution_pct"] == 0.26
+    assert window["worst_start"] == (4 if order else 1)
+    # over the later half of the starts
+    assert window["worst_second_half_pct"] == (0.26 if order else 0.24)
+
+
+@pytest.mark.parametrize("errors", [{}, {256: np.array([0.05, 0.06])}, errors_of([0.1, math.nan]),
+                                    errors_of([])])
+def test_ci_window_of_a_missing_or_garbled_record_fails(errors):
+    with pytest.raises(ValueError):
+        study.ci_window(errors)
 
 
 def test_dc_gain_at_the_chosen_values_agrees_with_the_movement_of_x(table):

@@ -1,6 +1,6 @@
 """The sizing study: values of the loop for 1.8 V and 20 MHz, chosen against the specification.
 
-python -m poise_sigma.sizing.study FOLDER [--passives TABLE.toml] [--quick]
+python -m poise_sigma.sizing.study FOLDER [--passives TABLE.toml] [--no-paper] [--values PATH]
 """
 
 import argparse
@@ -66,6 +66,10 @@ MARGIN_AREA_UM2 = 10000.0
 
 # what the gain bench must resolve
 GAIN_RESOLUTION_PCT = 0.1
+
+# window of the CI gain bench
+CI_GAIN_RATIO = 128
+RESOLUTION_STEP_PCT = 0.01
 
 
 @dataclass(frozen=True)
@@ -319,9 +323,9 @@ def passes(worst, rows):
 
 
 def choose(table_of_worst, rows):
-    """Among the candidates that keep every margin, the one of the shortest gain record, which every
-    gain run in CI pays for, then the one of least area, then the one of the smallest gain budget,
-    the row with the least margin. A tie on all three is an error, not a choice by name."""
+    """Among the candidates that keep every margin, the one of the shortest gain record that resolves
+    the gain to GAIN_RESOLUTION_PCT, then the one of least area, then the one of the smallest gain
+    budget, the row with the least margin. A tie on all three is an error, not a choice by name."""
     passing = [(worst["gain_periods"], worst["area_um2"], worst["gain_budget_pct"], label)
                for label, worst in table_of_worst.items() if passes(worst, rows)]
     if not passing:
@@ -382,11 +386,9 @@ def warmup(candidate, case_list, table):
     return found
 
 
-def gain_record(candidate, case_list, table, long_periods=20000, long_settle=2000):
-    """Settling and window of the gain bench: for each sinc3 ratio, the least number of settling
-    periods after which the sinc3-weighted means at 25 % and 75 % of VDD give the gain within
-    GAIN_RESOLUTION_PCT of the long-run gain, at every case and trip point and at every later start
-    searched."""
+def gain_errors(candidate, case_list, table, long_periods=20000, long_settle=2000):
+    """{sinc3 ratio: gain error in percent at each start searched}, the worst over every case and trip
+    point, for a window of sinc3-weighted means at 25 % and 75 % of VDD against the long-run gain."""
     variants = [(case, offset) for case in case_list for offset in OFFSETS_MV]
     loops = [loop_at(candidate, case, table, offset=offset / 1000) for case, offset in variants]
     inputs = (0.25 * VDD, 0.75 * VDD)
@@ -397,7 +399,7 @@ def gain_record(candidate, case_list, table, long_periods=20000, long_settle=200
     long_gain = (density[1::2, long_settle:].mean(axis=1) - density[0::2, long_settle:].mean(axis=1)) * 2
     searched = long_periods // 4
 
-    results = {}
+    errors = {}
     for ratio in GAIN_RATIOS:
         # The kernel's taps are whole numbers under 2^53, so float sums are exact here.
         taps = np.array(sinc3.kernel(ratio), dtype=float) / ratio ** 3
@@ -405,9 +407,46 @@ def gain_record(candidate, case_list, table, long_periods=20000, long_settle=200
         means = np.array([np.convolve(row[:searched + window], taps, mode="valid")
                           for row in density])
         error = np.abs((means[1::2] - means[0::2]) * 2 - long_gain[:, None]) * 100
-        settle, worst = settled_from(error.max(axis=0), GAIN_RESOLUTION_PCT, SETTLE_STEP)
-        results[ratio] = {"window_periods": window, "settle_periods": settle, "worst_pct": worst}
+        errors[ratio] = error.max(axis=0)
+    return errors
+
+
+def gain_record(candidate, case_list, table, long_periods=20000, long_settle=2000):
+    """Settling and window of the gain bench: for each sinc3 ratio, the least number of settling
+    periods after which the gain is within GAIN_RESOLUTION_PCT of the long-run gain at every later
+    start searched, and the worst error over every start searched."""
+    return record_lengths(gain_errors(candidate, case_list, table, long_periods, long_settle))
+
+
+def record_lengths(errors):
+    results = {}
+    for ratio, error in errors.items():
+        settle, worst = settled_from(error, GAIN_RESOLUTION_PCT, SETTLE_STEP)
+        results[ratio] = {"window_periods": window_periods(ratio), "settle_periods": settle, "worst_pct": worst,
+                          "worst_over_starts_pct": float(np.max(error))}
     return results
+
+
+def window_periods(ratio):
+    return 3 * sinc3.check_ratio(ratio) - 2
+
+
+def ci_window(errors, ratio=CI_GAIN_RATIO):
+    """Window of the CI gain bench: its resolution, the worst error over every start searched rounded
+    up to RESOLUTION_STEP_PCT, and the settling after which the error stays within it."""
+    if ratio not in errors:
+        raise ValueError(f"the gain record holds no sinc3 of {ratio}")
+    error = np.asarray(errors[ratio], dtype=float)
+    if error.ndim != 1 or error.size == 0 or not np.all(np.isfinite(error)):
+        raise ValueError(f"the gain error of a sinc3 of {ratio} is not a non-empty row of finite numbers")
+    worst = float(np.max(error))
+    # Round the quotient before taking the ceiling, because 0.28 / 0.01 comes out just above 28.
+    resolution = math.ceil(round(worst / RESOLUTION_STEP_PCT, 6)) * RESOLUTION_STEP_PCT
+    resolution = round(resolution, 6)
+    settle, _ = settled_from(error, resolution, SETTLE_STEP)
+    return {"sinc3_ratio": ratio, "settle_periods": settle, "window_periods": window_periods(ratio),
+            "resolution_pct": resolution, "worst_pct": worst, "worst_start": int(np.argmax(error)),
+            "worst_second_half_pct": float(np.max(error[error.size // 2:]))}
 
 
 def settled_from(error, limit, step):
@@ -593,6 +632,7 @@ def write_values(path, candidate, worst, table, records, run):
     length_r2 = segment_length(candidate.r2 / 2, WIDTH_R2, table)
     length_divider = segment_length(DIVIDER / 2, WIDTH_R2, table)
     gain = records["gain"]
+    window = records["ci_window"]
     lines = [
         f"# Written by `{run['command']}` at commit {run['commit']}; edit the study, not this file.",
         "# Values of the modulator for 1.8 V and 20 MHz (doc/sizing.rst).",
@@ -627,10 +667,19 @@ def write_values(path, candidate, worst, table, records, run):
         f"words = {SHORT_WORDS}",
         f"tone_bin = {SHORT_TONE_BIN}",
         "",
-        "[gain_bench]",
+        "# The gain bench in CI reads its window from [gain_bench.ci] only. The long form's window,",
+        "# which resolves the gain to the study's own limit, runs outside CI for the datasheet.",
+        "[gain_bench.ci]",
+        f"settle_periods = {window['settle_periods']}",
+        f"window_periods = {window['window_periods']}",
+        f"sinc3_ratio = {window['sinc3_ratio']}",
+        f"resolution_pct = {window['resolution_pct']:.2f}",
+        "",
+        "[gain_bench.long_form]",
         f"settle_periods = {gain['settle_periods']}",
         f"window_periods = {gain['window_periods']}",
         f"sinc3_ratio = {gain['ratio']}",
+        f"resolution_pct = {GAIN_RESOLUTION_PCT:.2f}",
         "",
         "[expected]",
         f"sndr_db_least = {worst['sndr_db']:.1f}",
@@ -643,15 +692,31 @@ def write_values(path, candidate, worst, table, records, run):
 
 
 def read_values(path=VALUES):
-    """The chosen values as written by the study. A missing file or key raises."""
+    """The chosen values as written by the study. A missing file, table or key raises, and so does a
+    gain window whose length is not that of its sinc3."""
     data = tomllib.loads(Path(path).read_text())
-    needed = {"loop": ("rin_ohm", "rfb_ohm", "c1_f", "r2_ohm", "c2_f", "divider_ohm", "decoupling_f"),
-              "sndr_bench": ("warmup_words", "words", "tone_bin"),
-              "gain_bench": ("settle_periods", "window_periods", "sinc3_ratio")}
-    for section, keys in needed.items():
+    window = ("settle_periods", "window_periods", "sinc3_ratio", "resolution_pct")
+    needed = {("loop",): ("rin_ohm", "rfb_ohm", "c1_f", "r2_ohm", "c2_f", "divider_ohm", "decoupling_f"),
+              ("sndr_bench",): ("warmup_words", "words", "tone_bin"),
+              ("gain_bench", "ci"): window,
+              ("gain_bench", "long_form"): window}
+    for names, keys in needed.items():
+        section = data
+        for name in names:
+            section = section.get(name, {}) if isinstance(section, dict) else {}
         for key in keys:
-            if key not in data.get(section, {}):
-                raise ValueError(f"{path} lacks {section}.{key}")
+            if not isinstance(section, dict) or key not in section:
+                raise ValueError(f"{path} lacks {'.'.join(names)}.{key}")
+
+    # Keys left directly under [gain_bench] would be a window of neither kind.
+    loose = [key for key, value in data["gain_bench"].items() if not isinstance(value, dict)]
+    if loose:
+        raise ValueError(f"{path} holds gain_bench.{loose[0]} outside the ci and long_form tables")
+    for name in ("ci", "long_form"):
+        table = data["gain_bench"][name]
+        if table["window_periods"] != window_periods(table["sinc3_ratio"]):
+            raise ValueError(f"{path}: gain_bench.{name} holds {table['window_periods']} periods for a sinc3 "
+                             f"of {table['sinc3_ratio']}")
     return data
 
 
@@ -841,12 +906,16 @@ def main(argv=None):
     # record lengths at the chosen values
     settling = warmup(chosen, slow, table)
     warmup_words = max(row["settle_words"] for row in settling) + 2
-    gain_lengths = gain_record(chosen, gain_cases, table)
+    chosen_errors = gain_errors(chosen, gain_cases, table)
+    gain_lengths = record_lengths(chosen_errors)
     shortest = gain_periods(gain_lengths)
     if shortest is None:
         raise ValueError("no sinc3 window resolves the gain to 0.1 % within the settling searched")
     ratio = shortest[1]
     gain = dict(gain_lengths[ratio], ratio=ratio)
+    window = ci_window(chosen_errors)
+    window["gain_budget_pct"] = worst["gain_budget_pct"] + window["resolution_pct"]
+    window["gain_margin_pct"] = rows["gain_error_pct"][2] - window["gain_budget_pct"]
 
     # the derivation against the loop, and the paper's loop against ngspice
     tt = next(case for case in case_list if case.corner == "tt_27" and case.view == "ngspice")
@@ -864,7 +933,7 @@ def main(argv=None):
     plots(folder, chosen, table, case_list, transfer, paper_result, tau)
 
     # files
-    records = {"warmup_words": warmup_words, "gain": gain}
+    records = {"warmup_words": warmup_words, "gain": gain, "ci_window": window}
     write_values(args.values, chosen, worst, table, records, run)
     sections = {
         "chosen": {"label": label, **{k: v for k, v in worst.items()}},
@@ -872,6 +941,7 @@ def main(argv=None):
         "case": [dict(label=label, **row) for row in evaluated[label]],
         "warmup": settling,
         "gain_record": [dict(ratio=r, **row) for r, row in gain_lengths.items()],
+        "ci_window": window,
         "transfer": {key: value for key, value in transfer.items() if key != "density"},
     }
     if paper_result is not None:
