@@ -128,8 +128,9 @@ def read_record(path):
     table = values.reshape(-1, len(RECORD_COLUMNS))
     if not np.all(np.isfinite(table)):
         raise CheckError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise CheckError(f"{path} has a time that does not follow the one before it")
+    # Steps shorter than the printed resolution at a clock edge repeat a time, but none may go back.
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise CheckError(f"{path} has a time that goes back from the one before it")
     return table[:, 0], table[:, 1], table[:, 2]
 
 
@@ -167,14 +168,16 @@ def sine_settings():
 
 
 def sine_figures(bits):
-    """Short form's SNDR, THD and settling from the bitstream, through the sinc3 model."""
+    """Short form's SNDR, THD and settling from the bitstream, through the sinc3 model.
+
+    The first bit, taken before any decision has reached DOUT, is dropped."""
     warmup, count, tone_bin = sine_settings()
-    expected = (warmup + count) * sinc3.RATIO
+    expected = 1 + (warmup + count) * sinc3.RATIO
     if len(bits) != expected:
         raise CheckError(f"the record holds {len(bits)} decisions, not {expected}")
     band_bins = int(BAND_HZ / (WORD_RATE_HZ / count))
     try:
-        found = spectrum.settled(sinc3.words([int(bit) for bit in bits]), warmup, tone_bin, band_bins,
+        found = spectrum.settled(sinc3.words([int(bit) for bit in bits[1:]]), warmup, tone_bin, band_bins,
                                  length=count)
     except ValueError as error:
         raise CheckError(str(error)) from None
@@ -237,20 +240,43 @@ class Run:
     folder: Path
 
 
-def simulate(kind, netlist, corner, run):
-    """One run of the sine or supply deck: (decisions, figures)."""
+def statements(text):
+    return [line.strip() for line in text.split("\n") if line.strip() and not line.lstrip().startswith("*")]
+
+
+def finished(text, folder):
+    """The log of an earlier run of the same deck in the folder, comments aside, or None."""
+    folder = Path(folder)
+    if not (folder / "bench.sp").is_file() or not (folder / "bench.out").is_file():
+        return None
+    if statements((folder / "bench.sp").read_text()) != statements(text):
+        return None
+    log = (folder / "bench.out").read_text()
+    found = ngspice.FAILURE.search(log)
+    if found:
+        raise CheckError(f"the earlier run in {folder} failed: {found.group(0)}")
+    ngspice.usage(log)
+    return log
+
+
+def simulate(kind, netlist, corner, run, reuse=False):
+    """One run of the sine or supply deck: (decisions, figures, log). With reuse, a finished run is read again."""
     if kind == "sine":
         text = deck(ROOT / "benches" / "sine.sp", netlist, corner, run.setting, run.phase_deg)
+        record = "sine_record.txt"
+    else:
+        text = deck(ROOT / "benches" / "supply.sp", netlist, corner, run.setting, record="decision_record.txt")
+        record = "decision_record.txt"
+    log = finished(text, run.folder) if reuse else None
+    if log is None:
         log = ngspice.simulate(text, run.folder, timeout=TIMEOUT_S)
-        bits = decisions(*read_record(run.folder / "sine_record.txt"))
+    bits = decisions(*read_record(run.folder / record))
+    if kind == "sine":
         return bits, sine_figures(bits), log
-    text = deck(ROOT / "benches" / "supply.sp", netlist, corner, run.setting, record="decision_record.txt")
-    log = ngspice.simulate(text, run.folder, timeout=TIMEOUT_S)
-    bits = decisions(*read_record(run.folder / "decision_record.txt"))
     return bits, supply_figures(log, run.folder), log
 
 
-def check(kind, netlist, corner, folder, phases=PHASES_DEG, jobs=1):
+def check(kind, netlist, corner, folder, phases=PHASES_DEG, jobs=1, reuse=False):
     """Lines of the report and whether the settings agree."""
     folder = Path(folder)
     runs = []
@@ -259,7 +285,7 @@ def check(kind, netlist, corner, folder, phases=PHASES_DEG, jobs=1):
             name = setting if phase is None else f"{setting}_phase{phase:g}"
             runs.append(Run(setting, phase, folder / name))
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {run: pool.submit(simulate, kind, netlist, corner, run) for run in runs}
+        futures = {run: pool.submit(simulate, kind, netlist, corner, run, reuse) for run in runs}
         results = {run: future.result() for run, future in futures.items()}
 
     lines = [f"settings check of the {kind} bench at {corner} on {netlist}"]
@@ -295,10 +321,11 @@ def main(arguments):
     parser.add_argument("folder", help="run folder of its own")
     parser.add_argument("--phases", type=float, nargs="+", default=list(PHASES_DEG))
     parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--reuse", action="store_true", help="read finished runs of the same decks again")
     options = parser.parse_args(arguments)
     try:
         lines, agree = check(options.kind, options.netlist, options.corner, options.folder, options.phases,
-                             options.jobs)
+                             options.jobs, options.reuse)
     except (CheckError, ngspice.SimulationError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 2

@@ -10,7 +10,8 @@ VSS vss 0 0
 * -6 dBFS at fs / (128 x 32), so one cycle spans the 32 words after the 8 warm-up words
 VIN vin 0 SIN({vdd/2} {vdd/4} 4882.8125 0 0 {phase_deg})
 
-* CLK rises 35 ns into each period, as in the supply bench; a bit is DOUT at a rising edge.
+* CLK rises 35 ns into each period, as in the supply bench; a bit is DOUT at a rising edge. The first rising
+* edge comes before any decision has reached DOUT, so its bit is dropped.
 VCLK clk 0 PULSE(0 {vdd} 35n 100p 100p 24.9n 50n)
 
 XDUT vin clk dout vcm vdd vss modulator
@@ -25,7 +26,7 @@ XDUT vin clk dout vcm vdd vss modulator
 
 .control
 * step limit and length
-* 40 words of 128 periods end 10 ns after the last of their 5,120 rising edges.
+* 40 words of 128 periods after the first rising edge end 10 ns after the last of their 5,120 rising edges.
 set step_limit = 50n
 set stop = 256.045u
 

@@ -224,7 +224,8 @@ Supply and the feedback edge
 ----------------------------
 
 The supply bench (benches/supply.sp) holds VIN at VDD/2, starts X, Y and VCM at VDD/2, and runs 300 clock
-periods at ``.option trtol=1`` with KLU and a 0.5 ns step limit. It prints the mean current drawn from VDD over
+periods at ``.option trtol=1`` with KLU and a step limit of one clock period, as every loop bench does. The
+clock's edges are breakpoints, and trtol 1 sets the step around them. It prints the mean current drawn from VDD over
 the last 256 whole periods (supply.idd_ua). Over the same window it records CLK, FEEDBACK, DOUT and VDD, and
 benches/supply_edges.py finds, after each falling edge of CLK, the feedback node's mid-rail crossing in that
 period. It prints the spread of these delays (supply.feedback_spread_ns), which our own row holds to 0.5 ns, and
@@ -232,7 +233,7 @@ the number of periods with an edge (supply.feedback_edges). The first Newton att
 overflows the xhigh_po model's body expression, an ngspice error that voids the run, so the deck starts the
 operating point from gmin stepping (``.option noopiter``).
 
-.. list-table:: From ``signoff run signoff/modulator.toml`` at commit 838618c, capacitance-only extraction
+.. list-table:: From ``signoff run signoff/modulator.toml --only spec`` at commit 15d31e3, capacitance-only extraction
    :header-rows: 1
 
    * - Corner
@@ -240,43 +241,45 @@ operating point from gmin stepping (``.option noopiter``).
      - feedback_spread_ns
      - feedback edges in 256 periods
    * - tt_m40
-     - 16.02
-     - 0.302
+     - 16.04
+     - 0.301
      - 39
    * - tt_27
-     - 16.98
+     - 17.00
      - 0.147
      - 39
    * - tt_125
-     - 18.52
+     - 18.57
      - 0.047
      - 38
    * - ss_m40
      - 13.99
-     - 0.280
+     - 0.275
      - 33
    * - ss_27
-     - 14.84
-     - 0.088
+     - 14.88
+     - 0.084
      - 33
    * - ss_125
-     - 16.13
-     - 0.161
-     - 33
+     - 16.16
+     - 0.160
+     - 34
    * - ff_m40
-     - 18.61
-     - 0.286
+     - 18.62
+     - 0.284
      - 46
    * - ff_27
-     - 19.54
-     - 0.163
+     - 19.55
+     - 0.162
      - 46
    * - ff_125
-     - 22.33
-     - 0.016
-     - 47
+     - 22.32
+     - 0.014
+     - 46
 
-Both rows pass at every corner, the supply with 17.7 uA of margin at ff_125 against 40 uA. At mid-scale the
+Both rows pass at every corner, the supply with 17.7 uA of margin at ff_125 against 40 uA. With the 0.5 ns step
+limit that the bench had before (``signoff run`` at commit 838618c) every figure was within 0.06 uA, 0.005 ns
+and one edge of these. At mid-scale the
 loop settles into a limit cycle of 13 to 14 periods (runs of six or seven equal bits), so only about 40 of the
 256 periods hold a feedback edge, and the idle tone lies near 1.5 MHz, far above the band. The sizing study's
 numpy loop (poise_sigma.sizing.loop.simulate at the chosen values with the divider and the decoupling, VIN at

@@ -133,13 +133,18 @@ def test_a_good_record_reads(tmp_path):
     (GOOD[:-3], "cut short"),
     (GOOD.replace("1e-9 1.8 1.8", "1e-9 1.8 x"), "not a number"),
     (GOOD.replace("1e-9 1.8 1.8", "1e-9 1.8 nan"), "not finite"),
-    (GOOD.replace("2e-9 0 1.8", "1e-9 0 1.8"), "does not follow"),
+    (GOOD.replace("2e-9 0 1.8", "0.5e-9 0 1.8"), "goes back"),
     (GOOD.replace("2e-9 0 1.8\n", "2e-9 0\n"), "whole rows"),
     ("", "names the columns"),
 ])
 def test_a_garbled_record_fails(tmp_path, text, message):
     with pytest.raises(settings_check.CheckError, match=message):
         settings_check.read_record(write(tmp_path / "record.txt", text))
+
+
+def test_a_time_repeated_at_the_printed_resolution_reads(tmp_path):
+    time, clk, dout = settings_check.read_record(write(tmp_path / "record.txt", GOOD.replace("2e-9", "1e-9")))
+    assert time.tolist() == [0, 1e-9, 1e-9]
 
 
 def test_a_missing_record_fails(tmp_path):
@@ -195,7 +200,8 @@ def numpy_bits(phase_deg):
     frequency = tone_bin * settings_check.WORD_RATE_HZ / words
     chosen = loop.Loop(rin=200e3, rfb=202e3, c1=1.25e-12, r2=2e6, c2=5e-12, divider=1e6, decoupling=2e-12)
     sine = lambda t: 0.9 + 0.45 * np.sin(2 * np.pi * frequency * t + np.radians(phase_deg))  # noqa: E731
-    return loop.simulate(chosen, (warmup + words) * 128, sine, start="zero").bits[0]
+    # one more decision in front, as the deck's first rising edge takes DOUT before any decision
+    return np.concatenate([[0], loop.simulate(chosen, (warmup + words) * 128, sine, start="zero").bits[0]])
 
 
 def test_the_short_form_reads_the_tone_at_minus_six_dbfs():
@@ -208,6 +214,27 @@ def test_the_short_form_reads_the_tone_at_minus_six_dbfs():
 def test_a_short_record_fails():
     with pytest.raises(settings_check.CheckError, match="decisions"):
         settings_check.sine_figures(numpy_bits(0)[:-1])
+
+
+# earlier runs read again
+
+def test_a_finished_run_of_the_same_deck_is_read_again(tmp_path):
+    text = settings_check.deck(ROOT / "benches" / "sine.sp", "modulator.spice", "tt_27", "bench", phase_deg=90)
+    log = "Total elapsed time (seconds) = 10.0 \nTotal analysis time (seconds) = 9.0 \n"
+    write(tmp_path / "bench.sp", text.replace("* power-on", "* another comment"))
+    write(tmp_path / "bench.out", log)
+    assert settings_check.finished(text, tmp_path) == log
+    assert settings_check.finished(text.replace("phase_deg=90", "phase_deg=180"), tmp_path) is None
+    write(tmp_path / "bench.out", log + "Error: no such vector\n")
+    with pytest.raises(settings_check.CheckError, match="failed"):
+        settings_check.finished(text, tmp_path)
+    write(tmp_path / "bench.out", "Total elapsed time (seconds) = 10.0 \n")
+    with pytest.raises(settings_check.ngspice.SimulationError):
+        settings_check.finished(text, tmp_path)
+
+
+def test_no_earlier_run_is_none(tmp_path):
+    assert settings_check.finished("* deck\n.end\n", tmp_path) is None
 
 
 # one whole check
