@@ -15,6 +15,10 @@ SCHEMATIC = ROOT / "build" / "spice" / "modulator.spice"
 BYPASS = {"Xgated_p held CLK stack_p VDD ": "Xgated_p held VSS stack_p VDD ",
           "Xgated_n held clock_b stack_n VSS ": "Xgated_n held VDD stack_n VSS "}
 
+# The schematic's comparator decides wrongly near its trip at the bench's reltol, which turned the mid-scale
+# limit cycle into a toggle and spread the bypassed edge by 1.6 to 5 ns, so the schematic runs at reltol 1e-4.
+FINE = ".option reltol=1e-4"
+
 specification = importlib.util.spec_from_file_location("supply_edges", ROOT / "benches" / "supply_edges.py")
 supply_edges = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(supply_edges)
@@ -30,7 +34,7 @@ def spread(tmp_path, changes):
     netlist = tmp_path / "modulator.spice"
     netlist.write_text(text)
     run = tmp_path / "run"
-    found = ngspice.run(DECK, netlist, run)
+    found = ngspice.run(DECK, netlist, run, extra=FINE)
     lines = supply_edges.measure(run)
     return found, ngspice.figures("\n".join(lines)) | {"run": run}
 
@@ -66,11 +70,14 @@ def bypassed(tmp_path_factory):
     return spread(tmp_path_factory.mktemp("bypass"), BYPASS)[1]["feedback_spread_ns"][0]
 
 
+@pytest.mark.xfail(strict=True, reason="at reltol 1e-4 the mid-scale limit cycle leaves Y far from the trip at "
+                   "nearly every decision, so the driver after the SR latch spreads its edge by about 0.13 ns at "
+                   "tt_27 and the 0.5 ns row does not catch it")
 def test_feedback_after_the_latch_breaks_the_spread_row(bypassed):
     assert bypassed > 2 * 0.5
 
 
-@pytest.mark.xfail(strict=True, reason="the driver after the SR latch spreads its edge by 1.6 ns at tt_27 in the "
-                   "mid-scale limit cycle, where most decisions see millivolts; several nanoseconds were expected")
+@pytest.mark.xfail(strict=True, reason="the driver after the SR latch spreads its edge by about 0.13 ns at tt_27 "
+                   "in the mid-scale limit cycle at reltol 1e-4; several nanoseconds were expected")
 def test_feedback_after_the_latch_spreads_by_several_nanoseconds(bypassed):
     assert bypassed > 2

@@ -90,10 +90,11 @@ def test_current_while_settling_is_left_out(tmp_path):
 # feedback timing
 
 def test_fixed_delay_has_no_spread(tmp_path):
-    """The record starts at the first time point from 2.2 us on and ends at 15 us."""
+    """The record starts at the first time point from 2.2 us on, which at a step limit of one period comes
+    before the window's first falling edge of CLK at 2.21 us, and ends at 15 us."""
     found, run = run_standin(tmp_path)
     times = supply_edges.read(run / supply_edges.RECORD)["time"]
-    assert 2.2e-6 <= times[0] < 2.2e-6 + 0.5e-9
+    assert 2.2e-6 <= times[0] < 2.21e-6
     assert times[-1] == pytest.approx(15e-6, abs=1e-15)
     assert found["feedback_spread_ns"][0] < 0.005
     assert found["feedback_edges"] == [256]
