@@ -47,7 +47,7 @@ extracted: all
 	signoff extract signoff/primitives.toml grid_mim_1to4_w17p5_l17p5_4x5_ring
 
 unit: extracted
-	$(VPYTHON) -m pytest -q tests
+	$(VPYTHON) -m pytest -q -n auto --dist loadgroup tests
 
 # every configuration runs, and the target fails if one failed
 signoff: all

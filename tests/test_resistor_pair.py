@@ -359,11 +359,20 @@ RB B1 B2 RESISTANCE_B
 """
 
 
+def run_without_kit(cells, folder):
+    """The bench on ideal resistors. Neither the deck nor the stand-in holds a device of the kit, so the kit's
+    library is left out, which saves the 4 s or so that ngspice takes to read it."""
+    text = ngspice.prepare(DECK, cells)
+    models = ngspice.kit_models("tt")
+    assert text.split("\n").count(models) == 1
+    return ngspice.figures(ngspice.simulate("\n".join(line for line in text.split("\n") if line != models), folder))
+
+
 @pytest.mark.parametrize("resistance_a, resistance_b", [(200e3, 199.5e3), (199.5e3, 200e3), (130e3, 131e3)])
 def test_bench_reads_known_resistors(resistance_a, resistance_b, tmp_path):
     cells = tmp_path / "standin.spice"
     cells.write_text(STANDIN.replace("RESISTANCE_A", str(resistance_a)).replace("RESISTANCE_B", str(resistance_b)))
-    found = ngspice.run(DECK, cells, tmp_path / "run")
+    found = run_without_kit(cells, tmp_path / "run")
     assert found["resistance_kohm"] == [pytest.approx(resistance_a / 1e3, rel=1e-6),
                                         pytest.approx(resistance_b / 1e3, rel=1e-6)]
     assert found["ratio_error_pct"] == [pytest.approx(100 * (resistance_a / resistance_b - 1), abs=1e-6)]
@@ -373,4 +382,4 @@ def test_bench_without_its_cell_fails(tmp_path):
     cells = tmp_path / "empty.spice"
     cells.write_text("* no cells\n")
     with pytest.raises(ngspice.SimulationError):
-        ngspice.run(DECK, cells, tmp_path / "run")
+        run_without_kit(cells, tmp_path / "run")

@@ -115,11 +115,15 @@ SENSE = """* switch sense
 .include cells.spice
 VDD vdd 0 1.8
 VSS vss 0 0
-VCONTROL control 0 {level}
+VCONTROL control 0 0
 VA a 0 0.9
 VB b 0 0.89
 XDUT a b control vdd vss NAME
 .control
+op
+let resistance_ohm = 0.01 / i(vb)
+print resistance_ohm
+alter vcontrol dc = 1.8
 op
 let resistance_ohm = 0.01 / i(vb)
 print resistance_ohm
@@ -134,12 +138,10 @@ def test_conducts_only_when_its_control_says_so(kind, model, tmp_path):
     block = switch.switch(db.Layout(), kind, model, 5, 0.15, 1)
     cells = tmp_path / "cells.spice"
     cells.write_text(block.netlist)
-    found = {}
-    for level in (0, 1.8):
-        deck = tmp_path / f"sense_{level}.sp"
-        deck.write_text(SENSE.replace("{level}", str(level)).replace("NAME", block.name))
-        found[level] = ngspice.run(deck, cells, tmp_path / f"run_{level}")["resistance_ohm"][0]
-    on, off = (found[0], found[1.8]) if kind == "nmos" else (found[1.8], found[0])
+    deck = tmp_path / "sense.sp"
+    deck.write_text(SENSE.replace("NAME", block.name))
+    low, high = ngspice.run(deck, cells, tmp_path / "run")["resistance_ohm"]
+    on, off = (low, high) if kind == "nmos" else (high, low)
     assert 0 < on < 20e3
     assert off > 1e6 or off < 0
 

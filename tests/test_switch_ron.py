@@ -183,11 +183,20 @@ RGATE OFF VSS 1meg
 """
 
 
+def run_without_kit(cells, folder):
+    """The bench on an ideal resistor. Neither the deck nor the stand-in holds a device of the kit, so the kit's
+    library is left out, which saves the 4 s or so that ngspice takes to read it."""
+    text = ngspice.prepare(DECK, cells)
+    models = ngspice.kit_models("tt")
+    assert text.split("\n").count(models) == 1
+    return ngspice.figures(ngspice.simulate("\n".join(line for line in text.split("\n") if line != models), folder))
+
+
 @pytest.mark.parametrize("resistance", [47.0, 151.0])
 def test_bench_reads_a_known_resistance(resistance, tmp_path):
     cells = tmp_path / "standin.spice"
     cells.write_text(STANDIN.replace("RESISTANCE", str(resistance)))
-    found = ngspice.run(DECK, cells, tmp_path / "run")
+    found = run_without_kit(cells, tmp_path / "run")
     assert found["ron_ohm"] == [pytest.approx(resistance, rel=1e-6)]
 
 
@@ -195,7 +204,7 @@ def test_bench_without_its_cell_fails(tmp_path):
     cells = tmp_path / "empty.spice"
     cells.write_text("* no cells\n")
     with pytest.raises(ngspice.SimulationError):
-        ngspice.run(DECK, cells, tmp_path / "run")
+        run_without_kit(cells, tmp_path / "run")
 
 
 @pytest.mark.parametrize("simulated, hand, expected", [

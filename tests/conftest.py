@@ -1,0 +1,18 @@
+"""Work units for pytest-xdist's loadgroup mode."""
+
+import pytest
+
+
+def pytest_configure(config):
+    # registered here too, for runs without pytest-xdist
+    config.addinivalue_line("markers", "xdist_group(name): tests that one worker runs together")
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_collection_modifyitems(items):
+    # A test that uses a module-scoped fixture joins its module's group, so that one worker computes the
+    # fixture once. Every other test is a work unit of its own.
+    for item in items:
+        definitions = item._fixtureinfo.name2fixturedefs.values()
+        if any(definition[-1].scope == "module" for definition in definitions):
+            item.add_marker(pytest.mark.xdist_group(item.nodeid.split("::")[0]))
