@@ -195,7 +195,7 @@ streams through the study's filter, which leaves the two filters' difference out
 loop with the retimed loop's half-period feedback delay reads 0.48 % there against the same ngspice record, so
 this comparison tells the delay apart where the 1 % on the filtered ramp does not. The bit densities over the
 ramp are 0.500, and 0.128 and 0.872 over its first and last quarters, in both simulations. The ngspice run took
-50 s on one core in the study's run (100,000 periods).
+31 s on one core in the study's run (100,000 periods).
 
 The derived NTF is compared with both simulations on the noise above the band, over 65,536 periods in the
 middle of the ramp. The numpy loop's quantizer gain there is k = 278, and the quantization error is taken as
@@ -257,7 +257,7 @@ flip-flop, from power-on for the SNDR and from mid-scale for the DC inputs, at 1
 it keeps every margin of the table above, when the short form of the sndr bench settles from power-on within the
 8 words that the bench drops (ss_m40 in both views, 32 runs over the trip point and the start phase), and when
 some sinc3 window resolves the gain to 0.1 % (next section). Of those, the study takes the candidate of the
-shortest gain record, because every gain run in CI pays for it, then the one of least area, then the one of the
+shortest gain record at 0.1 %, which is the long form's record, then the one of least area, then the one of the
 smallest gain budget, which is the row with the least margin. A tie on all three stops the study.
 
 Five candidates pass with the shortest record, 766 periods per input. Two of them, R1 200 kOhm, C1 1.25 pF,
@@ -288,10 +288,14 @@ Record lengths
      - warm-up words dropped
      - 8
      - 8: the record settles within 6 words in all 32 runs at ss_m40, and the bench keeps 2 more
-   * - gain
+   * - gain, CI
      - settling periods, then one sinc3-weighted mean
-     - about 116, then 384
-     - 0, then 766 (a sinc3 of 256), for 0.1 % at tt_27, ss_m40 and ff_125 in both views and four trip points
+     - about 116, then 382 (a sinc3 of 128)
+     - 0, then 382 (a sinc3 of 128), for 0.27 %
+   * - gain, long form
+     - settling periods, then one sinc3-weighted mean
+     - a sinc3 of 256
+     - 0, then 766 (a sinc3 of 256), for 0.1 %
 
 The gain bench starts X, Y and VCM at VDD/2 and reads the gain from one sinc3-weighted mean of DOUT at 25 % and
 one at 75 % of VDD. For each sinc3 ratio the study slides the window's start over the first 5,000 periods and
@@ -303,14 +307,102 @@ four periods and slips between them as X drifts, so the error of a short window 
 small changes of R and C. A window taken at a dip would resolve the gain at the values studied and lose that with
 a small change of the loop.
 
-At the chosen values a sinc3 of 256 stays within 0.097 % from the very start, and one of 384, 512 or 768 within
-0.068, 0.045 and 0.042 %. Sinc3 ratios of 64 to 192 do not stay within 0.1 % from any start in the first
-2,500 periods. A gain run then takes 2 x 766 = 1,532 periods, against the 2 x 500 of the plan's CI table. Over
-the table's 48 gain runs in one CI signoff that is 73,500 periods in place of 48,000, so the gain bench must be
-costed again when the plan's CI table is rebalanced from the modulator's measured cost per period.
+Both windows are judged at tt_27, ss_m40 and ff_125 in both views of the resistors and at four trip points. At
+the chosen values the worst error over every start searched is:
+
+.. list-table:: Gain error of one window against the long-run gain, worst over every start searched
+   :header-rows: 1
+
+   * - Sinc3 ratio
+     - Window (periods)
+     - Worst error
+   * - 64
+     - 190
+     - 1.30 %
+   * - 96
+     - 286
+     - 0.47 %
+   * - 128
+     - 382
+     - 0.265 %
+   * - 192
+     - 574
+     - 0.158 %
+   * - 256
+     - 766
+     - 0.097 %
+   * - 384
+     - 1,150
+     - 0.068 %
+   * - 512
+     - 1,534
+     - 0.045 %
+   * - 768
+     - 2,302
+     - 0.042 %
+
+A sinc3 of 256 stays within 0.1 % from the very start, so it is the long form's window. Ratios of 64 to 192 never
+stay within 0.1 %. CI cannot afford the long form in every gain run, so the CI gain bench reads a sinc3 of 128.
+For that window the study takes the worst error over every start searched and rounds it up to the next 0.01 %,
+which gives a resolution of 0.27 %. The settling is then found by the rule above with 0.27 % as the limit. Because
+the resolution covers every start, the window holds it from the first start and needs no settling periods. The
+worst error comes at start 63, and over the second half of the starts it still reaches 0.239 % (at start 4,587).
+The error moves with the window's start all through the record, as the locked patterns above make it, rather than
+dying away after the start, so a later start would buy less than 0.03 %. Note that the numpy loop starts with
+every node at VDD/2, an ideal comparator and the feedback low. Any start-up of the extracted modulator beyond that
+belongs to the bench.
+
+The values file names the two windows apart, as [gain_bench.ci] and [gain_bench.long_form], each with its
+settling, window, sinc3 ratio and resolution. The study's reader refuses a file that lacks either table, one
+that keeps window keys directly under [gain_bench], and one whose window length does not match its ratio. A CI
+gain run takes 2 x 382 = 764 periods, against the 2 x 500 of the plan's CI table, so the table's 48 gain runs
+in one CI signoff come to 36,672 periods in place of 48,000.
 
 With the fill words kept, the short form reads -6.2 to 10.9 dB at ss_m40 (finding R2 of the plan's review), and
 spectrum.settled() refuses such a record.
+
+Gain budget with the CI window
+------------------------------
+
+The study chooses against a gain budget of three lines, and the CI window adds a fourth, because a CI gain run
+reads one window and its figure can be off by the window's resolution on top of the loop's own error. The
+figures come from the run ``make sizing`` (``python -m poise_sigma.sizing.study doc/sizing``) at commit
+b19d3b4, which holds the study's code that adds the CI window. The first lines of the values and results files
+add "with uncommitted changes" because the files written by an earlier run of the same study and a bench
+script of other work lay uncommitted in poise_sigma/ and benches/ during the run.
+
+.. list-table:: Gain error at the chosen values against the 2 % row
+   :header-rows: 1
+
+   * - Line
+     - Share
+     - Source
+   * - systematic error, worst case
+     - 0.29 %
+     - numpy loop at ss_m40 with the card's coefficients, nine corners in both views
+   * - driver's on-resistance in series with Rfb
+     - 0.20 %
+     - the plan's allowance against 200 kOhm, added where it makes the error larger
+   * - ratio of Rin to Rfb, 3 sigma
+     - 0.35 %
+     - the kit's 4.64 % um / sqrt(W L) over each whole resistor
+   * - the study's gain budget, the sum of the three lines above
+     - 0.83 %
+     - the choice requires 0.5 % of margin on it
+   * - CI window, a sinc3 of 128
+     - 0.27 %
+     - worst over every start searched, rounded up
+   * - sum with the CI window
+     - 1.10 %
+     -
+   * - margin left of the 2 % row
+     - 0.90 %
+     -
+
+The built pair's ratio has a 3 sigma of 0.33 % over 210 samples ("poise-sigma architecture", section "Starting
+values"), a little under the kit's estimate that the study uses, and with it the sum is 1.09 %. The long
+form's window would take 0.1 % in place of 0.27 % and leave 1.07 % of margin. Every line is added at its
+worst, as in the study's own budget.
 
 What the study leaves out
 -------------------------
