@@ -599,6 +599,276 @@ With the chosen settings a run costs 12 to 13 s, and the nine corners and the fa
 core-minutes of ngspice, plus about 3 s of extraction for each of the two netlists, against the 8 core-minutes
 allowed.
 
+Decisions near the trip point
+-----------------------------
+
+The loop benches run the comparator at ``.option trtol=1`` with a step limit of one clock period (50 ns). The
+decision is made in the first half nanosecond after the rising edge, while the latch nodes fall about 0.8 V, and
+1 mV at the input makes only a few millivolts of difference between them there. At coarse settings a truncation
+error of that size can decide a small input. We therefore sweep the comparator alone through DC levels about its
+trip point and count the decisions that fall on the wrong side.
+
+benches/decision_sweep.py uses the comparator bench's clock and its load on Q (the retimer's DECISION input),
+with INN at VDD/2. INP steps through DC levels from 15 mV below to 15 mV above the trip point in steps of
+0.25 mV, 121 levels in all. Each level is held for three periods after three periods 30 mV above the trip point,
+and again for three periods after three periods 30 mV below it. Q is read 20 ns after each rising edge at the
+level, as the bench reads its decision, which gives six decisions for each level. INP changes 5 to 6 ns after
+the falling edge, while CLK is low. Its PWL source has a point there in each period, even where the level stays,
+so that all rising edges follow the same breakpoints. The sweep is centred on a trip point found first by a
+9-step bisection of single decisions between -50 and +50 mV, at reltol 1e-4 and the bench's 50 ps step limit,
+which gives one clean trip. That trip point is rounded to the 0.25 mV grid, which puts the levels on multiples
+of 0.25 mV from VCM.
+
+The option ``--settings`` selects one of two sets of simulator settings. Corners come from the modulator's
+limits file, and the netlist is either the extracted comparator (signoff's extraction, with wire resistance) or
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Step limit
+     - Solver
+     - trtol
+     - reltol
+   * - bench (as benches/comparator.sp)
+     - 50 ps
+     - KLU
+     - 7 (ngspice's default)
+     - 1e-3 (ngspice's default)
+   * - loop
+     - 50 ns
+     - KLU
+     - 1
+     - 1e-3 (ngspice's default)
+
+The script prints three figures. ``sweep.trip_mv`` is the single best trip point, relative to VCM. The candidates
+lie halfway between adjacent levels and half a step beyond either end of the sweep. A decision is wrong for a
+candidate when it is high below it or low above it, and decisions within 0.25 mV of the candidate are not
+counted. With levels 0.25 mV apart this leaves out the two levels beside the candidate. The best candidate
+leaves the fewest wrong decisions. A tie goes to the candidate with the fewest wrong decisions when every level
+is counted, then to the candidate nearest the middle of the sweep, then to the lower one.
+``sweep.wrong_decisions`` is the count that the best candidate leaves. ``sweep.band_mv`` is the width of the
+band from the lowest to the highest level that holds one of those decisions. It counts 0.25 mV for every level
+in the band. One level gives 0.25 mV and a clean sweep gives 0. The script also prints the six decisions of
+each level in the band, ngspice's time for the transient (``rusage``) and its time points. Note that the
+tolerance forgives a lone wrong level beside the trip point. A single low decision at -8.75 mV in a sweep that
+is otherwise clean between -9.25 and -9 mV moves the best trip point up a step and leaves nothing to count.
+
+The whole sweep is one transient of 1,452 periods (72.6 us) with a PWL source. We compared it with a separate
+transient for each level and sign in the same ngspice session, on nine levels of the extracted comparator at
+tt_27 (-10.75 to -8.75 mV). At the bench's settings one transient took 61.6 and 59.6 s in two trials against
+64.8 and 63.7 s for the separate ones. At the loop's settings the three trials gave 7.6, 8.1 and 7.7 s against
+8.1, 7.5 and 7.8 s, which is the same within the shared machine's scatter. One transient is no dearer, and
+its clock runs on through the whole sweep as in the loop.
+
+Each row is one run of ``python benches/decision_sweep.py build/NETLIST/comparator.spice CORNER FOLDER --settings
+SETTINGS`` at commit 41e4952, with the script as committed alongside these notes. Three runs at a time shared
+the eight-core machine with other work (load average 13 to 20). The bisection column gives the centre of the
+sweep before rounding, and the time is ngspice's time for the sweep's transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Settings
+     - Corner
+     - bisection (mV)
+     - sweep.trip_mv
+     - sweep.wrong_decisions
+     - sweep.band_mv
+     - band (mV)
+     - time (s)
+   * - extracted
+     - bench
+     - tt_27
+     - -9.67
+     - -9.125
+     - 0
+     - 0
+     - none
+     - 969
+   * - extracted
+     - bench
+     - tt_125
+     - -10.25
+     - -9.375
+     - 0
+     - 0
+     - none
+     - 955
+   * - extracted
+     - bench
+     - ff_125
+     - -9.86
+     - -8.875
+     - 0
+     - 0
+     - none
+     - 940
+   * - extracted
+     - bench
+     - ss_m40
+     - -8.50
+     - -8.125
+     - 0
+     - 0
+     - none
+     - 970
+   * - extracted
+     - loop
+     - tt_27
+     - -9.67
+     - -12.875
+     - 72
+     - 3.25
+     - -9.5 to -6.5
+     - 125
+   * - extracted
+     - loop
+     - tt_125
+     - -10.25
+     - -7.625
+     - 33
+     - 1.5
+     - -10.75 to -9.5
+     - 118
+   * - extracted
+     - loop
+     - ff_125
+     - -9.86
+     - -9.125
+     - 0
+     - 0
+     - none
+     - 136
+   * - extracted
+     - loop
+     - ss_m40
+     - -8.50
+     - -6.125
+     - 40
+     - 2.5
+     - -10 to -7.75
+     - 142
+   * - schematic
+     - bench
+     - tt_27
+     - -0.10
+     - -0.125
+     - 0
+     - 0
+     - none
+     - 402
+   * - schematic
+     - bench
+     - tt_125
+     - 0.10
+     - -0.125
+     - 0
+     - 0
+     - none
+     - 370
+   * - schematic
+     - bench
+     - ff_125
+     - -0.10
+     - -0.125
+     - 0
+     - 0
+     - none
+     - 354
+   * - schematic
+     - bench
+     - ss_m40
+     - -0.10
+     - -0.125
+     - 0
+     - 0
+     - none
+     - 381
+   * - schematic
+     - loop
+     - tt_27
+     - -0.10
+     - -2.625
+     - 103
+     - 8
+     - -0.75 to 7
+     - 61
+   * - schematic
+     - loop
+     - tt_125
+     - 0.10
+     - -8.625
+     - 171
+     - 9.25
+     - -1.75 to 7.25
+     - 53
+   * - schematic
+     - loop
+     - ff_125
+     - -0.10
+     - -3.125
+     - 69
+     - 4.5
+     - -1.5 to 2.75
+     - 43
+   * - schematic
+     - loop
+     - ss_m40
+     - -0.10
+     - -0.125
+     - 40
+     - 4.75
+     - -2.25 to 2.25
+     - 44
+
+A run at the bench's settings takes 1,478,132 time points, nearly all at the step limit. At the loop's settings
+a run takes 108,352 to 117,341, about 80 a period. The sixteen runs cost about 101 core-minutes of ngspice, of
+which the eight at the bench's settings took 89.
+
+At the bench's settings both netlists have one clean trip at all four corners, with no wrong decision and
+nothing left of the 30 mV before. The extracted comparator trips at -8.125 to -9.375 mV and the schematic at
+-0.125 mV. The bisection's single decisions, which start from the operating point with no decision before them,
+put the extracted comparator's trip point 0.4 to 1.0 mV lower (its last bracket is 0.2 mV wide and the sweep's
+grid 0.25 mV). They agree within 0.1 mV with the comparator bench's trip points under Results above, which come
+from single decisions at the default reltol. The difference therefore comes with the start from the operating
+point and not with the tolerance. The bench's offset_mv describes the first decision after power-up, and a
+comparator that has been clocked for a few periods trips up to 1 mV higher.
+
+At the loop's settings the extracted comparator decides wrongly at three of the four corners, and only ff_125 is
+clean. At tt_27 it decides low up to -13.25 mV, high from -12.75 to -9.75 mV, low from -9.25 to -6.5 mV and high
+from -6.25 mV up. At -13 and -9 mV it alternates, and at -9.5 mV it follows the sign before. The best single trip
+point then lies at -12.875 mV, 3.75 mV from the clean trip. The schematic's bands are wider at all four corners.
+At tt_125 it decides high from -8.5 to -2 mV and low from +2 to +7.25 mV, which puts wrong decisions up to about
+8 mV from its trip point.
+
+In the full sweeps most levels give the same decision six times over, whatever the sign before (one to ten of
+the 121 levels are split in each run). The wrong decisions are therefore not a memory of the last decision. They
+are not a fixed property of the level either. The test's narrower sweep, described below, holds the same levels
+at other times in the run and agrees with the full sweep at 23 of its 33 levels. The counts are samples of the
+simulator's errors, and the width and place of the band carry more meaning than the exact count.
+
+For the loop benches this means that the comparator they simulate has a band of wrong decisions about its trip
+point, 1.5 to 3.25 mV wide on the extracted netlist and up to 9.25 mV wide on the schematic. About half of the
+loop's decisions see less than 1 mV at Y, and those inputs lie inside such a band. These errors belong to the
+simulator and not to the design. They add an error of a few millivolts at the comparator's input that the circuit
+does not have. A loop bench's figures hold only as far as its settings check against reltol 1e-4 on the bench's
+stimulus agrees with them. The schematic modulator is no reference at the loop's settings, and the clean sweep at
+ff_125 says nothing about the other corners. In the loop Y moves between decisions, so the counts here do not
+predict a loop bench's error. They show that one can arise.
+
+tests/test_decision_sweep.py runs the script on a behavioural stand-in comparator
+(tests/cases/decision_sweep_standin.spice) with its trip point at -7.1 mV, and requires no wrong decision and a
+best trip point of -7.125 mV at both settings. The same stand-in with a planted band that decides high from -11.6
+to -10.4 mV must give 30 wrong decisions over 1.25 mV. Written records check the tolerance one level each side of
+its limit, the ties, and two bands of unequal size in both orders. Missing or garbled waveforms, records and logs
+must fail with a clear error, and so must a trip point past either end of the bisection. The last test sweeps the
+extracted comparator at tt_27 with the loop's settings over -13.75 to -5.75 mV and requires wrong decisions. The
+same sweep (``--centre-mv -9.75 --span-mv 4``) gave 74 wrong decisions over 4.75 mV with a best trip point of
+-6.375 mV, and the whole test file ran in 48 s on one core.
+
 Run times
 ---------
 
