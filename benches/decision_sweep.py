@@ -149,26 +149,11 @@ def sweep_deck(netlist, corner, settings, level_list):
 
 def read_waveform(path):
     """(time in ns, Q in V) from the written waveform."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"ngspice wrote no waveform {path}")
-    with open(path) as file:
-        header = file.readline().split()
-        if header != ["time", "v(q)"]:
-            raise SweepError(f"{path} starts with {header}, not the columns time and v(q)")
-        body = file.read()
-    if not body.strip():
-        raise SweepError(f"{path} holds no samples")
     try:
-        data = np.loadtxt(body.split("\n"), ndmin=2)
-    except ValueError as error:
-        raise SweepError(f"unreadable line in {path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        raise SweepError(f"{path} holds no two finite columns of time and Q")
-    time = data[:, 0] * 1e9
-    if np.any(np.diff(time) < 0):
-        raise SweepError(f"time runs backwards in {path}")
-    return time, data[:, 1]
+        time, q = ngspice.read_vectors(path, ["v(q)"])
+    except ngspice.SimulationError as error:
+        raise SweepError(str(error)) from None
+    return time * 1e9, q
 
 
 def decisions(time, q, reads, vdd):

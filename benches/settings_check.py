@@ -108,30 +108,10 @@ def deck(path, netlist, corner, setting, phase_deg=None, record=None):
 
 def read_record(path):
     """Time, CLK and DOUT of a record written by wrdata with one time scale and the vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    with open(path) as file:
-        names = tuple(file.readline().split())
-        if names != RECORD_COLUMNS:
-            raise CheckError(f"{path} names the columns {' '.join(names) or 'nothing'}, "
-                             f"not {' '.join(RECORD_COLUMNS)}")
-        text = file.read()
-    if not text.endswith("\n"):
-        raise CheckError(f"{path} ends in the middle of a line, so it was cut short")
     try:
-        values = np.array(text.split(), dtype=float)
-    except ValueError:
-        raise CheckError(f"{path} holds a value that is not a number") from None
-    if values.size % len(RECORD_COLUMNS) or values.size < 2 * len(RECORD_COLUMNS):
-        raise CheckError(f"{path} holds {values.size} values, not whole rows of {len(RECORD_COLUMNS)}")
-    table = values.reshape(-1, len(RECORD_COLUMNS))
-    if not np.all(np.isfinite(table)):
-        raise CheckError(f"{path} holds a value that is not finite")
-    # Steps shorter than the printed resolution at a clock edge repeat a time, but none may go back.
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise CheckError(f"{path} has a time that goes back from the one before it")
-    return table[:, 0], table[:, 1], table[:, 2]
+        return tuple(ngspice.read_vectors(path, RECORD_COLUMNS[1:]))
+    except ngspice.SimulationError as error:
+        raise CheckError(str(error)) from None
 
 
 def decisions(time, clk, dout, vdd=VDD):

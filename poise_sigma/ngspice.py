@@ -7,6 +7,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 PROCESSES = ("tt", "ss", "ff")
 PASSIVES = ("low", "high")
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -27,10 +29,11 @@ def kit_models(process):
     return f".lib {kit_root() / LIBRARY} {process}"
 
 
-def prepare(deck, cells, process="tt", temperature=27, extra=""):
+def prepare(deck, cells, process="tt", temperature=27, extra="", models=True):
     """The deck with the cells' netlist in place of its own include and the kit's models for the process.
 
-    The passive corners are not swapped here: the comparator has no resistor or capacitor of the kit."""
+    The passive corners are not swapped here: the comparator has no resistor or capacitor of the kit. Without
+    models, a deck and cells that hold no device of the kit skip the 4 s or so of reading its library."""
     text = Path(deck).read_text()
     lines = text.split("\n")
     includes = [line for line in lines if re.match(r"(?i)\.include\s", line)]
@@ -44,7 +47,7 @@ def prepare(deck, cells, process="tt", temperature=27, extra=""):
             body.append(f".include {Path(cells).resolve()}")
             continue
         body.append(line)
-    header = [lines[0], kit_models(process), f".temp {temperature}", extra]
+    header = [lines[0]] + ([kit_models(process)] if models else []) + [f".temp {temperature}", extra]
     return "\n".join(header + body)
 
 
@@ -69,6 +72,37 @@ def simulate(text, folder, timeout=600):
         found = FAILURE.search(log)
         raise SimulationError(f"ngspice failed in {folder}: " + (found.group(0) if found else f"exit code {done.returncode}"))
     return log
+
+
+def read_vectors(path, names):
+    """Columns of a file written by wrdata with one time scale and the vector names: time, then names.
+
+    Steps shorter than the printed resolution at a clock edge repeat a time, but none may go back."""
+    path = Path(path)
+    columns = ["time", *names]
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    with open(path) as file:
+        header = file.readline().split()
+        if header != columns:
+            raise SimulationError(f"{path} names the columns {' '.join(header) or 'nothing'}, not {' '.join(columns)}")
+        text = file.read()
+    if text and not text.endswith("\n"):
+        raise SimulationError(f"{path} ends in the middle of a line, so it was cut short")
+    try:
+        values = np.array(text.split(), dtype=float)
+    except ValueError:
+        raise SimulationError(f"{path} holds a value that is not a number") from None
+    if values.size % len(columns):
+        raise SimulationError(f"{path} holds {values.size} values, not whole rows of {len(columns)}")
+    table = values.reshape(-1, len(columns))
+    if len(table) < 2:
+        raise SimulationError(f"{path} holds fewer than two rows")
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise SimulationError(f"{path} has a time that goes back from the one before it")
+    return table.T
 
 
 def figures(text):

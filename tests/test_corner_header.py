@@ -102,3 +102,13 @@ def test_usage_reads_rusage_lines():
         ngspice.usage("Total analysis time (seconds) = 0.5725\n")
     with pytest.raises(ngspice.SimulationError):
         ngspice.usage(log.replace("0.576", "fast"))
+
+
+def test_a_deck_prepared_without_models_loads_no_kit(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.include cells.spice\n.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                    "R1 a 0 1k\n.end\n")
+    with_models = ngspice.prepare(deck, tmp_path / "cells.spice").split("\n")
+    without = ngspice.prepare(deck, tmp_path / "cells.spice", models=False).split("\n")
+    assert ngspice.kit_models("tt") in with_models and not any(line.startswith(".lib") for line in without)
+    assert [line for line in with_models if line != ngspice.kit_models("tt")] == without

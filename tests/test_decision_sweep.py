@@ -152,12 +152,12 @@ def test_waveform_read_at_the_benchs_read_times():
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda lines: ["time v(qb)"] + lines[1:], "not the columns"),
-    (lambda lines: lines[:40] + ["3.5e-07 1.8e+00 oops"] + lines[41:], "unreadable line"),
-    (lambda lines: lines[:40] + ["3.5e-07 nan"] + lines[41:], "no two finite"),
-    (lambda lines: lines[:40] + ["1e-09 0"] + lines[41:], "backwards"),
-    (lambda lines: lines[:1], "no samples"),
-    (lambda lines: lines[:2], "no two finite")])
+    (lambda lines: ["time v(qb)"] + lines[1:], "names the columns"),
+    (lambda lines: lines[:40] + ["3.5e-07 1.8e+00 oops"] + lines[41:], "not a number"),
+    (lambda lines: lines[:40] + ["3.5e-07 nan"] + lines[41:], "not finite"),
+    (lambda lines: lines[:40] + ["1e-09 0"] + lines[41:], "goes back"),
+    (lambda lines: lines[:1], "fewer than two rows"),
+    (lambda lines: lines[:2], "fewer than two rows")])
 def test_garbled_waveform_fails(tmp_path, change, message):
     lines = (CASES / "decision_sweep_waveform.txt").read_text().rstrip("\n").split("\n")
     (tmp_path / "q.txt").write_text("\n".join(change(lines)) + "\n")
@@ -171,7 +171,7 @@ def test_short_or_missing_waveform_fails(tmp_path):
     _, reads = sweep.schedule([-9.0])
     with pytest.raises(sweep.SweepError, match="before the read"):
         sweep.decisions(*sweep.read_waveform(tmp_path / "q.txt"), reads, 1.8)
-    with pytest.raises(sweep.SweepError, match="no waveform"):
+    with pytest.raises(sweep.SweepError, match="missing"):
         sweep.read_waveform(tmp_path / "absent.txt")
 
 

@@ -41,13 +41,9 @@ def standin(folder, extra="", **changes):
 def simulate(folder, netlist):
     """Figures of the deck on a netlist, and the run's folder.
 
-    The stand-in holds no device of the kit, so the kit's models are left out, which saves 8 s a run."""
-    text = ngspice.prepare(DECK, netlist)
-    models = ngspice.kit_models("tt")
-    assert models in text.split("\n")
-    text = "\n".join(line for line in text.split("\n") if line != models)
+    The stand-in holds no device of the kit, so the kit's models are left out."""
     run = Path(folder) / "run"
-    return ngspice.figures(ngspice.simulate(text, run)), run
+    return ngspice.figures(ngspice.simulate(ngspice.prepare(DECK, netlist, models=False), run)), run
 
 
 def edges(folder):

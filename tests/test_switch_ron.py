@@ -185,11 +185,8 @@ RGATE OFF VSS 1meg
 
 def run_without_kit(cells, folder):
     """The bench on an ideal resistor. Neither the deck nor the stand-in holds a device of the kit, so the kit's
-    library is left out, which saves the 4 s or so that ngspice takes to read it."""
-    text = ngspice.prepare(DECK, cells)
-    models = ngspice.kit_models("tt")
-    assert text.split("\n").count(models) == 1
-    return ngspice.figures(ngspice.simulate("\n".join(line for line in text.split("\n") if line != models), folder))
+    library is left out."""
+    return ngspice.figures(ngspice.simulate(ngspice.prepare(DECK, cells, models=False), folder))
 
 
 @pytest.mark.parametrize("resistance", [47.0, 151.0])
