@@ -145,9 +145,11 @@ laid out, or to the part that will build it.
        clocked inverter passes the decision while CLK is low and holds it while CLK is high, and the driver and
        the DOUT buffer follow it.
      - Our own row feedback_spread_ns (supply bench, at most 0.5 ns) passes at nine corners after extraction,
-       0.016 to 0.302 ns. tests/test_retiming.py: with the driver after the latch the spread reads 1.6 ns at
-       tt_27, which the row catches; the plan's "several nanoseconds" is not reached and that case is an
-       expected failure (the modulator's notes, "Supply and the feedback edge").
+       0.014 to 0.301 ns. tests/test_retiming.py: on the schematic at reltol 1e-4 the driver after the latch
+       spreads the edge by only 0.130 ns at tt_27, so the row does not catch it at mid-scale, and both cases
+       that ask for more than 1 ns and more than 2 ns are expected failures (the modulator's notes, "Supply and
+       the feedback edge"). The 1.6 ns read earlier came from wrong decisions at the default reltol (third
+       round).
    * - S5
      - A 20-device flip-flop adds about 8 ms to every simulated period.
      - high
@@ -176,3 +178,99 @@ laid out, or to the part that will build it.
        once against a step limit and reltol ten times finer at tt_27.
      - At tt_27 the finer run gives 17.12 uA against the bench's 17.03 uA and the same feedback spread to
        0.001 ns (the modulator's notes). The gain and sndr benches will each need their own check.
+
+Third round
+-----------
+
+The plan's third round of review (T1 to T8 of "Design review of the plan") measured one clock period of the
+extracted modulator under several settings, swept the extracted comparator alone at DC levels, and drew the
+two mismatch rows of the primitives again with other seeds. This table follows each finding to the change or
+the run that answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - T1
+     - The CI table was priced at 62 ms per period, while the extracted modulator costs 194 ms at the supply
+       bench's 0.5 ns step limit, and the unit tests ran one at a time.
+     - high
+     - Every loop bench runs with a step limit of one clock period (the supply bench and the sine record
+       today). The unit tests run in parallel under pytest-xdist (``-n auto`` in ``make unit``), with the tests
+       of a module-scoped fixture kept on one worker.
+     - The cost per period at the loop's settings and the CI table priced from it, with the two timed clean-clone
+       CI runs, in the modulator's notes ("Simulation cost", "CI table").
+   * - T2
+     - At the loop's settings the extracted comparator alone decides wrongly near its trip point, so a loop bench
+       could count the simulator's errors as the design's.
+     - high
+     - benches/settings_check.py holds each loop bench's figures against reltol 1e-4 on its own stimulus, and
+       benches/decision_sweep.py counts the comparator's wrong decisions at the bench's and the loop's settings.
+     - The sweep at tt_27, tt_125, ff_125 and ss_m40 (the comparator's notes, "Decisions near the trip point"):
+       at the loop's settings the extracted comparator takes 72, 33, 0 and 40 wrong decisions and the schematic
+       103, 171, 69 and 40, while at the comparator bench's settings every run has one clean trip. The review's
+       tt_27 pattern is reproduced exactly, and a test of the sweep requires it to report wrong decisions. The
+       supply bench and the sine record agree with reltol 1e-4 on the extracted modulator (the modulator's
+       notes, "Settings of the loop benches").
+   * - T3
+     - The resistor pair's ratio row of 30 samples passes or fails by the draw.
+     - medium
+     - The row is judged over 300 samples with its limit of 0.35 % unchanged. It passes on signoff's seeds 1 to
+       300 (mean less and plus 3 sigma -0.333 % and 0.317 %), but two other draws of 300 fail it at the lower
+       end (-0.356 % and -0.359 %), because the pair's true 3 sigma lies 2 % under the limit. The row stays
+       open on signoff/pending with both figures.
+     - ``signoff run signoff/primitives.toml``, and the draws with seeds 1001 to 1300 and ``--seed 1`` (the
+       resistor pair's notes, "Results").
+   * - T4
+     - The CI table left out the gain bench's settling, the linearity bench's, the supply bench's finer step
+       and the model loading.
+     - high
+     - The table carries every run's settling and the loading of the kit's models, measured from ngspice's own
+       times.
+     - The CI table in the modulator's notes.
+   * - T5
+     - The CI gain window of a sinc3 of 128 resolves 0.27 %, which was in no line of the gain budget, while the
+       values file named only the long form's 766-period window.
+     - high
+     - The sizing study finds the CI window's resolution itself and writes the two windows apart, as
+       [gain_bench.ci] and [gain_bench.long_form] in the values file, whose reader refuses a file without
+       either. The window is a line of the gain budget. The plan's sum of 0.83 %, 0.33 % and 0.27 % counts the
+       ratio twice, because the study's 0.83 % already holds the ratio's 0.35 % and the driver's 0.2 %. With
+       the window the sum is 1.10 %, which leaves 0.90 % of the 2 % row.
+     - tests/test_study.py on the values file. The budget with the CI window is in the sizing notes ("Gain
+       budget with the CI window"), from ``make sizing`` at commit b19d3b4.
+   * - T6
+     - A pair enlarged to 7.6 um costs more gain error through Rfb's body than it wins on the ratio.
+     - medium
+     - The pair stays as drawn, and the ratio row is judged over 300 samples (T3).
+     - The primitives' configuration.
+   * - T7
+     - A settings check against a 0.5 ns step limit cannot see the comparator's hazard, and a bit-by-bit check
+       cannot pass on a sine.
+     - medium
+     - The check's reference is reltol 1e-4 at the bench's own step limit. It prints the first differing
+       period and holds the figures, the sine's as the means of four start phases within 3 dB.
+     - tests/test_settings_check.py holds the comparison on the review's figures: the schematic's 52.3 against
+       64.0 dB fails, the extracted modulator's 65.2 against 64.0 dB and 59.4 against 60.8 dB pass. Our own
+       runs: the extracted modulator agrees within 0.9 dB at tt_27 and 1.0 dB at ff_125, and the schematic
+       fails by 13.0 dB at tt_27 (50.1 against 63.1 dB), so it runs at reltol 1e-4 wherever it runs in a
+       loop (the modulator's notes, "Settings of the loop benches").
+   * - T8
+     - ngspice applies no temperature coefficient to the xhigh_po body, so the loop benches at -40 and 125 C
+       simulate milder resistors than the model card gives.
+     - medium
+     - No change to the benches, because a deck cannot give the kit's model a coefficient. The sizing study
+       sizes against both views and the gain margin is read from the card's view.
+     - The sizing study's two views, and the row sizing:xhigh_po_temperature on signoff/pending.
+
+The settings check also explained a question left open by the second round. The modulator's schematic toggled in
+nearly every period at mid-scale, where the extracted modulator sits in a limit cycle of 13 to 14 periods. At
+reltol 1e-4 the schematic sits in a limit cycle too, so the toggling came from its comparator's wrong decisions
+at the coarse settings. With the schematic at reltol 1e-4, the driver after the SR latch spreads the feedback
+edge by only 0.130 ns at mid-scale, and the feedback-spread row no longer catches it. That case (S4) is kept as
+an expected failure in tests/test_retiming.py.

@@ -284,9 +284,13 @@ loop settles into a limit cycle of 13 to 14 periods (runs of six or seven equal 
 256 periods hold a feedback edge, and the idle tone lies near 1.5 MHz, far above the band. The sizing study's
 numpy loop (poise_sigma.sizing.loop.simulate at the chosen values with the divider and the decoupling, VIN at
 0.9 V, 300 periods from mid-scale, the last 256 counted) gives the same kind of cycle, 10 to 12 periods long,
-with 47 edges for a trip point of -12.5 mV and 51 edges for none. The modulator's schematic behaves otherwise:
-in tests/test_retiming.py it toggles in about every other period (125 edges in 256 periods at tt_27). We have not
-found what the extraction adds that lengthens the cycle so much beyond the schematic's.
+with 47 edges for a trip point of -12.5 mV and 51 edges for none. The modulator's schematic seemed to behave
+otherwise. In the supply bench at ngspice's default reltol it toggled in about every other period at tt_27 (125
+edges in 256 periods with the 0.5 ns step limit, 171 with the one-period step limit), but at reltol 1e-4 it sits
+in a limit cycle as well (32 edges). The schematic's comparator decides wrongly up to several millivolts from its
+trip point at the loop's settings (the comparator's notes, "Decisions near the trip point"), so the toggling
+came from the simulator's settings and not from the circuit. Wherever the schematic runs in a loop, it runs at
+reltol 1e-4 (see "Settings of the loop benches").
 
 The runs below were made at commit 17cb2e9, whose layout had the top channel's tracks at one pitch and the VSS
 trunk short of the substrate ring; there the signoff run gave 17.03 uA and 0.140 ns at tt_27. At tt_27 with wire
@@ -327,94 +331,186 @@ The bench's 17.03 uA lies 6 % above the sum, inside the 25 % asked for. The rest
 (its clock inverter toggles every period) and the comparator's current in the loop's own sequence of decisions,
 which differs from its bench's.
 
-tests/test_retiming.py runs the bench on the modulator's schematic at tt_27, retimed and with the retimer's two
-clocked devices held on, so that the driver follows the SR latch directly. Retimed, the spread stays under
-0.5 ns (0.036 ns, with 125 feedback edges in 256 periods). With the driver after the latch it reads 1.6 ns
-(88 edges), which the 0.5 ns row catches. The plan expected several nanoseconds, and the case that asks for more
-than 2 ns is kept as an expected failure. We have not measured the spread of Y at the decisions, which sets how
-far the regeneration time can move. The same test checks, 5 ns before every falling edge of the window, that
-DOUT is the complement of FEEDBACK.
+tests/test_retiming.py runs the bench on the modulator's schematic at tt_27 and reltol 1e-4, retimed and with
+the retimer's two clocked devices held on, so that the driver follows the SR latch directly. Retimed, the spread
+stays under 0.5 ns (0.035 ns, 32 feedback edges in 256 periods, 13.25 uA). With the driver after the latch it
+reads only 0.130 ns (51 edges, 13.70 uA), so the 0.5 ns row does not catch the driver after the latch at
+mid-scale. In the limit cycle Y lies far from the trip point at nearly every decision, and the regeneration time
+hardly moves. At ngspice's default reltol the same case read 1.6 ns with the 0.5 ns step limit and 5.1 ns with
+the one-period step limit, because the comparator then took decisions near its trip point that it should not
+have taken. Both cases that ask for a spread above 1 ns and above 2 ns are kept as expected failures, and the
+feedback-spread row is no guard against this fault at mid-scale. A stimulus that gives the comparator small
+inputs, such as the sndr bench's sine, may show the fault, but that has not been tried. The figures come from ``tests/test_retiming.py``'s ``spread()`` at commit
+6b7eb66. The same test checks, 5 ns before every falling edge of the window, that DOUT is the complement of
+FEEDBACK.
+
+Settings of the loop benches
+----------------------------
+
+Every loop bench runs at ``.option trtol=1``, KLU and a step limit of one clock period. The comparator decides in
+the first half nanosecond after the rising edge of CLK, where 1 mV at Y is only a few millivolts between the latch
+nodes, so a truncation error of that size can decide a small input. At the loop's settings the extracted
+comparator alone decides wrongly over a band of 1.5 to 3.25 mV near its trip point at tt_27, tt_125 and ss_m40,
+and the schematic over 4.5 to 9.25 mV at all four corners swept (the comparator's notes, "Decisions near the trip
+point"). A loop that meets such decisions follows another path, so we check each loop bench on its own stimulus
+against a finer setting before its figures are trusted.
+
+``python benches/settings_check.py KIND NETLIST CORNER FOLDER`` runs a loop deck twice on the same netlist, at
+the bench's own settings and with ``.option reltol=1e-4`` added, at the same step limit. It reads DOUT at every
+rising edge of CLK in both runs and prints the first period whose decision differs and how many differ. Two runs
+agree decision for decision only until the first decision that falls within the settings' error of the trip
+point, and after it they take different paths, so the check then holds the figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Deck
+     - Figures held
+     - Agreement
+   * - supply
+     - benches/supply.sp, mid-scale, 300 periods
+     - supply.idd_ua and supply.feedback_spread_ns
+     - within 2 % and within 0.05 ns (a tenth of the row)
+   * - sine
+     - benches/sine.sp, the short form's -6 dBFS sine from power-on, 40 words of 128 periods, at start phases of
+       0, 90, 180 and 270 degrees
+     - SNDR and THD of the 32 words after the 8 warm-up words, by the sinc3 model and the coherent FFT of the
+       sizing study, averaged over the four phases
+     - means within 3 dB
+
+One short record scatters by 10 dB and more with the start phase (finding S2 of the plan's review), so the sine's
+figures are compared as means of four phases. The sine deck's first rising edge comes before any decision has
+reached DOUT, so its bit is dropped, and the record holds 5,121 rising edges. The check exits with 1 when a
+figure disagrees, and then the finer setting must become the bench's.
+
+.. list-table:: ``settings_check.py`` on the extracted modulator (capacitance only) and on the schematic
+   :header-rows: 1
+
+   * - Kind
+     - Netlist
+     - Corner
+     - First differing period
+     - Bench's settings
+     - reltol 1e-4
+     - Verdict
+   * - supply
+     - extracted
+     - tt_27
+     - none of 300
+     - 17.00 uA, 0.147 ns
+     - 17.09 uA, 0.148 ns
+     - agree
+   * - supply
+     - extracted
+     - ff_125
+     - none of 300
+     - 22.32 uA, 0.014 ns
+     - 22.37 uA, 0.017 ns
+     - agree
+   * - supply
+     - extracted
+     - ss_m40
+     - 186 (76 of 300 differ)
+     - 13.99 uA, 0.275 ns
+     - 14.10 uA, 0.278 ns
+     - agree
+   * - sine
+     - extracted
+     - tt_27
+     - 422, 293, 631, 1070
+     - 67.5, 67.2, 69.2, 62.9 dB, mean 66.7 dB
+     - 65.2, 71.7, 63.8, 69.8 dB, mean 67.6 dB
+     - agree (0.9 dB)
+   * - sine
+     - extracted
+     - ff_125
+     - 227, 196, 275, 345
+     - 63.3, 62.6, 63.2, 61.5 dB, mean 62.7 dB
+     - 61.8, 62.7, 62.0, 60.2 dB, mean 61.7 dB
+     - agree (1.0 dB)
+   * - sine
+     - schematic
+     - tt_27
+     - 247, 207, 284, 368
+     - 47.6, 49.7, 49.8, 53.4 dB, mean 50.1 dB
+     - 67.5, 61.3, 58.9, 64.9 dB, mean 63.1 dB
+     - disagree (13.0 dB)
+
+The sine's SNDR equals -THD in every run, because the four in-band bins of the short form hold the tone and its
+harmonics 2 to 4 only. In every run the tone reads -6.01 to -6.02 dBFS. By hand it is -6.06 dBFS, a sine of
+half the full scale (-6.02 dB) less the sinc3's droop of 0.04 dB at a 32nd of the word rate, so the record's scale
+holds to 0.05 dB (0.6 % of amplitude), far inside the factor of 2 that a wrong word scale would give. The loop
+settles within 3 to 5 words. After the first differing period 34 to 46 % of the decisions differ, as two paths of
+one loop do, and the figures
+still agree. The supply bench at ss_m40 diverges as well and keeps its figures, while at tt_27 and ff_125 the
+mid-scale limit cycle holds every decision the same. The bench's settings stand for the extracted modulator. The
+modulator's schematic fails the check by 13.0 dB, as the plan's review found (52.3 dB at the default reltol
+against 64.0 dB at reltol 1e-4 on 64 words), and its tone reads 0.08 dB low at the bench's settings, so every loop
+run of the schematic takes reltol 1e-4. The check's tests hold its
+comparison on the review's figures of both cases (tests/test_settings_check.py).
+
+The supply rows were run at commit 7a8990e (tt_27) and 15d31e3 (ff_125 and ss_m40). The sine rows of the
+extracted modulator were run at commit 7a8990e and those of the schematic at 7750443, and all were read again
+with ``--reuse`` at commit c9576c1 (the commits in between change how the record is read and a comment of the
+deck, not its statements): for example ``python benches/settings_check.py sine build/extracted/modulator.spice tt_27
+FOLDER --jobs 4``, where the netlist is that of ``signoff extract signoff/modulator.toml modulator``, or
+build/spice/modulator.spice for the schematic. On a machine shared with other work, a sine run took 590 to
+1,400 s of ngspice's analysis time at the bench's settings and 1,060 to 2,700 s at reltol 1e-4 on the extracted
+modulator, 460 to 980 s and 770 to 1,330 s on the schematic, and a supply run 25 to 105 s and 48 to 190 s.
 
 Simulation cost
 ---------------
 
 The cost of one clock period is the transient analysis time that ngspice's rusage reports, divided by the
-periods run: benches/period_cost.py runs the supply bench's loop (VIN at VDD/2, trtol 1, 0.5 ns step limit) for
-100 periods on one core, on the extracted modulator with every resistor segment, dummy and the retimer in place.
+periods run. ``python benches/period_cost.py NETLIST CORNER FOLDER --periods 100 --klu`` runs the supply bench's
+loop at the loop's settings (VIN at VDD/2, trtol 1, KLU, a step limit of one period) for 100 periods on one core,
+on the extracted modulator (capacitance only) with every resistor segment, dummy and the retimer in place. It also
+records CLK's time points and counts the accepted ones in each phase of the period.
 
-.. list-table:: Cost of one period, 100 periods, 0.5 ns step limit
+.. list-table:: Cost of one period at the loop's settings, median of three runs at commit c9576c1
    :header-rows: 1
 
-   * - Extraction
-     - Corner
-     - Solver
+   * - Corner
      - Transient time per period (ms)
-     - Time points per period
-   * - capacitance only
-     - tt_27
-     - KLU
-     - 224 (191 to 260)
-     - 178
-   * - capacitance only
-     - tt_27
-     - Sparse
-     - 235 (204 to 280)
-     - 179
-   * - capacitance only
-     - ss_m40
-     - KLU
-     - 193 (190 to 245)
-     - 176
-   * - capacitance only
-     - ss_m40
-     - Sparse
-     - 214 (205 to 235)
-     - 177
-   * - wire resistance
-     - tt_27
-     - KLU
-     - 887
-     - 157
-   * - wire resistance
-     - tt_27
-     - Sparse
-     - 1,509
-     - 157
-   * - wire resistance
-     - ss_m40
-     - KLU
-     - 848
-     - 159
-   * - wire resistance
-     - ss_m40
-     - Sparse
-     - 1,582
-     - 159
+     - Time points per period, with rejected ones
+     - Accepted, 5 ns after the rising edge
+     - Accepted, 5 ns after the falling edge
+     - Accepted, the other 40 ns
+   * - tt_27
+     - 104 (92 to 119)
+     - 99.5
+     - 34.4
+     - 34.9
+     - 10.7
+   * - ss_m40
+     - 106 (90 to 106)
+     - 103.9
+     - 32.1
+     - 35.2
+     - 14.2
 
-Each figure is ``python benches/period_cost.py NETLIST CORNER FOLDER --periods 100 [--klu]`` on the netlist of
-``signoff extract``, capacitance only as configured, or with ``parasitics = "rc"`` for the modulator in a copy of
-the configuration. The capacitance-only figures are the median of three runs at commit df2d247, each run alone,
-with the range in parentheses. The wire-resistance figures are single runs at commit 478378a, two at a time. The
-machine is shared, and one setting scattered by up to 37 % from run to run, so a difference under about a third
-means little. With capacitance only the matrix has 347 equations and KLU gains nothing; with wire resistance KLU
-nearly halves the cost.
+The three runs of each corner ran one after another while two other ngspice runs shared the eight-core machine,
+and a single run at tt_27 on a quieter machine earlier the same day gave 79 ms, so a spread of a quarter means
+little. About 20 % of the time points are rejected. Of the accepted ones, 43 % fall in the 5 ns after the rising
+edge, where the latch regenerates, and 43 % in the 5 ns after the falling edge, where the retimer, the driver and
+Rfb's edge move. The quiet 40 ns take the rest, which is what the step limit of one period saves. With the
+supply bench's old step limit of 0.5 ns the same deck cost 224 ms per period (178 time points) at tt_27 and
+193 ms at ss_m40 (medians of three at commit df2d247), and with wire resistance 887 ms at tt_27 (commit
+478378a), which is why the modulator is extracted with capacitance only.
 
-Three more settings at tt_27, with KLU and a 2 ns step limit, show where the time goes (median of five runs
-each, taken in turn at commit df2d247, about 114 time points per period): 154 ms per period with every device,
-124 ms with the four dummies taken out of the netlist, and 68 ms with all 12 xhigh_po devices replaced by ideal
-resistors and the dummies dropped. The resistors are about 86 ms of every period: about 7 ms for each of the
-eight working segments and 7.5 ms for each dummy, which costs as much as a working segment. The plan's probe
-found 2.8 ms per segment at 83 time points per period. The comparator, the retimer and the wiring are the other
-68 ms. A check of the figures against the wall clock: the supply bench's 300 periods at tt_27 took 74 s of
-ngspice's elapsed time in its first run, 247 ms per period with the model loading.
+Runs made side by side cost more per period than runs alone. In the timed CI run on eight cores at commit
+c9576c1 (below), the supply bench's 300 periods took 26 to 38 s of ngspice's elapsed time at each corner, 88 to
+128 ms per period, beside the comparator bench's runs. In ``signoff run signoff/modulator.toml --only spec`` at
+commit 15d31e3, on a machine loaded about twice over by other work, they took 106 to 124 s, 350 to 410 ms per
+period. Loading the kit's models and the
+netlist takes 0.3 to 1.0 s of every run (ngspice's elapsed less its analysis time in the runs above).
 
 CI table
 --------
 
-The plan's CI table counted about 104,000 periods at 62 ms. Rebalanced with the records that the statistics
-need (the sizing study's gain window of a sinc3 of 256, 766 periods per input, with no settling periods; the
-sndr bench's 8 warm-up words and 32 words of 128 periods; the supply bench's 300 periods) and the cost measured
-above, it reads:
+The loop benches of the gain, sndr and linearity rows are not built yet. Their runs in one CI signoff, priced at
+104 ms per period:
 
 .. list-table::
    :header-rows: 1
@@ -422,49 +518,77 @@ above, it reads:
    * - Runs in one CI signoff
      - Clock periods each
      - Periods
-     - Core-minutes at 154 ms
-     - Core-minutes at 224 ms
+     - Core-minutes at 104 ms
    * - sndr, 9 corners
-     - 40 x 128 = 5,120
+     - 40 x 128 = 5,120 (8 warm-up words and 32 words)
      - 46,080
-     - 118
-     - 172
+     - 80
    * - gain, 9 corners, 30 Monte Carlo samples and the 9 runs of the Rfb fault
-     - 2 x 766 = 1,532
-     - 73,536
-     - 189
-     - 275
+     - 2 x 498 (about 116 to settle and a sinc3 of 128, 382 periods, for each input)
+     - 47,808
+     - 83
    * - linearity, 3 corners
-     - 5 x 766 = 3,830
-     - 11,490
-     - 30
-     - 43
+     - 5 x 498
+     - 7,470
+     - 13
    * - supply, 9 corners
      - 300
      - 2,700
+     - 5
+   * - loading the models, about 70 runs
      -
-     - 10
-   * - all
      -
-     - 133,806
+     - 1
+   * - all loop benches
      -
-     - 500
+     - 104,058
+     - 182
 
-The cost per period is 154 ms at a 2 ns step limit and 224 ms at the supply bench's 0.5 ns, with capacitance
-only and KLU at tt_27. No loop bench has been checked at 2 ns yet, and the plan warns that a coarse step can hide
-comparator memory, so the 0.5 ns column is the one that holds until each bench's own check allows more. Either
-way the table does not close on two cores. At 224 ms the loop benches alone would take about 250 minutes of a
-two-core machine, and at 154 ms about 175 minutes, against 60 minutes for the whole of CI. The sndr bench alone
-takes 118 to 172 core-minutes, before the d_cosim decimator adds its own cost. No record was cut below its
-statistics to make it fit. The levers left are the cost of a period, where the 12 xhigh_po devices take over half
-and the comparator's extracted devices most of the rest, and the step limit of each bench.
+The gain bench reads its window from the values file's [gain_bench.ci], a sinc3 of 128 (382 periods) with no
+settling periods, because the sizing study's numpy loop needs none from X, Y and VCM at VDD/2. The table keeps
+about 116 settling periods for each input until the gain bench's own runs show what the extracted modulator
+needs; without them the gain runs come to 36,672 periods. The long form's window (a sinc3 of 256, 766 periods)
+runs outside CI. A [[fault]] of a spec row runs the row at all its corners, so the Rfb fault costs nine gain runs.
+The sndr bench's d_cosim decimator adds a cost that is not measured yet.
 
-The supply bench is the only loop bench in CI so far. In ``signoff run signoff/modulator.toml`` at commit
-838618c, its nine runs took 67 to 99 s each by ngspice's own clock, run side by side with the comparator's
-runs on six cores of the eight-core machine.
+The primitives' ratio row now runs 300 samples instead of 30. Its 300 runs spent 69 s of ngspice's time in all,
+about 1.2 core-minutes (the resistor pair's notes, "Run time").
 
-The whole of ``.ci/run`` in a fresh clone at commit fd1657b, pinned to two cores with ``taskset -c 0,1`` and an
-empty HOME, took 1,684 s (28 minutes) of wall time. That covered the virtual environment, the build, signoff's
-extraction, 1,054 unit tests in 895 s, ``signoff run signoff/primitives.toml`` (SIGNOFF PASS) and ``signoff run
-signoff/modulator.toml`` (SIGNOFF OPEN, with only the rows of signoff/pending failing), whose spec check with the
-nine supply runs took 407 s. Other work ran on the machine's other cores meanwhile.
+At 104 ms per period the loop benches take about 23 minutes of an eight-core machine and about 91 minutes of a
+two-core one, on top of the rest of CI. With the runs side by side the cost per period rises, so these are the
+least that CI will take. The eight-core machine is the one this project runs on. On two cores CI will pass the
+60 minutes once the loop benches land. The levers left are a comparator and a retimer of fewer devices (the
+transistors and wiring are about half of every period), records at the least that their statistics need, and
+resistors in the fewest segments.
+
+Timed CI
+--------
+
+Both runs below are ``bash .ci/run`` in a fresh clone of commit c9576c1 beside the shared folder, with an empty
+HOME and CI=true, timed by ``/usr/bin/time``, one after the other. Other work of ours shared the machine: two
+ngspice runs during both, and a part of the unit tests on three workers for about a minute of the two-core run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cores
+     - Whole run
+     - Unit tests
+     - spec group of signoff/modulator.toml
+     - Supply bench per corner
+   * - all eight
+     - 408 s (6 min 48 s)
+     - 1,152 passed and 3 expected failures in 120 s
+     - 79 s
+     - 26 to 38 s
+   * - two (``taskset -c 0,1``)
+     - 717 s (11 min 57 s)
+     - the same in 238 s
+     - 190 s
+     - 22 to 28 s
+
+Both ended with primitives SIGNOFF PASS and modulator SIGNOFF OPEN, with only the rows of signoff/pending
+failing. The unit tests took 12 min 40 s of a 25 min 11 s two-core run one at a time before (commit fd1657b), and
+take 4 min in parallel. Both runs stay far inside 60 minutes today, because no loop bench of the gain, sndr and
+linearity rows runs yet. With the CI table above, the two-core run would take about 100 minutes and the
+eight-core one about 30.

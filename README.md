@@ -17,10 +17,11 @@ blocks are assembled from the primitives, so every layout and netlist is built f
 | primitive grid and signoff/primitives.toml | built; the input pair's offset row passes over 30 samples |
 | clocked comparator (layout, schematic, bench) | built; its drc, lvs and pex items and its resolve-time row pass at all nine corners after extraction, and its planted input-length fault is caught at ss_125 |
 | guard-ring check (`make rings`) and its two planted faults | built; the comparator's two rings pass and both faults (ring deleted, ring open) are caught |
-| interdigitated xhigh_po resistor pair | built; its six grid points pass drc, lvs and pex alone, and its ratio and resistance rows pass |
+| interdigitated xhigh_po resistor pair | built; its six grid points pass drc, lvs and pex alone, its resistance row passes, and its ratio row passes over signoff's 300 samples but fails on two other draws of 300 (open on signoff/pending) |
 | MiM unit array (common centroid, optional dummy ring) | built; its five grid points pass drc, lvs and pex alone, its unit-capacitance row passes at all nine corners, and its planted spacing fault is caught |
 | sizing study (`make sizing`): transfer functions, numpy loop, sinc3 model, spectrum code, chosen values | built; the chosen values in poise_sigma/sizing/values.toml keep every margin over nine corners in the numpy loop, and the loop agrees with ngspice on the paper's ramp within 0.17 % of VDD |
 | modulator loop (layout, schematic, retimer, supply bench) | built; drc, lvs and pex pass for the modulator, the comparator and the retimer, the area and supply rows and our own feedback-edge row pass at all nine corners after extraction, and the clock-via and MiM-spacing faults are caught |
+| loop settings: settings check (benches/settings_check.py), sine record (benches/sine.sp), comparator decision sweep (benches/decision_sweep.py), period cost | built; every loop bench runs at trtol 1 with a step limit of one period; the supply bench and the sine record agree with reltol 1e-4 on the extracted modulator, and the schematic fails the check by 13 dB, so it runs at reltol 1e-4 (doc/modulator.rst) |
 | modulator's gain, sndr and linearity benches, decimator, converter, views | not built yet |
 
 signoff/pending lists every open item with its reason. doc/primitives.rst describes the primitives and their
@@ -39,7 +40,7 @@ On a fresh machine, two commands build and test everything:
 
 ```
 make          # every GDS and SPICE netlist into build/, in a virtual environment .venv
-make test     # the guard-ring check, unit tests, then signoff run on signoff/primitives.toml and signoff/modulator.toml
+make test     # the guard-ring check, unit tests in parallel, then signoff run on signoff/primitives.toml and signoff/modulator.toml
 make sizing   # the sizing study, about 20 minutes on one core; it rewrites the values and doc/sizing/
 make picture  # the modulator's layout as doc/modulator/layout.png
 ```
