@@ -116,8 +116,6 @@ compared with a hand value once, in a unit test.
      - the same pair, nine corners
      - 125 to 285 kOhm
      - the kit's sheet and head resistance at tt, doc/resistor.rst
-     - see signoff/primitives.toml
-     - not built yet, on signoff/pending
    * - mim_unit_error_pct
      - the modulator's 1 : 4 MiM array of 17.5 um units with dummies, nine corners
      - at most 5 % from the hand value per unit
