@@ -234,6 +234,11 @@ def analyse(pairs):
         if best is None or key < best[0]:
             best = (key, wrong & outside)
     (count, _, _, trip), counted = best
+
+    # A trip point beyond either end means the sweep never crossed it, which a clean sweep must not hide.
+    if not grid[0] < trip < grid[-1]:
+        raise SweepError(f"the best trip point, {trip:g} mV, lies beyond the sweep's levels of {grid[0]:g} to "
+                         f"{grid[-1]:g} mV, so the sweep does not hold the comparator's trip")
     held = level[counted]
     found = {"trip_mv": float(trip), "wrong_decisions": count, "band_mv": 0.0}
     if count:

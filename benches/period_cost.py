@@ -18,6 +18,7 @@ CORNERS = {corner.name: corner for corner in ngspice.corners(ROOT / "signoff" / 
 ANALYSIS = re.compile(r"^Transient analysis time = *(\S+)\s*$", re.M)
 POINTS = re.compile(r"^Transient timepoints = *(\S+)\s*$", re.M)
 ITERATIONS = re.compile(r"^Transient iterations = *(\S+)\s*$", re.M)
+ACCEPTED = re.compile(r"^Accepted timepoints = *(\S+)\s*$", re.M)
 
 
 class CostError(RuntimeError):
@@ -106,6 +107,20 @@ def read(log, periods):
             "iterations_per_point": found["iterations"] / found["points"]}
 
 
+def accepted_points(log, times):
+    """The record's times, once the record holds exactly the time points that ngspice accepted."""
+    found = ACCEPTED.findall(log)
+    if len(found) != 1:
+        raise CostError(f"the log holds {len(found)} counts of accepted time points, not one")
+    try:
+        count = int(float(found[0]))
+    except ValueError:
+        raise CostError(f"unreadable count of accepted time points {found[0]!r}") from None
+    if count != len(times):
+        raise CostError(f"the record holds {len(times)} time points where ngspice accepted {count}")
+    return times
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", help="extracted modulator netlist")
@@ -118,8 +133,8 @@ def main(arguments):
     log = ngspice.simulate(deck(options.netlist, options.corner, options.periods, options.klu,
                                 options.step_limit_ns), options.folder, timeout=3600)
     figures = read(log, options.periods)
-    figures |= {f"accepted_{name}": value
-                for name, value in phases(read_points(Path(options.folder) / POINTS_RECORD)).items()}
+    times = accepted_points(log, read_points(Path(options.folder) / POINTS_RECORD))
+    figures |= {f"accepted_{name}": value for name, value in phases(times).items()}
     print(" ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
     return 0
 

@@ -647,7 +647,8 @@ lie halfway between adjacent levels and half a step beyond either end of the swe
 candidate when it is high below it or low above it, and decisions within 0.25 mV of the candidate are not
 counted. With levels 0.25 mV apart this leaves out the two levels beside the candidate. The best candidate
 leaves the fewest wrong decisions. A tie goes to the candidate with the fewest wrong decisions when every level
-is counted, then to the candidate nearest the middle of the sweep, then to the lower one.
+is counted, then to the candidate nearest the middle of the sweep, then to the lower one. A best candidate
+beyond either end of the sweep fails the run, because such a sweep never crossed the trip point.
 ``sweep.wrong_decisions`` is the count that the best candidate leaves. ``sweep.band_mv`` is the width of the
 band from the lowest to the highest level that holds one of those decisions. It counts 0.25 mV for every level
 in the band. One level gives 0.25 mV and a clean sweep gives 0. The script also prints the six decisions of

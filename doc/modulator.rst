@@ -466,7 +466,8 @@ The cost of one clock period is the transient analysis time that ngspice's rusag
 periods run. ``python benches/period_cost.py NETLIST CORNER FOLDER --periods 100 --klu`` runs the supply bench's
 loop at the loop's settings (VIN at VDD/2, trtol 1, KLU, a step limit of one period) for 100 periods on one core,
 on the extracted modulator (capacitance only) with every resistor segment, dummy and the retimer in place. It also
-records CLK's time points and counts the accepted ones in each phase of the period.
+records CLK's time points and counts the accepted ones in each phase of the period, once the record holds
+exactly the number of accepted points that ngspice reports.
 
 .. list-table:: Cost of one period at the loop's settings, median of three runs at commit c9576c1
    :header-rows: 1

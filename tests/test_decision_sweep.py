@@ -99,6 +99,17 @@ def test_tie_goes_to_the_lower_of_two_equally_near_candidates():
     assert sweep.analyse(found[::-1]) == sweep.analyse(found)
 
 
+@pytest.mark.parametrize("highs", [[6, 6, 6, 6, 6], [0, 0, 0, 0, 0]], ids=["all high", "all low"])
+def test_a_sweep_that_misses_the_trip_fails(highs):
+    with pytest.raises(sweep.SweepError, match="beyond the sweep"):
+        sweep.analyse(decided(highs))
+
+
+@pytest.mark.parametrize("highs, trip", [([0, 6, 6, 6, 6], -0.375), ([0, 0, 0, 0, 6], 0.375)])
+def test_trip_between_the_two_outer_levels_is_found(highs, trip):
+    assert sweep.analyse(decided(highs))["trip_mv"] == trip
+
+
 def test_tie_goes_to_the_candidate_nearest_the_middle():
     """Half the decisions at 0.5 and at 1 mV are high, the rest low: 0.875 mV and 1.125 mV each leave the three
     at 0.5 mV, and 0.875 mV lies nearer the middle of the sweep (0.25 mV)."""

@@ -93,3 +93,14 @@ def test_the_cost_deck_records_clk_at_the_loop_settings():
     text = period_cost.deck("modulator.spice", "tt_27", 100, True, period_cost.PERIOD_NS)
     assert "tran 0.1n 5000n 0 50n" in text and "wrdata time_points.txt v(clk)" in text
     assert text.count("rusage all") == 1
+
+
+def test_the_record_must_hold_every_accepted_point():
+    log = LOG + "Accepted timepoints = 3\n"
+    assert period_cost.accepted_points(log, [0, 1e-9, 2e-9]) == [0, 1e-9, 2e-9]
+    with pytest.raises(period_cost.CostError, match="holds 2 time points where ngspice accepted 3"):
+        period_cost.accepted_points(log, [0, 1e-9])
+    with pytest.raises(period_cost.CostError, match="0 counts"):
+        period_cost.accepted_points(LOG, [0, 1e-9, 2e-9])
+    with pytest.raises(period_cost.CostError, match="unreadable"):
+        period_cost.accepted_points(LOG + "Accepted timepoints = three\n", [0])
