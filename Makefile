@@ -7,7 +7,7 @@ SOURCES := $(shell find poise_sigma -name '*.py')
 GRID := tests/cases/primitive_points.toml
 RING_LISTS := $(shell find poise_sigma -name '*.rings.toml')
 
-.PHONY: all rings extracted unit signoff test sizing picture clean
+.PHONY: all rings extracted extracted-rc unit signoff test sizing picture clean
 
 all: $(BUILD)/.built
 
@@ -43,8 +43,12 @@ rings: all
 
 # signoff's own extraction, which the benches simulate
 extracted: all
-	signoff extract signoff/modulator.toml comparator
+	signoff extract signoff/modulator.toml comparator modulator
 	signoff extract signoff/primitives.toml grid_mim_1to4_w17p5_l17p5_4x5_ring
+
+# the modulator with wire resistance as well, beside sign-off's capacitance-only netlist
+extracted-rc: all
+	signoff extract signoff/modulator_rc.toml modulator --to $(BUILD)/extracted_rc
 
 unit: extracted
 	$(VPYTHON) -m pytest -q -n auto --dist loadgroup tests

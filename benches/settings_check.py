@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from poise_sigma import ngspice  # noqa: E402
-from poise_sigma.sizing import sinc3, spectrum  # noqa: E402
+from poise_sigma.sizing import dc, sinc3, spectrum  # noqa: E402
 
 CORNERS = {corner.name: corner for corner in ngspice.corners(ROOT / "signoff" / "modulator.limits.toml")}
 SETTINGS = ("bench", "fine")
@@ -26,8 +26,6 @@ VDD = 1.8
 BAND_HZ = 20e3
 WORD_RATE_HZ = 20e6 / sinc3.RATIO
 RECORD_COLUMNS = ("time", "v(clk)", "v(dout)")
-# A DOUT sample this close to mid-rail is taken mid-edge, and no bit can be read from it.
-DOUT_MARGIN = VDD / 4
 TIMEOUT_S = 6 * 3600
 
 
@@ -52,6 +50,18 @@ class Tolerance:
 SINE_TOLERANCES = {"sndr_db": Tolerance(3.0), "thd_dbc": Tolerance(3.0)}
 # A tenth of the feedback-spread row's 0.5 ns, and twice the supply's scatter between run lengths.
 SUPPLY_TOLERANCES = {"idd_ua": Tolerance(0.02, relative=True), "feedback_spread_ns": Tolerance(0.05)}
+KINDS = ("sine", "supply", "gain", "linearity")
+
+
+def dc_tolerances(kind, path=dc.VALUES):
+    """Two runs whose decisions part are two starts of one loop, so the gain may differ by the CI window's
+    resolution, and each filtered level by that resolution's share of the inputs' span in percent of VDD."""
+    with open(path, "rb") as file:
+        resolution = tomllib.load(file)["gain_bench"]["ci"]["resolution_pct"]
+    if kind == "gain":
+        return {"gain_error_pct": Tolerance(resolution)}
+    span = dc.GAIN_INPUTS[1] - dc.GAIN_INPUTS[0]
+    return {"inl_pct": Tolerance(round(resolution * span, 4))}
 
 
 # decks
@@ -116,18 +126,10 @@ def read_record(path):
 
 def decisions(time, clk, dout, vdd=VDD):
     """DOUT at each rising edge of CLK, as 0 and 1: the bit that the decimator takes."""
-    above = clk >= vdd / 2
-    rising = np.flatnonzero(~above[:-1] & above[1:])
-    if rising.size == 0:
-        raise CheckError("the record holds no rising edge of CLK")
-    before, after = clk[rising] - vdd / 2, clk[rising + 1] - vdd / 2
-    edges = time[rising] + before / (before - after) * (time[rising + 1] - time[rising])
-    levels = np.interp(edges, time, dout)
-    unclear = np.flatnonzero(np.abs(levels - vdd / 2) < DOUT_MARGIN)
-    if unclear.size:
-        raise CheckError(f"DOUT is {levels[unclear[0]]:.3f} V at the rising edge of CLK at "
-                         f"{edges[unclear[0]] * 1e9:.3f} ns, too near mid-rail to read a bit")
-    return (levels > vdd / 2).astype(int)
+    try:
+        return ngspice.rising_edge_bits(time, clk, dout, vdd)
+    except ngspice.SimulationError as error:
+        raise CheckError(str(error)) from None
 
 
 def first_difference(bench, fine):
@@ -239,17 +241,48 @@ def finished(text, folder):
     return log
 
 
+def dc_post():
+    specification = importlib.util.spec_from_file_location("dc_post", ROOT / "benches" / "dc_post.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def dc_figures(kind, folder):
+    """Decisions of every record, one after another, and the figures that the post script prints."""
+    post = dc_post()
+    bits = []
+    for index in range(1, len(post.INPUTS[kind]) + 1):
+        try:
+            time, clk, dout, _, vdd = ngspice.read_vectors(post.record_path(folder, index), post.COLUMNS)
+        except ngspice.SimulationError as error:
+            raise CheckError(str(error)) from None
+        bits.append(decisions(time, clk, dout, float(np.mean(vdd))))
+    try:
+        found = ngspice.figures("\n".join(post.measure(kind, folder)))
+    except post.PostError as error:
+        raise CheckError(str(error)) from None
+    return np.concatenate(bits), {name: values[0] for name, values in found.items()}
+
+
 def simulate(kind, netlist, corner, run, reuse=False):
-    """One run of the sine or supply deck: (decisions, figures, log). With reuse, a finished run is read again."""
+    """One run of a loop deck: (decisions, figures, log). With reuse, a finished run is read again."""
     if kind == "sine":
         text = deck(ROOT / "benches" / "sine.sp", netlist, corner, run.setting, run.phase_deg)
         record = "sine_record.txt"
-    else:
+    elif kind == "supply":
         text = deck(ROOT / "benches" / "supply.sp", netlist, corner, run.setting, record="decision_record.txt")
         record = "decision_record.txt"
+    elif kind in ("gain", "linearity"):
+        text = deck(ROOT / "benches" / f"{kind}.sp", netlist, corner, run.setting)
+    else:
+        raise CheckError(f"kind {kind!r} is not one of {', '.join(KINDS)}")
     log = finished(text, run.folder) if reuse else None
     if log is None:
         log = ngspice.simulate(text, run.folder, timeout=TIMEOUT_S)
+    if kind in ("gain", "linearity"):
+        bits, found = dc_figures(kind, run.folder)
+        return bits, found, log
     bits = decisions(*read_record(run.folder / record))
     if kind == "sine":
         return bits, sine_figures(bits), log
@@ -283,7 +316,7 @@ def check(kind, netlist, corner, folder, phases=PHASES_DEG, jobs=1, reuse=False)
             lines.append(f"   {setting:5s} " + " ".join(f"{name} = {value:.4g}" for name, value in found.items())
                          + f" analysis_s = {analysis:.1f}")
 
-    tolerances = SINE_TOLERANCES if kind == "sine" else SUPPLY_TOLERANCES
+    tolerances = {"sine": SINE_TOLERANCES, "supply": SUPPLY_TOLERANCES}.get(kind) or dc_tolerances(kind)
     rows = compare(means(figures["bench"], tolerances), means(figures["fine"], tolerances), tolerances)
     for name, bench, fine, tolerance, agrees in rows:
         lines.append(f"{name}: bench {bench:.4g}, reltol 1e-4 {fine:.4g}, difference {bench - fine:+.4g}, "
@@ -295,7 +328,7 @@ def check(kind, netlist, corner, folder, phases=PHASES_DEG, jobs=1, reuse=False)
 
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=("sine", "supply"))
+    parser.add_argument("kind", choices=KINDS)
     parser.add_argument("netlist", help="extracted modulator or its schematic")
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("folder", help="run folder of its own")

@@ -105,6 +105,27 @@ def read_vectors(path, names):
     return table.T
 
 
+# A DOUT sample this close to mid-rail is taken mid-edge, and no bit can be read from it.
+DOUT_MARGIN_FRACTION = 0.25
+
+
+def rising_edge_bits(time, clk, dout, vdd):
+    """DOUT at each rising edge of CLK, as 0 and 1: the bit that the decimator takes."""
+    time, clk, dout = (np.asarray(column, dtype=float) for column in (time, clk, dout))
+    above = clk >= vdd / 2
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    if rising.size == 0:
+        raise SimulationError("the record holds no rising edge of CLK")
+    before, after = clk[rising] - vdd / 2, clk[rising + 1] - vdd / 2
+    edges = time[rising] + before / (before - after) * (time[rising + 1] - time[rising])
+    levels = np.interp(edges, time, dout)
+    unclear = np.flatnonzero(np.abs(levels - vdd / 2) < DOUT_MARGIN_FRACTION * vdd)
+    if unclear.size:
+        raise SimulationError(f"DOUT is {levels[unclear[0]]:.3f} V at the rising edge of CLK at "
+                              f"{edges[unclear[0]] * 1e9:.3f} ns, too near mid-rail to read a bit")
+    return (levels > vdd / 2).astype(int)
+
+
 def figures(text):
     """{name: [values]} of the lines 'name = number'. A nan or inf is kept, so that no caller takes it for absent."""
     found = {}

@@ -120,9 +120,9 @@ def test_a_body_capacitance_lumps_half_a_segment_at_each_end():
     network.node("a", 1e-12)
     network.node("b", 1e-12)
     network.ladder("a", "b", 1e3, 0.4e-12, 2, "r")
-    assert network.capacitance["a"] == pytest.approx(1.1e-12)
-    assert network.capacitance["r1"] == pytest.approx(0.2e-12)
-    assert network.capacitance["b"] == pytest.approx(1.1e-12)
+    assert network.capacitance["a"] == pytest.approx(1.1e-12, rel=1e-9, abs=0)
+    assert network.capacitance["r1"] == pytest.approx(0.2e-12, rel=1e-9, abs=0)
+    assert network.capacitance["b"] == pytest.approx(1.1e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("field, value", [("rin", 0), ("c2", -1e-12), ("delay", 1.0), ("delay", -0.1),

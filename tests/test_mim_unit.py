@@ -128,7 +128,7 @@ def test_agreement_limits(simulated, hand, expected):
 
 def test_a_garbled_or_missing_coefficient_fails():
     text = Path(os.environ["PDK_ROOT"], PARAMETERS.format("nom")).read_text()
-    assert coefficient(text, "sw_cap_mim_ca") == pytest.approx(2e-15)
+    assert coefficient(text, "sw_cap_mim_ca") == pytest.approx(2e-15, rel=1e-9, abs=0)
     garbled = text.replace("{2e-15+corner_factor*0.0}", "{2e-15x+corner_factor*0.0}")
     with pytest.raises(ValueError, match="sw_cap_mim_ca"):
         coefficient(garbled, "sw_cap_mim_ca")

@@ -248,3 +248,36 @@ def test_the_supply_check_on_the_stand_in(tmp_path):
     assert agree and lines[-1] == "SETTINGS AGREE"
     assert "first differing period none, 0 of 300 decisions differ" in lines[1]
     assert "idd_ua = 14.9" in lines[2]
+
+
+# gain and linearity benches
+
+def test_dc_tolerances_come_from_the_ci_window():
+    assert settings_check.dc_tolerances("gain")["gain_error_pct"].limit == 0.27
+    # 0.27 % of the gain over half of VDD between the inputs
+    assert settings_check.dc_tolerances("linearity")["inl_pct"].limit == pytest.approx(0.135)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.771), (0.771, 0.5)])
+def test_gain_just_past_the_resolution_fails(first, second):
+    assert not agrees({"gain_error_pct": first}, {"gain_error_pct": second}, settings_check.dc_tolerances("gain"))
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.769), (0.769, 0.5)])
+def test_gain_just_inside_the_resolution_passes(first, second):
+    assert agrees({"gain_error_pct": first}, {"gain_error_pct": second}, settings_check.dc_tolerances("gain"))
+
+
+def test_the_gain_deck_at_reltol_1e4():
+    text = settings_check.deck(ROOT / "benches" / "gain.sp", "modulator.spice", "ff_125", "fine")
+    lines = text.split("\n")
+    assert lines.index(".option reltol=1e-4") == lines.index(".control") - 1
+    assert sum(line.startswith("tran ") for line in lines) == 2
+    assert "alterparam fraction=0.75" in lines and lines.count("reset") == 1
+    assert "wrdata dc_record_1.txt v(clk) v(dout) v(vin) v(vdd)" in lines
+    assert "wrdata dc_record_2.txt v(clk) v(dout) v(vin) v(vdd)" in lines
+
+
+def test_a_missing_dc_record_fails(tmp_path):
+    with pytest.raises(settings_check.CheckError, match="missing"):
+        settings_check.dc_figures("gain", tmp_path)
