@@ -117,13 +117,13 @@ def main(arguments):
     except (WindowError, settings_check.CheckError, ngspice.SimulationError, dc.FigureError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 2
-    elapsed, analysis = ngspice.usage(log)
+    elapsed, _ = ngspice.usage(log)
     print(f"gain window at {options.corner} on {options.netlist}: {options.periods} periods per input, "
           f"sinc3 of {ratio}")
     print(f"long gain {long_gain:.6f} (error {100 * (long_gain - 1):+.4f} %) from a sinc3 window of "
           f"{long_periods} periods")
     print("\n".join(lines))
-    print(f"analysis_s = {analysis:.1f}")
+    print(f"elapsed_s = {elapsed:.1f}")
     print("WINDOW HOLDS" if holds else "WINDOW DOES NOT HOLD: the bench needs settling periods")
     return 0 if holds else 1
 

@@ -312,9 +312,10 @@ def check(kind, netlist, corner, folder, phases=PHASES_DEG, jobs=1, reuse=False)
         for setting in SETTINGS:
             found = pair[setting][1]
             figures[setting].append(found)
+            # ngspice's analysis time is that of the last transient only, so a deck of several reads low there.
             elapsed, analysis = ngspice.usage(pair[setting][2])
             lines.append(f"   {setting:5s} " + " ".join(f"{name} = {value:.4g}" for name, value in found.items())
-                         + f" analysis_s = {analysis:.1f}")
+                         + f" elapsed_s = {elapsed:.1f} analysis_s = {analysis:.1f}")
 
     tolerances = {"sine": SINE_TOLERANCES, "supply": SUPPLY_TOLERANCES}.get(kind) or dc_tolerances(kind)
     rows = compare(means(figures["bench"], tolerances), means(figures["fine"], tolerances), tolerances)

@@ -215,10 +215,14 @@ Planted faults
    * - two MiM units 0.54 um apart (capm.2a), in both of the modulator's arrays
      - tests/faults/mim_spacing_cut.patch, the primitives' own fault
      - drc of the modulator
+   * - both segments of Rfb drawn 20 % long
+     - tests/faults/feedback_resistor_long.patch
+     - the gain row, gain_error_pct
 
 Each junction of a stub and a trunk has one via3, so the clock fault removes the whole via array at that point.
-Both faults were caught in ``signoff run signoff/modulator.toml`` at commit 838618c (faults: 5 of 5 items
-passed, with the comparator's three).
+The first two were caught in ``signoff run signoff/modulator.toml`` at commit 838618c (faults: 5 of 5 items
+passed, with the comparator's three), and all six in the run at commit 3ebe229 (6 of 6, 532 s). The long Rfb
+reads a gain error of 20.6 to 21.3 % at the nine corners ("DC gain, offset and linearity").
 
 Supply and the feedback edge
 ----------------------------
@@ -344,6 +348,240 @@ inputs, such as the sndr bench's sine, may show the fault, but that has not been
 6b7eb66. The same test checks, 5 ns before every falling edge of the window, that DOUT is the complement of
 FEEDBACK.
 
+DC gain, offset and linearity
+-----------------------------
+
+The gain bench (benches/gain.sp) runs the loop twice in one ngspice session, with VIN at 25 % and then at 75 % of
+VDD. Each run starts from X, Y and VCM at VDD/2 (``.ic``), and ``alterparam`` with ``reset`` moves VIN between
+them, so a Monte Carlo sample keeps its mismatch for both inputs. Each run records CLK, DOUT, VIN and VDD for
+383 rising edges of CLK. benches/dc_post.py takes DOUT at every rising edge, as the decimator will, drops the
+first bit (it comes before any decision has reached DOUT), and weights the next 382 bits by one word of a sinc3
+of 128 (poise_sigma/sizing/dc.py). That is the values file's CI window ([gain_bench.ci]), with no settling
+periods. The level at each input is the filtered bit density times VDD, so
+
+.. math::
+
+   \text{gain} = \frac{(d_{75} - d_{25})\,V_{DD}}{V_{IN,75} - V_{IN,25}}
+
+with the inputs and VDD read from the record. The bench prints gain.gain_error_pct, the magnitude of the gain less
+one in percent, and gain.offset_mv, the line's output at VDD/2 less VDD/2, referred to VIN. A DOUT of the wrong
+sense gives a gain near -1 and reads about 200 %. The linearity bench (benches/linearity.sp) does the same at
+the sizing study's five inputs, 10, 25, 50, 75 and 90 % of VDD, and prints linearity.inl_pct, the largest
+distance of the five levels from their least-squares line in percent of VDD. Both run at the settings of every
+loop bench (trtol 1, KLU, a step limit of one period, ``noopiter``).
+
+.. list-table:: Gain bench over the corners, from ``signoff run signoff/modulator.toml`` (commit 3ebe229), capacitance-only extraction
+   :header-rows: 1
+
+   * - Corner
+     - gain.gain_error_pct
+     - gain.offset_mv
+   * - tt_m40
+     - 0.497
+     - 16.0
+   * - tt_27
+     - 0.570
+     - 18.5
+   * - tt_125
+     - 0.703
+     - 20.3
+   * - ss_m40
+     - 0.665
+     - 15.7
+   * - ss_27
+     - 0.720
+     - 18.9
+   * - ss_125
+     - 0.862
+     - 20.0
+   * - ff_m40
+     - 0.381
+     - 18.2
+   * - ff_27
+     - 0.567
+     - 19.7
+   * - ff_125
+     - 0.685
+     - 20.5
+   * - 30 samples at tt_27
+     - 0.379 to 0.918 (mean 0.582, sigma 0.126)
+     - 2.0 to 35.8 (sigma 7.6)
+
+Every gain is above one, by 0.38 to 0.86 %, against the 2 % row. The worst corner is ss_125, not the ff_125 that
+the plan expected. The sizing study put the systematic error at 0.29 % at most, and 0.2 % for the driver on top.
+With the ratio's 3 sigma of 0.35 % and the window's 0.27 % added to the worst corner, the sum is 1.48 %, which
+leaves 0.52 % of margin. The Monte Carlo's sigma of 0.126 % lies near the pair's ratio sigma of 0.109 to 0.115 %
+(the resistor pair's notes), as it should when the ratio of Rin and Rfb sets the spread. The offset is about
+twice the comparator's trip point of -8 to -10 mV with the sign turned, as the charge balance predicts for Rin
+equal to Rfb. Its sigma of 7.6 mV compares with 6.5 mV for twice the input pair's offset sigma (the input pair's
+notes); the divider's own mismatch moves VCM as well, and we have not split the two. The spec run was made on the working
+tree that became commit 3ebe229, with the same decks, netlists and layout, and every record was read again with
+benches/dc_post.py at 3ebe229 with the same figures. Each gain run took 62 to 79 s with eight runs side by side
+(ngspice's elapsed time), and the spec group 529 s on eight cores.
+
+The window
+~~~~~~~~~~
+
+The sizing study found that a sinc3 of 128 from X, Y and VCM at VDD/2 needs no settling and resolves the gain to
+0.27 % over every start that it searched, on the numpy loop. ``python benches/gain_window.py NETLIST CORNER
+FOLDER --periods 3000`` checks this on the extracted loop. It runs the gain deck for 3,000 periods at each input,
+takes the CI window at every start, and compares its gain with that of one sinc3 window over the whole record
+(2,998 periods), which resolves the gain far more finely. It fails when the window misses that gain by more than
+the values file's resolution at the bench's start or at any start in the first half of the record.
+
+.. list-table:: ``gain_window.py`` on the extracted modulator, commit 3ebe229 (``--reuse`` of runs of the same deck)
+   :header-rows: 1
+
+   * - Corner
+     - Gain error of the long window
+     - Window's error at the bench's start
+     - Worst over the first 1,310 starts
+   * - tt_27
+     - +0.529 %
+     - 0.041 %
+     - 0.041 % (start 0)
+   * - ss_m40
+     - +0.612 %
+     - 0.053 %
+     - 0.053 % (start 0)
+   * - ff_125
+     - +0.649 %
+     - 0.036 %
+     - 0.076 % (start 1,158)
+
+The window holds at all three corners, with a fifth of its budget used, so the bench takes no settling periods.
+Each long run took 485 to 514 s of ngspice's elapsed time.
+
+Linearity
+~~~~~~~~~
+
+.. list-table:: Linearity bench, from the same ``signoff run``; a stretch row at three corners
+   :header-rows: 1
+
+   * - Corner
+     - linearity.inl_pct
+     - Densities at 10, 25, 50, 75 and 90 % of VDD
+   * - tt_27
+     - 0.067
+     - 0.10772, 0.25892, 0.51028, 0.76177, 0.91421
+   * - ss_m40
+     - 0.028
+     - 0.10555, 0.25714, 0.50873, 0.76047, 0.91179
+   * - ff_125
+     - 0.041
+     - 0.10802, 0.25977, 0.51099, 0.76319, 0.91439
+
+All three lie far inside the 0.4 % of full scale. The windows at 10 % and 90 % have not been checked against long
+runs the way the gain's have; the numpy loop's densities below differ between its CI window and its long run by
+0.0007 at most, or 0.07 % of full scale. Each linearity run took 150 to 156 s.
+
+Both extractions
+~~~~~~~~~~~~~~~~
+
+``make extracted-rc`` extracts the modulator with wire resistance as well (signoff/modulator_rc.toml, used by no
+sign-off). The gain deck at tt_27, at the bench's settings, gives:
+
+.. list-table:: Gain bench at tt_27 on both extractions, commit 3ebe229
+   :header-rows: 1
+
+   * - Extraction
+     - gain_error_pct
+     - offset_mv
+     - Elapsed time
+   * - capacitance only
+     - 0.570
+     - 18.5
+     - 61 s
+   * - with wire resistance
+     - 0.161
+     - 17.7
+     - 168 s
+
+Wire resistance lowers the gain error by 0.41 % at tt_27. On this extraction the window does not hold.
+``gain_window.py`` on build/extracted_rc/modulator.spice at tt_27 (3,000 periods, commit 3ebe229) gives a long
+gain error of +0.229 %, and the window's error is 0.068 % at the bench's start but reaches 0.486 % at start 1,266,
+with 110 of the first 1,310 starts beyond the 0.27 % budgeted. The density at 75 % of VDD wanders by about 0.003
+between windows there, where the capacitance-only loop keeps within 0.001. So the two extractions differ by
+about 0.34 % in their long gains, and the CI window resolves the gain of the second to about 0.5 % only. The
+settings of that run were not checked against reltol 1e-4. Both figures lie inside the 2 % row, and with a window
+error of 0.49 % the worst corner's sum comes to 1.70 %, but the budget line of 0.27 % is not met on this
+extraction; it stands on signoff/pending. Wire resistance costs 2.8 times the time per period here, and sign-off keeps the
+capacitance-only extraction, whose gain error is the larger of the two.
+
+Beside the numpy loop
+~~~~~~~~~~~~~~~~~~~~~
+
+``python benches/loop_comparison.py`` reads the extracted modulator's xhigh_po segments between VIN, FEEDBACK, X,
+Y, VCM, VDD and VSS and its MiM capacitors, and measures them by an operating-point and an AC run under each
+corner's own header, on the device lines as they stand in the netlist (benches/sizing/passives.sp). C1, C2 and the
+decoupling add the extracted wiring on their nets. It then runs the sizing study's numpy loop with those values,
+the resistors' body capacitance, the VCM divider and the decoupling, at the loop's delay of half a period and the
+comparator's trip point from its decision sweep at the bench's settings, with the gain bench's own protocol (from
+VDD/2, first bit dropped, the CI window) and over a long run of 18,000 periods after 2,000. The tables below are its
+output, committed with the command that wrote them.
+
+.. include:: modulator/loop_comparison.rst
+
+.. list-table:: Gain error and offset, extracted modulator in ngspice against the numpy loop (CI window)
+   :header-rows: 1
+
+   * - Corner
+     - ngspice gain error
+     - numpy gain error
+     - ngspice offset
+     - numpy offset
+   * - tt_27
+     - +0.570 %
+     - +0.160 %
+     - 18.5 mV
+     - 18.2 mV
+   * - ss_m40
+     - +0.665 %
+     - +0.448 %
+     - 15.7 mV
+     - 16.0 mV
+   * - ff_125
+     - +0.685 %
+     - +0.041 %
+     - 20.5 mV
+     - 17.8 mV
+
+The offsets agree within 0.3 mV at tt_27 and ss_m40 and within 2.7 mV at ff_125, so the trip point and the
+charge balance hold. The INL at tt_27 reads 0.067 % in ngspice and 0.052 % in the numpy loop. The gains do not
+agree. The extracted loop's gain error is 0.22 to 0.64 % higher at all three corners, and it is higher than the
+sizing study's range of -0.23 to +0.29 % at every one of the nine corners. The numpy loop leaves out the driver's
+on-resistance in series with Rfb, for which the plan budgets 0.2 %, the comparator's kickback and input
+capacitance at Y and VCM, the retimer's delay beyond half a period and the xhigh_po's dependence on its bias (Rfb is 0.048 % lower with
+FEEDBACK at 1.8 V than at 0 V in ngspice's operating point), and it counts the wiring's coupling as capacitance to
+ground. Which of these carries the rest has not been traced. Every mean current that the comparator draws from or
+pushes into Y flows through R2 and moves X against Y, so its kickback is a first candidate. R2 and the divider
+measure 7.7 % above the values file at tt_27, because the sizing study scales the narrow segments from the wide
+ones by width alone; that stands on signoff/pending.
+
+The long Rfb
+~~~~~~~~~~~~
+
+The planted fault tests/faults/feedback_resistor_long.patch draws both of Rfb's segments 20 % long in the
+modulator's generator, so Rfb over Rin becomes 1.212 instead of 1.010. The charge balance gives a gain of Rfb
+over Rin less (1 + Rfb/Rin) times the movement of X with VIN. At tt_27 the good loop's gain of 1.0057 puts that
+movement at 0.0021, so the fault's hand value is 1.212 - 2.212 x 0.0021 = 1.207, a gain error of about 20.7 %.
+The fault's runs read:
+
+.. list-table:: The long-Rfb fault in the same ``signoff run``
+   :header-rows: 1
+
+   * - Corners
+     - gain_error_pct, in the corners' order
+   * - tt_m40, tt_27, tt_125
+     - 20.63, 20.70, 21.03
+   * - ss_m40, ss_27, ss_125
+     - 20.84, 21.10, 21.28
+   * - ff_m40, ff_27, ff_125
+     - 20.67, 20.67, 20.81
+
+so the gain row catches it by a factor of ten. A divider resistor drawn long would only move VCM, which the
+slope cancels, so the fault is drawn in Rfb.
+
 Settings of the loop benches
 ----------------------------
 
@@ -380,7 +618,10 @@ point, and after it they take different paths, so the check then holds the figur
      - means within 3 dB
 
 One short record scatters by 10 dB and more with the start phase (finding S2 of the plan's review), so the sine's
-figures are compared as means of four phases. The sine deck's first rising edge comes before any decision has
+figures are compared as means of four phases. Two runs of the gain bench that part are two starts of one loop, so
+their gain errors may differ by the CI window's resolution of 0.27 %, and the INL by that resolution's share of
+the half of VDD between the gain's inputs, 0.135 % of full scale. The decisions of the gain and linearity benches
+are compared record after record. The sine deck's first rising edge comes before any decision has
 reached DOUT, so its bit is dropped, and the record holds 5,121 rising edges. The check exits with 1 when a
 figure disagrees, and then the finer setting must become the bench's.
 
@@ -436,6 +677,27 @@ figure disagrees, and then the finer setting must become the bench's.
      - 47.6, 49.7, 49.8, 53.4 dB, mean 50.1 dB
      - 67.5, 61.3, 58.9, 64.9 dB, mean 63.1 dB
      - disagree (13.0 dB)
+   * - gain
+     - extracted
+     - tt_27
+     - 57 (100 of 766 differ)
+     - 0.570 %
+     - 0.613 %
+     - agree
+   * - gain
+     - extracted
+     - ff_125
+     - 124 (270 of 766 differ)
+     - 0.685 %
+     - 0.620 %
+     - agree
+   * - linearity
+     - extracted
+     - tt_27
+     - 51 (191 of 1,915 differ)
+     - 0.067 %
+     - 0.047 %
+     - agree
 
 The sine's SNDR equals -THD in every run, because the four in-band bins of the short form hold the tone and its
 harmonics 2 to 4 only. In every run the tone reads -6.01 to -6.02 dBFS. By hand it is -6.06 dBFS, a sine of
@@ -450,6 +712,10 @@ against 64.0 dB at reltol 1e-4 on 64 words), and its tone reads 0.08 dB low at t
 run of the schematic takes reltol 1e-4. The check's tests hold its
 comparison on the review's figures of both cases (tests/test_settings_check.py).
 
+The gain and linearity rows were run on the working tree that became commit 3ebe229 and read again with
+``--reuse`` at 3ebe229 (``python benches/settings_check.py gain build/extracted/modulator.spice tt_27 FOLDER
+--jobs 2``). A gain run took 64 to 65 s of ngspice's elapsed time at the bench's settings and 121 to 125 s at
+reltol 1e-4, a linearity run 159 and 290 s. The extracted modulator's gain and linearity benches keep their settings.
 The supply rows were run at commit 7a8990e (tt_27) and 15d31e3 (ff_125 and ss_m40). The sine rows of the
 extracted modulator were run at commit 7a8990e and those of the schematic at 7750443, and all were read again
 with ``--reuse`` at commit c9576c1 (the commits in between change how the record is read and a comment of the
@@ -510,8 +776,8 @@ netlist takes 0.3 to 1.0 s of every run (ngspice's elapsed less its analysis tim
 CI table
 --------
 
-The loop benches of the gain, sndr and linearity rows are not built yet. Their runs in one CI signoff, priced at
-104 ms per period:
+The gain and linearity benches run in CI now, and the sndr bench is not built yet. The loop benches' runs in one
+CI signoff, priced at 104 ms per period:
 
 .. list-table::
    :header-rows: 1
@@ -525,13 +791,13 @@ The loop benches of the gain, sndr and linearity rows are not built yet. Their r
      - 46,080
      - 80
    * - gain, 9 corners, 30 Monte Carlo samples and the 9 runs of the Rfb fault
-     - 2 x 498 (about 116 to settle and a sinc3 of 128, 382 periods, for each input)
-     - 47,808
-     - 83
+     - 2 x 383 (the dropped first period and a sinc3 of 128, 382 periods, for each input)
+     - 36,768
+     - 64
    * - linearity, 3 corners
-     - 5 x 498
-     - 7,470
-     - 13
+     - 5 x 383
+     - 5,745
+     - 10
    * - supply, 9 corners
      - 300
      - 2,700
@@ -542,23 +808,26 @@ The loop benches of the gain, sndr and linearity rows are not built yet. Their r
      - 1
    * - all loop benches
      -
-     - 104,058
-     - 182
+     - 91,293
+     - 160
 
 The gain bench reads its window from the values file's [gain_bench.ci], a sinc3 of 128 (382 periods) with no
-settling periods, because the sizing study's numpy loop needs none from X, Y and VCM at VDD/2. The table keeps
-about 116 settling periods for each input until the gain bench's own runs show what the extracted modulator
-needs; without them the gain runs come to 36,672 periods. The long form's window (a sinc3 of 256, 766 periods)
-runs outside CI. A [[fault]] of a spec row runs the row at all its corners, so the Rfb fault costs nine gain runs.
-The sndr bench's d_cosim decimator adds a cost that is not measured yet.
+settling periods. The sizing study's numpy loop needs none from X, Y and VCM at VDD/2, and the extracted loop's
+long runs agree ("DC gain, offset and linearity", The window), so the plan's 116 settling periods for each input
+are gone from the table. The long form's window (a sinc3 of 256, 766 periods) runs outside CI. A [[fault]] of a
+spec row runs the row at all its corners, so the Rfb fault costs nine gain runs. The sndr bench's d_cosim decimator
+adds a cost that is not measured yet. In the spec run at commit 3ebe229 a gain run took 62 to 79 s and a
+linearity run 150 to 156 s of ngspice's elapsed time with eight runs side by side, 81 to 103 ms per period,
+so the 39 gain runs of the spec group, the nine of the fault and the three of linearity cost about 62 core-minutes.
 
 The primitives' ratio row now runs 300 samples instead of 30. Its 300 runs spent 69 s of ngspice's time in all,
 about 1.2 core-minutes (the resistor pair's notes, "Run time").
 
-At 104 ms per period the loop benches take about 23 minutes of an eight-core machine and about 91 minutes of a
+At 104 ms per period the loop benches take about 20 minutes of an eight-core machine and about 80 minutes of a
 two-core one, on top of the rest of CI. With the runs side by side the cost per period rises, so these are the
-least that CI will take. The eight-core machine is the one this project runs on. On two cores CI will pass the
-60 minutes once the loop benches land. The levers left are a comparator and a retimer of fewer devices (the
+least that CI will take. Without the sndr bench they take about 80 core-minutes, about 40 minutes of a two-core
+machine (timed below). The sndr bench's 80 core-minutes will take the two-core CI past 60 minutes unless the cost
+per period falls. The levers left are a comparator and a retimer of fewer devices (the
 transistors and wiring are about half of every period), records at the least that their statistics need, and
 resistors in the fewest segments.
 

@@ -1,7 +1,6 @@
 """The comparator bench's measurements, held against a stand-in of known offset and delays."""
 
 import math
-import shutil
 from pathlib import Path
 
 import pytest
@@ -9,6 +8,7 @@ import pytest
 from poise_sigma import ngspice
 from poise_sigma.blocks import retimer
 
+import standins
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "comparator.sp"
 STANDIN = ROOT / "tests" / "cases" / "comparator_standin.spice"
@@ -24,12 +24,7 @@ TAU_PS = 1000 / math.log(10)
 
 
 def standin(folder, **changes):
-    text = STANDIN.read_text()
-    for key, value in (KNOWN | changes).items():
-        text = text.replace(key, value)
-    path = Path(folder) / "standin.spice"
-    path.write_text(text)
-    return path
+    return standins.filled(STANDIN, folder, KNOWN | changes)
 
 
 def run_standin(tmp_path, **changes):

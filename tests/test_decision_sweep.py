@@ -1,20 +1,18 @@
 """The decision sweep's reading and analysis, on made-up records, on a stand-in comparator and on the extracted
 comparator at the loop's settings."""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
 from poise_sigma import ngspice
 
+import standins
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 STANDIN = CASES / "decision_sweep_standin.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
-spec = importlib.util.spec_from_file_location("decision_sweep", ROOT / "benches" / "decision_sweep.py")
-sweep = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(sweep)
+sweep = standins.script("decision_sweep")
 
 # trip at -7.1 mV, between the levels -7.25 and -7 mV, and no band
 KNOWN = {"TRIP": "-0.0071", "BAND_LOW": "0", "BAND_HIGH": "0"}
@@ -25,12 +23,7 @@ def pairs(path):
 
 
 def standin(folder, **changes):
-    text = STANDIN.read_text()
-    for key, value in (KNOWN | changes).items():
-        text = text.replace(key, value)
-    path = Path(folder) / "standin.spice"
-    path.write_text(text)
-    return path
+    return standins.filled(STANDIN, folder, KNOWN | changes)
 
 
 def run(capsys, arguments):

@@ -1,6 +1,5 @@
 """The gain bench and its post script, held against an ideal loop of known gain and offset."""
 
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -13,6 +12,7 @@ import pytest
 from poise_sigma import ngspice
 from poise_sigma.sizing import dc
 
+import standins
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "gain.sp"
 SCRIPT = ROOT / "benches" / "dc_post.py"
@@ -31,20 +31,13 @@ GAIN_TOLERANCE = 2e-4
 GAIN_ERROR_TOLERANCE_PCT = 0.02
 OFFSET_TOLERANCE_MV = 0.1
 
-specification = importlib.util.spec_from_file_location("dc_post", SCRIPT)
-dc_post = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(dc_post)
+dc_post = standins.script("dc_post")
 
 
 # runs of the deck and the script
 
 def standin(folder, **changes):
-    text = STANDIN.read_text()
-    for key, value in (KNOWN | changes).items():
-        text = text.replace(key, value)
-    path = Path(folder) / "standin.spice"
-    path.write_text(text)
-    return path
+    return standins.filled(STANDIN, folder, KNOWN | changes)
 
 
 def simulate(folder, **changes):

@@ -1,6 +1,5 @@
 """The linearity bench and its post script, held against an ideal loop with a known bow."""
 
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -12,6 +11,7 @@ import pytest
 from poise_sigma import ngspice
 from poise_sigma.sizing import dc
 
+import standins
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "linearity.sp"
 SCRIPT = ROOT / "benches" / "dc_post.py"
@@ -24,20 +24,13 @@ FRACTIONS = np.array(dc.LINEARITY_INPUTS)
 # the five inputs moves a point's distance from the line by at most 1.6 times the largest level error.
 INL_TOLERANCE_PCT = 0.025
 
-specification = importlib.util.spec_from_file_location("dc_post", SCRIPT)
-dc_post = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(dc_post)
+dc_post = standins.script("dc_post")
 
 
 # runs of the deck
 
 def standin(folder, **changes):
-    text = STANDIN.read_text()
-    for key, value in (KNOWN | changes).items():
-        text = text.replace(key, value)
-    path = Path(folder) / "standin.spice"
-    path.write_text(text)
-    return path
+    return standins.filled(STANDIN, folder, KNOWN | changes)
 
 
 def simulate(folder, **changes):

@@ -22,7 +22,8 @@ blocks are assembled from the primitives, so every layout and netlist is built f
 | sizing study (`make sizing`): transfer functions, numpy loop, sinc3 model, spectrum code, chosen values | built; the chosen values in poise_sigma/sizing/values.toml keep every margin over nine corners in the numpy loop, and the loop agrees with ngspice on the paper's ramp within 0.17 % of VDD |
 | modulator loop (layout, schematic, retimer, supply bench) | built; drc, lvs and pex pass for the modulator, the comparator and the retimer, the area and supply rows and our own feedback-edge row pass at all nine corners after extraction, and the clock-via and MiM-spacing faults are caught |
 | loop settings: settings check (benches/settings_check.py), sine record (benches/sine.sp), comparator decision sweep (benches/decision_sweep.py), period cost | built; every loop bench runs at trtol 1 with a step limit of one period; the supply bench and the sine record agree with reltol 1e-4 on the extracted modulator, and the schematic fails the check by 13 dB, so it runs at reltol 1e-4 (doc/modulator.rst) |
-| modulator's gain, sndr and linearity benches, decimator, converter, views | not built yet |
+| modulator's gain and linearity benches (benches/gain.sp, benches/linearity.sp, post script benches/dc_post.py) and the long-Rfb fault | built; the gain row passes at all nine corners after extraction (0.38 to 0.86 %) and over 30 samples at tt_27 (at most 0.92 %), the long-Rfb fault is caught (20.6 to 21.3 %), the linearity stretch row reads 0.03 to 0.07 % at its three corners, and the numpy loop fed the extracted R and C reads 0.2 to 0.6 % less gain error, which is not yet explained (doc/modulator.rst) |
+| modulator's sndr bench, decimator, converter, views | not built yet |
 
 signoff/pending lists every open item with its reason. doc/primitives.rst describes the primitives and their
 grid, doc/switch.rst the switch cells, doc/resistor.rst the resistor pair, doc/mim.rst the MiM array,
@@ -43,6 +44,7 @@ make          # every GDS and SPICE netlist into build/, in a virtual environmen
 make test     # the guard-ring check, unit tests in parallel, then signoff run on signoff/primitives.toml and signoff/modulator.toml
 make sizing   # the sizing study, about 20 minutes on one core; it rewrites the values and doc/sizing/
 make picture  # the modulator's layout as doc/modulator/layout.png
+make extracted-rc  # the modulator extracted with wire resistance too, into build/extracted_rc
 ```
 
 `.ci/run` installs the Debian packages it needs, runs `make test` and prints signoff/pending.
