@@ -86,7 +86,7 @@ def run(netlist, corner, folder, periods, reuse=False):
     log = settings_check.finished(text, folder) if reuse else None
     if log is None:
         log = ngspice.simulate(text, folder, timeout=settings_check.TIMEOUT_S)
-    post = settings_check.dc_post()
+    post = settings_check.script("dc_post")
     records = []
     for index in (1, 2):
         time, clk, dout, vin, vdd = ngspice.read_vectors(post.record_path(folder, index), post.COLUMNS)

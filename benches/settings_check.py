@@ -166,8 +166,9 @@ def sine_figures(bits):
     return {name: found[name] for name in ("sndr_db", "thd_dbc", "tone_dbfs", "settle_words")}
 
 
-def supply_edges():
-    specification = importlib.util.spec_from_file_location("supply_edges", ROOT / "benches" / "supply_edges.py")
+def script(name):
+    """benches/NAME.py as a module."""
+    specification = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
     module = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(module)
     return module
@@ -178,7 +179,7 @@ def supply_figures(log, folder):
     printed = ngspice.figures(log)
     if len(printed.get("idd_ua", [])) != 1:
         raise CheckError(f"the supply bench's log in {folder} prints idd_ua {len(printed.get('idd_ua', []))} times")
-    edges = supply_edges()
+    edges = script("supply_edges")
     try:
         lines = edges.measure(folder)
     except edges.RecordError as error:
@@ -241,16 +242,9 @@ def finished(text, folder):
     return log
 
 
-def dc_post():
-    specification = importlib.util.spec_from_file_location("dc_post", ROOT / "benches" / "dc_post.py")
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
 def dc_figures(kind, folder):
     """Decisions of every record, one after another, and the figures that the post script prints."""
-    post = dc_post()
+    post = script("dc_post")
     bits = []
     for index in range(1, len(post.INPUTS[kind]) + 1):
         try:
