@@ -825,8 +825,8 @@ about 1.2 core-minutes (the resistor pair's notes, "Run time").
 
 At 104 ms per period the loop benches take about 20 minutes of an eight-core machine and about 80 minutes of a
 two-core one, on top of the rest of CI. With the runs side by side the cost per period rises, so these are the
-least that CI will take. Without the sndr bench they take about 80 core-minutes, about 40 minutes of a two-core
-machine (timed below). The sndr bench's 80 core-minutes will take the two-core CI past 60 minutes unless the cost
+least that CI will take. Without the sndr bench they take about 80 core-minutes, and the whole two-core CI took
+39 min 35 s (Timed CI, below). The sndr bench's 80 core-minutes will take the two-core CI past 60 minutes unless the cost
 per period falls. The levers left are a comparator and a retimer of fewer devices (the
 transistors and wiring are about half of every period), records at the least that their statistics need, and
 resistors in the fewest segments.
@@ -834,9 +834,9 @@ resistors in the fewest segments.
 Timed CI
 --------
 
-Both runs below are ``bash .ci/run`` in a fresh clone of commit c9576c1 beside the shared folder, with an empty
-HOME and CI=true, timed by ``/usr/bin/time``, one after the other. Other work of ours shared the machine: two
-ngspice runs during both, and a part of the unit tests on three workers for about a minute of the two-core run.
+Both runs below are ``bash .ci/run`` in a fresh clone of commit 99057fe beside the shared folder, with an empty
+HOME and CI=true, timed by ``/usr/bin/time``, one after the other, with no other simulation of ours on the
+machine.
 
 .. list-table::
    :header-rows: 1
@@ -845,20 +845,20 @@ ngspice runs during both, and a part of the unit tests on three workers for abou
      - Whole run
      - Unit tests
      - spec group of signoff/modulator.toml
-     - Supply bench per corner
+     - faults group of signoff/modulator.toml
    * - all eight
-     - 408 s (6 min 48 s)
-     - 1,152 passed and 3 expected failures in 120 s
-     - 79 s
-     - 26 to 38 s
+     - 1,100 s (18 min 20 s)
+     - 1,338 passed and 3 expected failures in 87 s
+     - 454 s
+     - 506 s
    * - two (``taskset -c 0,1``)
-     - 717 s (11 min 57 s)
-     - the same in 238 s
-     - 190 s
-     - 22 to 28 s
+     - 2,375 s (39 min 35 s)
+     - the same in 196 s
+     - 1,548 s
+     - 520 s
 
-Both ended with primitives SIGNOFF PASS and modulator SIGNOFF OPEN, with only the rows of signoff/pending
-failing. The unit tests took 12 min 40 s of a 25 min 11 s two-core run one at a time before (commit fd1657b), and
-take 4 min in parallel. Both runs stay far inside 60 minutes today, because no loop bench of the gain, sndr and
-linearity rows runs yet. With the CI table above, the two-core run would take about 100 minutes and the
-eight-core one about 30.
+Both ended with primitives SIGNOFF PASS and modulator SIGNOFF OPEN, with only the sndr rows of signoff/pending
+failing. The gain and linearity benches took the two-core run from 717 s (commit c9576c1) to 2,375 s. The sndr
+bench's 46,080 periods, about 80 core-minutes at 104 ms, would add about 40 minutes there, so the two-core CI
+will pass 60 minutes with the sndr bench unless the cost per period falls. On eight cores it would come to about
+30 minutes.
