@@ -10,7 +10,6 @@ at any later start in the first half of the record exceeds the window's resoluti
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -43,7 +42,7 @@ def long_deck(text, periods):
 
 def sliding(bits, ratio):
     """Sinc3-weighted density of the window at every start."""
-    weights = dc.weights(ratio)
+    weights = sinc3.weights(ratio)
     if len(bits) < weights.size:
         raise WindowError(f"{len(bits)} bits hold no window of {weights.size}")
     return np.convolve(np.asarray(bits, dtype=float), weights[::-1], mode="valid")
@@ -57,7 +56,7 @@ def errors(low_bits, high_bits, low_input, high_input, vdd, ratio):
     if long_ratio < 2 * ratio:
         raise WindowError(f"a record of {len(low_bits)} bits is too short for a long window of twice the "
                           f"sinc3 of {ratio}")
-    long_density = [float(np.dot(dc.weights(long_ratio), bits[-(3 * long_ratio - 2):]))
+    long_density = [float(np.dot(sinc3.weights(long_ratio), bits[-(3 * long_ratio - 2):]))
                     for bits in (low_bits, high_bits)]
     long_gain = dc.gain_figures((low_input, high_input), long_density, vdd)["gain"]
     window = sliding(high_bits, ratio) - sliding(low_bits, ratio)
@@ -106,10 +105,9 @@ def main(arguments):
     parser.add_argument("--periods", type=int, default=3000)
     parser.add_argument("--reuse", action="store_true", help="read a finished run of the same deck again")
     options = parser.parse_args(arguments)
-    with open(dc.VALUES, "rb") as file:
-        resolution = tomllib.load(file)["gain_bench"]["ci"]["resolution_pct"]
-    _, ratio = dc.window("ci")
     try:
+        resolution = dc.resolution("ci")
+        _, ratio = dc.window("ci")
         records, log = run(options.netlist, options.corner, options.folder, options.periods, options.reuse)
         (low, low_input, vdd), (high, high_input, _) = records
         error, long_gain, long_periods = errors(low, high, low_input, high_input, vdd, ratio)

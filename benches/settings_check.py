@@ -56,8 +56,10 @@ KINDS = ("sine", "supply", "gain", "linearity")
 def dc_tolerances(kind, path=dc.VALUES):
     """Two runs whose decisions part are two starts of one loop, so the gain may differ by the CI window's
     resolution, and each filtered level by that resolution's share of the inputs' span in percent of VDD."""
-    with open(path, "rb") as file:
-        resolution = tomllib.load(file)["gain_bench"]["ci"]["resolution_pct"]
+    try:
+        resolution = dc.resolution("ci", path)
+    except dc.FigureError as error:
+        raise CheckError(str(error)) from None
     if kind == "gain":
         return {"gain_error_pct": Tolerance(resolution)}
     span = dc.GAIN_INPUTS[1] - dc.GAIN_INPUTS[0]

@@ -3,7 +3,11 @@
 import importlib.util
 from pathlib import Path
 
+from poise_sigma import ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
+DC_STANDIN = ROOT / "tests" / "cases" / "dc_standin.spice"
+DC_KNOWN = {"GAIN": "1", "OFFSET": "0", "BOW": "0"}
 
 
 def filled(template, folder, values):
@@ -22,3 +26,12 @@ def script(name):
     module = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(module)
     return module
+
+
+def dc_bench(kind, folder, **changes):
+    """The run's folder of the gain or linearity deck on the ideal loop of tests/cases/dc_standin.spice, which
+    holds no device of the kit, so the kit's models are left out."""
+    netlist = filled(DC_STANDIN, folder, DC_KNOWN | changes)
+    run = Path(folder) / "run"
+    ngspice.simulate(ngspice.prepare(ROOT / "benches" / f"{kind}.sp", netlist, models=False), run)
+    return run

@@ -15,7 +15,7 @@ VDD = 1.8
 
 @pytest.mark.parametrize("ratio", [1, 2, 4, 128, 256])
 def test_weights_sum_to_one_and_are_symmetric(ratio):
-    taps = dc.weights(ratio)
+    taps = sinc3.weights(ratio)
     assert len(taps) == 3 * ratio - 2
     assert taps.sum() == pytest.approx(1, abs=1e-12)
     assert np.array_equal(taps, taps[::-1])
@@ -24,13 +24,13 @@ def test_weights_sum_to_one_and_are_symmetric(ratio):
 def test_weights_match_the_sizing_model():
     generator = random.Random(20261224)
     bits = [generator.randint(0, 1) for _ in range(382)]
-    assert float(np.dot(dc.weights(128), bits)) == pytest.approx(sinc3.mean(bits), abs=1e-15)
+    assert float(np.dot(sinc3.weights(128), bits)) == pytest.approx(sinc3.mean(bits), abs=1e-15)
 
 
 @pytest.mark.parametrize("ratio", [0, -1, 1.5, True])
 def test_unusable_ratio_fails(ratio):
     with pytest.raises(ValueError):
-        dc.weights(ratio)
+        sinc3.weights(ratio)
 
 
 # filtered density of one record
@@ -279,3 +279,21 @@ def test_garbled_values_file_fails(tmp_path):
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         dc.window("ci", tmp_path / "values.toml")
+
+
+def test_resolution_of_the_project():
+    assert dc.resolution("ci") == 0.27
+    assert dc.resolution("long_form") == 0.1
+
+
+@pytest.mark.parametrize("written", ["0", "-0.27", '"0.27"', "true", "100"])
+def test_unusable_resolution_fails(tmp_path, written):
+    path = tmp_path / "values.toml"
+    path.write_text(f"[gain_bench.ci]\nresolution_pct = {written}\n")
+    with pytest.raises(dc.FigureError, match="resolution_pct"):
+        dc.resolution("ci", path)
+
+
+def test_missing_resolution_fails(tmp_path):
+    with pytest.raises(dc.FigureError, match="no gain_bench.ci entry 'resolution_pct'"):
+        dc.resolution("ci", values_file(tmp_path))

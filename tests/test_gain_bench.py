@@ -10,14 +10,12 @@ import numpy as np
 import pytest
 
 from poise_sigma import ngspice
-from poise_sigma.sizing import dc
+from poise_sigma.sizing import dc, sinc3
 
 import standins
+
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "gain.sp"
 SCRIPT = ROOT / "benches" / "dc_post.py"
-STANDIN = ROOT / "tests" / "cases" / "dc_standin.spice"
-KNOWN = {"GAIN": "1", "OFFSET": "0", "BOW": "0"}
 VDD = 1.8
 PERIOD = 50e-9
 # The CLK of the deck rises 35 ns into each period; the record ends 10 ns after the 383rd rising edge.
@@ -36,16 +34,8 @@ dc_post = standins.script("dc_post")
 
 # runs of the deck and the script
 
-def standin(folder, **changes):
-    return standins.filled(STANDIN, folder, KNOWN | changes)
-
-
 def simulate(folder, **changes):
-    """The run's folder of the deck on the stand-in, which holds no device of the kit, so the kit's models
-    are left out."""
-    run = Path(folder) / "run"
-    ngspice.simulate(ngspice.prepare(DECK, standin(folder, **changes), models=False), run)
-    return run
+    return standins.dc_bench("gain", folder, **changes)
 
 
 def measure(folder):
@@ -80,7 +70,7 @@ def model_density(u, delay=0.02):
         feedback = 1.0 if decision else -1.0
         integrate(1 - delay)
         bits.append(int(decision))
-    return float(np.dot(dc.weights(128), bits))
+    return float(np.dot(sinc3.weights(128), bits))
 
 
 @pytest.mark.parametrize("least, most, bound", [(0.2, 0.8, 5e-5), (0.09, 0.91, 1.5e-4)])
@@ -234,29 +224,21 @@ def test_swapped_records_fail(records, tmp_path):
         dc_post.measure("gain", folder)
 
 
-@pytest.mark.parametrize("shift_mv", [1.1, -1.1])
-def test_input_off_its_fraction_fails(records, tmp_path, shift_mv):
+@pytest.mark.parametrize("shift_mv, fails", [(1.1, True), (-1.1, True), (0.9, False), (-0.9, False)])
+def test_input_off_its_fraction(records, tmp_path, shift_mv, fails):
+    """Record 2's VIN moved by the shift. Within 1 mV the bench takes the gain over the inputs as recorded."""
     def shift(table):
         table[:, 3] += 1e-3 * shift_mv
         return table
 
     folder = copy(records, tmp_path)
     change_table(folder, 2, shift)
-    with pytest.raises(dc_post.PostError, match="record 2 holds VIN"):
-        dc_post.measure("gain", folder)
-
-
-@pytest.mark.parametrize("shift_mv", [0.9, -0.9])
-def test_input_near_its_fraction_passes(records, tmp_path, shift_mv):
-    """The bench takes the gain over the inputs as recorded, 0.9 V apart and now 0.9 mV more or less."""
-    def shift(table):
-        table[:, 3] += 1e-3 * shift_mv
-        return table
-
-    folder = copy(records, tmp_path)
-    change_table(folder, 2, shift)
-    gain = records[1]["gain"][0] * 0.9 / (0.9 + 1e-3 * shift_mv)
-    assert measure(folder)["gain"] == [pytest.approx(gain, abs=2e-6)]
+    if fails:
+        with pytest.raises(dc_post.PostError, match="record 2 holds VIN"):
+            dc_post.measure("gain", folder)
+    else:
+        gain = records[1]["gain"][0] * 0.9 / (0.9 + 1e-3 * shift_mv)
+        assert measure(folder)["gain"] == [pytest.approx(gain, abs=2e-6)]
 
 
 @pytest.mark.parametrize("column, name, step_mv, fails", [

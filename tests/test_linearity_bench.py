@@ -12,11 +12,9 @@ from poise_sigma import ngspice
 from poise_sigma.sizing import dc
 
 import standins
+
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "linearity.sp"
 SCRIPT = ROOT / "benches" / "dc_post.py"
-STANDIN = ROOT / "tests" / "cases" / "dc_standin.spice"
-KNOWN = {"GAIN": "1", "OFFSET": "0", "BOW": "0"}
 FRACTIONS = np.array(dc.LINEARITY_INPUTS)
 
 # From 9 to 91 % of full scale a density of the stand-in lies within 1.5e-4 of its u, which the gain bench's
@@ -29,16 +27,8 @@ dc_post = standins.script("dc_post")
 
 # runs of the deck
 
-def standin(folder, **changes):
-    return standins.filled(STANDIN, folder, KNOWN | changes)
-
-
 def simulate(folder, **changes):
-    """The run's folder of the deck on the stand-in, which holds no device of the kit, so the kit's models
-    are left out."""
-    run = Path(folder) / "run"
-    ngspice.simulate(ngspice.prepare(DECK, standin(folder, **changes), models=False), run)
-    return run
+    return standins.dc_bench("linearity", folder, **changes)
 
 
 def measure(folder):

@@ -281,3 +281,9 @@ def test_the_gain_deck_at_reltol_1e4():
 def test_a_missing_dc_record_fails(tmp_path):
     with pytest.raises(settings_check.CheckError, match="missing"):
         settings_check.dc_figures("gain", tmp_path)
+
+
+def test_dc_tolerances_without_a_resolution_fail(tmp_path):
+    path = write(tmp_path / "values.toml", "[gain_bench.ci]\nsinc3_ratio = 128\n")
+    with pytest.raises(settings_check.CheckError, match="resolution_pct"):
+        settings_check.dc_tolerances("gain", path)

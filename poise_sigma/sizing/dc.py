@@ -38,9 +38,16 @@ def window(form="ci", path=VALUES):
     return settle, ratio
 
 
-def weights(ratio):
-    """Sinc3 weights of one word, oldest bit first, summing to one."""
-    return np.array(sinc3.kernel(ratio), dtype=float) / sinc3.check_ratio(ratio) ** 3
+def resolution(form="ci", path=VALUES):
+    """The gain in percent to which the values file's window resolves it."""
+    table = tomllib.loads(Path(path).read_text())
+    try:
+        value = table["gain_bench"][form]["resolution_pct"]
+    except KeyError as error:
+        raise FigureError(f"{path} has no gain_bench.{form} entry {error}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 100:
+        raise FigureError(f"{path}: resolution_pct = {value!r} is not a percentage above zero")
+    return float(value)
 
 
 def density(bits, settle, ratio):
@@ -52,7 +59,7 @@ def density(bits, settle, ratio):
         raise FigureError(f"the record holds {len(bits)} decisions, not {expected} (1 dropped, {settle} settling, "
                           f"a window of {3 * ratio - 2})")
     # The kernel is symmetric, so its order against the bits does not matter.
-    return float(np.dot(weights(ratio), bits[1 + settle:]))
+    return float(np.dot(sinc3.weights(ratio), bits[1 + settle:]))
 
 
 def checked(values, name):

@@ -46,6 +46,12 @@ def kernel(ratio=RATIO):
     return taps
 
 
+def weights(ratio=RATIO):
+    """Taps of one word over the ratio cubed, oldest bit first, summing to one. The taps are whole numbers
+    under 2^53, so float sums of them are exact."""
+    return np.array(kernel(ratio), dtype=float) / check_ratio(ratio) ** 3
+
+
 def words(bits, ratio=RATIO):
     ratio = check_ratio(ratio)
     values = check_bits(bits)

@@ -401,8 +401,7 @@ def gain_errors(candidate, case_list, table, long_periods=20000, long_settle=200
 
     errors = {}
     for ratio in GAIN_RATIOS:
-        # The kernel's taps are whole numbers under 2^53, so float sums are exact here.
-        taps = np.array(sinc3.kernel(ratio), dtype=float) / ratio ** 3
+        taps = sinc3.weights(ratio)
         window = taps.size
         means = np.array([np.convolve(row[:searched + window], taps, mode="valid")
                           for row in density])
