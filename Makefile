@@ -6,10 +6,11 @@ BUILD := build
 SOURCES := $(shell find poise_sigma -name '*.py')
 GRID := tests/cases/primitive_points.toml
 RING_LISTS := $(shell find poise_sigma -name '*.rings.toml')
+DECIMATOR := $(BUILD)/cosim/sinc3.so
 
 .PHONY: all rings extracted extracted-rc unit signoff test sizing picture clean
 
-all: $(BUILD)/.built
+all: $(BUILD)/.built $(DECIMATOR)
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,6 +21,14 @@ $(BUILD)/.built: $(VENV)/.installed $(SOURCES) $(GRID)
 	$(VPYTHON) -m poise_sigma.build $(BUILD)
 	$(VPYTHON) -m poise_sigma.grid $(GRID) $(BUILD)
 	touch $@
+
+# The decimator's Verilator library for d_cosim, by ngspice's vlnggen script. The script ends with exit code 0
+# when Verilator or the compiler fails, so the library's presence is the test.
+$(DECIMATOR): rtl/sinc3.v
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen $(abspath $<) > vlnggen.log 2>&1
+	@test -f $@ || { echo "vlnggen wrote no $@ (see $(@D)/vlnggen.log)" >&2; exit 1; }
 
 $(VENV)/.study: $(VENV)/.installed
 	$(VPYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,study]'

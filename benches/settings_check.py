@@ -113,7 +113,7 @@ def deck(path, netlist, corner, setting, phase_deg=None, record=None):
     lines = [line for line in lines if not re.match(r"rusage\b", line.strip())]
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
     lines.insert(ends[-1], "rusage all")
-    return "\n".join(lines)
+    return ngspice.rooted("\n".join(lines))
 
 
 # records

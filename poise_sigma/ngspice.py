@@ -16,6 +16,7 @@ ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = *([-+0-9.eE]+)\s*$", re
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = *([-+0-9.eE]+)\s*$", re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed!|no such vector", re.M)
+PROJECT = Path(__file__).resolve().parent.parent
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 
 
@@ -48,7 +49,12 @@ def prepare(deck, cells, process="tt", temperature=27, extra="", models=True):
             continue
         body.append(line)
     header = [lines[0]] + ([kit_models(process)] if models else []) + [f".temp {temperature}", extra]
-    return "\n".join(header + body)
+    return rooted("\n".join(header + body))
+
+
+def rooted(text):
+    """The deck with $ROOT, signoff's name for the project's folder (a d_cosim library's path), written out."""
+    return text.replace("$ROOT", str(PROJECT))
 
 
 def run(deck, cells, folder, process="tt", temperature=27, extra="", timeout=600):
@@ -109,16 +115,24 @@ def read_vectors(path, names):
 DOUT_MARGIN_FRACTION = 0.25
 
 
-def rising_edge_bits(time, clk, dout, vdd):
-    """DOUT at each rising edge of CLK, as 0 and 1: the bit that the decimator takes."""
-    time, clk, dout = (np.asarray(column, dtype=float) for column in (time, clk, dout))
+def rising_edges(time, clk, vdd):
+    """Times of the rising edges of CLK through VDD/2, interpolated between the samples."""
+    time, clk = (np.asarray(column, dtype=float) for column in (time, clk))
     above = clk >= vdd / 2
     rising = np.flatnonzero(~above[:-1] & above[1:])
-    if rising.size == 0:
-        raise SimulationError("the record holds no rising edge of CLK")
     before, after = clk[rising] - vdd / 2, clk[rising + 1] - vdd / 2
-    edges = time[rising] + before / (before - after) * (time[rising + 1] - time[rising])
-    levels = np.interp(edges, time, dout)
+    return time[rising] + before / (before - after) * (time[rising + 1] - time[rising])
+
+
+def rising_edge_bits(time, clk, dout, vdd, after=None):
+    """DOUT at each rising edge of CLK, or at each one after a time, as 0 and 1: the bit that the decimator takes."""
+    edges = rising_edges(time, clk, vdd)
+    if after is not None:
+        edges = edges[edges > after]
+    if edges.size == 0:
+        where = "" if after is None else f" after {after * 1e9:.3f} ns"
+        raise SimulationError(f"the record holds no rising edge of CLK{where}")
+    levels = np.interp(edges, np.asarray(time, dtype=float), np.asarray(dout, dtype=float))
     unclear = np.flatnonzero(np.abs(levels - vdd / 2) < DOUT_MARGIN_FRACTION * vdd)
     if unclear.size:
         raise SimulationError(f"DOUT is {levels[unclear[0]]:.3f} V at the rising edge of CLK at "

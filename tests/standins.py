@@ -28,9 +28,9 @@ def script(name):
     return module
 
 
-def dc_bench(kind, folder, **changes):
-    """The run's folder of the gain or linearity deck on the ideal loop of tests/cases/dc_standin.spice, which
-    holds no device of the kit, so the kit's models are left out."""
+def bench(kind, folder, **changes):
+    """The run's folder of benches/KIND.sp on the ideal loop of tests/cases/dc_standin.spice, which holds no device
+    of the kit, so the kit's models are left out."""
     netlist = filled(DC_STANDIN, folder, DC_KNOWN | changes)
     run = Path(folder) / "run"
     ngspice.simulate(ngspice.prepare(ROOT / "benches" / f"{kind}.sp", netlist, models=False), run)

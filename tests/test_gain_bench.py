@@ -35,7 +35,7 @@ dc_post = standins.script("dc_post")
 # runs of the deck and the script
 
 def simulate(folder, **changes):
-    return standins.dc_bench("gain", folder, **changes)
+    return standins.bench("gain", folder, **changes)
 
 
 def measure(folder):

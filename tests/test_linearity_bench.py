@@ -28,7 +28,7 @@ dc_post = standins.script("dc_post")
 # runs of the deck
 
 def simulate(folder, **changes):
-    return standins.dc_bench("linearity", folder, **changes)
+    return standins.bench("linearity", folder, **changes)
 
 
 def measure(folder):
