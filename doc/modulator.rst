@@ -776,8 +776,8 @@ netlist takes 0.3 to 1.0 s of every run (ngspice's elapsed less its analysis tim
 CI table
 --------
 
-The gain and linearity benches run in CI now, and the sndr bench is not built yet. The loop benches' runs in one
-CI signoff, priced at 104 ms per period:
+The gain, linearity and sndr benches run in CI now. The loop benches' runs in one CI signoff, priced at 104 ms
+per period:
 
 .. list-table::
    :header-rows: 1
@@ -787,8 +787,8 @@ CI signoff, priced at 104 ms per period:
      - Periods
      - Core-minutes at 104 ms
    * - sndr, 9 corners
-     - 40 x 128 = 5,120 (8 warm-up words and 32 words)
-     - 46,080
+     - 5,121 (the first, in the decimator's reset, then 40 x 128 for 8 warm-up words and 32 words)
+     - 46,089
      - 80
    * - gain, 9 corners, 30 Monte Carlo samples and the 9 runs of the Rfb fault
      - 2 x 383 (the dropped first period and a sinc3 of 128, 382 periods, for each input)
@@ -808,15 +808,17 @@ CI signoff, priced at 104 ms per period:
      - 1
    * - all loop benches
      -
-     - 91,293
+     - 91,302
      - 160
 
 The gain bench reads its window from the values file's [gain_bench.ci], a sinc3 of 128 (382 periods) with no
 settling periods. The sizing study's numpy loop needs none from X, Y and VCM at VDD/2, and the extracted loop's
 long runs agree ("DC gain, offset and linearity", The window), so the plan's 116 settling periods for each input
 are gone from the table. The long form's window (a sinc3 of 256, 766 periods) runs outside CI. A [[fault]] of a
-spec row runs the row at all its corners, so the Rfb fault costs nine gain runs. The sndr bench's d_cosim decimator
-adds a cost that is not measured yet. In the spec run at commit 3ebe229 a gain run took 62 to 79 s and a
+spec row runs the row at all its corners, so the Rfb fault costs nine gain runs. In the signoff run on the tree of
+commit 5153174 the sndr bench, with its d_cosim decimator, took 385 to 442 s of ngspice's elapsed time at each
+corner with eight runs side by side, 75 to 86 ms per period and about 62 core-minutes for the nine (the decimator's
+notes, "Results"). In the spec run at commit 3ebe229 a gain run took 62 to 79 s and a
 linearity run 150 to 156 s of ngspice's elapsed time with eight runs side by side, 81 to 103 ms per period,
 so the 39 gain runs of the spec group, the nine of the fault and the three of linearity cost about 62 core-minutes.
 

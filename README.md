@@ -23,24 +23,28 @@ blocks are assembled from the primitives, so every layout and netlist is built f
 | modulator loop (layout, schematic, retimer, supply bench) | built; drc, lvs and pex pass for the modulator, the comparator and the retimer, the area and supply rows and our own feedback-edge row pass at all nine corners after extraction, and the clock-via and MiM-spacing faults are caught |
 | loop settings: settings check (benches/settings_check.py), sine record (benches/sine.sp), comparator decision sweep (benches/decision_sweep.py), period cost | built; every loop bench runs at trtol 1 with a step limit of one period; the supply bench and the sine record agree with reltol 1e-4 on the extracted modulator, and the schematic fails the check by 13 dB, so it runs at reltol 1e-4 (doc/modulator.rst) |
 | modulator's gain and linearity benches (benches/gain.sp, benches/linearity.sp, post script benches/dc_post.py) and the long-Rfb fault | built; the gain row passes at all nine corners after extraction (0.38 to 0.86 %) and over 30 samples at tt_27 (at most 0.92 %), the long-Rfb fault is caught (20.6 to 21.3 %), the linearity stretch row reads 0.03 to 0.07 % at its three corners, and the numpy loop fed the extracted R and C reads 0.2 to 0.6 % less gain error, which is not yet explained (doc/modulator.rst) |
-| modulator's sndr bench, decimator, converter, views | not built yet |
+| sinc3 decimator (rtl/sinc3.v), its Icarus tests and its Verilator library for d_cosim | built; the RTL gives the sinc3 model's words in Icarus, and the co-simulated words equal the model's on the recorded bitstream at all nine corners (doc/decimator.rst) |
+| modulator's sndr bench (benches/sndr.sp, post script benches/sndr_post.py) | the record from power-on with the co-simulated decimator is built; the FFT's SNDR and THD are not computed yet |
+| converter, views | not built yet |
 
 signoff/pending lists every open item with its reason. doc/primitives.rst describes the primitives and their
 grid, doc/switch.rst the switch cells, doc/resistor.rst the resistor pair, doc/mim.rst the MiM array,
 doc/input_pair.rst the input pair's offset, doc/comparator.rst the comparator, doc/sizing.rst the sizing study,
-doc/modulator.rst the modulator as laid out and doc/design_review.rst the project's review of the plan.
+doc/modulator.rst the modulator as laid out, doc/decimator.rst the decimator and doc/design_review.rst the
+project's review of the plan.
 
 ## Set-up
 
-The project needs a machine with the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and the
-sign-off command `signoff` on the path. `signoff` is the project's sign-off: it runs DRC, LVS, extraction and the
+The project needs a machine with the SKY130 kit under `$PDK_ROOT`, ngspice (with its XSPICE code models and
+the vlnggen script), Magic, Netgen, KLayout, Icarus Verilog, Verilator with a C++ compiler, and the sign-off
+command `signoff` on the path. `signoff` is the project's sign-off: it runs DRC, LVS, extraction and the
 benches over the specification's corners. Only a run whose last line reads `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failure is still on signoff/pending.
 
 On a fresh machine, two commands build and test everything:
 
 ```
-make          # every GDS and SPICE netlist into build/, in a virtual environment .venv
+make          # every GDS and SPICE netlist and the decimator's d_cosim library into build/, in a virtual environment .venv
 make test     # the guard-ring check, unit tests in parallel, then signoff run on signoff/primitives.toml and signoff/modulator.toml
 make sizing   # the sizing study, about 20 minutes on one core; it rewrites the values and doc/sizing/
 make picture  # the modulator's layout as doc/modulator/layout.png
@@ -57,6 +61,7 @@ make extracted-rc  # the modulator extracted with wire resistance too, into buil
 | poise_sigma/primitives/ | MOS devices and pairs, guard rings, switch cells, the resistor pair, the MiM array |
 | poise_sigma/blocks/ | the comparator, the retimer (retiming flip-flop, feedback driver, DOUT buffer) and the modulator, with the list of devices that each block's guard rings must enclose |
 | poise_sigma/sizing/ | the loop model, the sinc3 model, the spectrum code, the derivation and the sizing study, with the chosen values (values.toml) and the corner passives (passives.toml) that the study writes |
+| rtl/ | the sinc3 decimator in Verilog |
 | benches/ | ngspice benches, run by signoff on the extracted cells; benches/sizing/ holds the study's decks |
 | signoff/ | the locked specification, the project's configurations and the open list |
 | tests/ | unit tests; tests/cases holds inputs written here (the primitive grid among them), tests/faults the planted faults |
