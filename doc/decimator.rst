@@ -134,9 +134,10 @@ that is not 0 or 1, when RESET does not fall exactly once or falls within 5 ns o
 the counts of bits or words are not those of 40 words, and when a word does not come within the period after
 the rising edge of its last bit.
 
-ngspice lowers trtol to 1 once an XSPICE device is present, and the loop benches run at trtol 1 anyway. The
-option xtrtol must stay at its default. With ``.option xtrtol=7`` the retimed loop of the plan's review gave
-32.8 dB against 67.7 dB, because the comparator took wrong decisions (finding S8 of the plan's review).
+With an XSPICE device in the deck, ngspice lowers trtol to the option xtrtol, whose default is 1, the value that
+every loop bench sets anyway. The deck leaves xtrtol alone. With ``.option xtrtol=7`` the retimed loop of the
+plan's review gave 32.8 dB against 67.7 dB, because the comparator took wrong decisions (finding S8 of the plan's
+review).
 
 tests/test_sndr_post.py runs the deck around the ideal stand-in loop of the gain bench's tests (2.5 s for the
 whole record) and changes its files. One word changed by one LSB gives exactly one mismatch at that word, the

@@ -5,6 +5,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import pytest
+
 from poise_sigma import ngspice
 from poise_sigma.sizing import dc, sinc3
 
@@ -55,6 +57,7 @@ def run_gain(folder):
     return ngspice.figures("\n".join(dc_post.measure("gain", run)))
 
 
+@pytest.mark.long_run
 def test_dc_words_against_gain_bench(tmp_path):
     """Mean of the settled words times VDD / 2^21 against the gain bench's filtered level at the same input,
     within 0.1 % of VDD. A word of half or twice the scale, or of the wrong sense (75 % for 25 %), misses by

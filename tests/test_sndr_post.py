@@ -209,6 +209,25 @@ def test_words_missing_a_node(run):
     assert failure(run)
 
 
+def test_supply_moves(run):
+    def change(columns):
+        time, clk, dout, reset, vdd = columns
+        return [time, clk, dout, reset, vdd + 2e-3 * (time > 100e-6)]
+
+    rewrite_record(run / sndr_post.RECORD, change)
+    assert "VDD moves by 2 mV" in failure(run)
+
+
+def test_dout_at_mid_rail(run):
+    """DOUT held at VDD/2 from 1 us on: no bit can be read there."""
+    def change(columns):
+        time, clk, dout, reset, vdd = columns
+        return [time, clk, np.where(time > 1e-6, vdd / 2, dout), reset, vdd]
+
+    rewrite_record(run / sndr_post.RECORD, change)
+    assert "too near mid-rail" in failure(run)
+
+
 # reset
 
 def test_reset_never_falls(run):
