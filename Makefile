@@ -8,7 +8,7 @@ GRID := tests/cases/primitive_points.toml
 RING_LISTS := $(shell find poise_sigma -name '*.rings.toml')
 DECIMATOR := $(BUILD)/cosim/sinc3.so
 
-.PHONY: all rings extracted extracted-rc unit signoff test sizing picture clean
+.PHONY: all rings extracted extracted-rc unit signoff test sizing picture sndr-long clean
 
 all: $(BUILD)/.built $(DECIMATOR)
 
@@ -58,6 +58,13 @@ extracted: all
 # the modulator with wire resistance as well, beside sign-off's capacitance-only netlist
 extracted-rc: all
 	signoff extract signoff/modulator_rc.toml modulator --to $(BUILD)/extracted_rc
+
+# The sndr bench's long form outside CI: 8 warm-up words and 256 words with the tone at bin 7, at nine corners,
+# beside the numpy loop; doc/modulator/sndr_long.rst and the spectra at tt_27 and at the corner of least SNDR.
+# About 45 core-minutes a corner; JOBS runs at a time.
+JOBS ?= 4
+sndr-long: extracted $(VENV)/.study
+	$(VPYTHON) benches/sndr_runs.py $(BUILD)/sndr_long --form long --keep-warmup --reuse --jobs $(JOBS) --out doc/modulator
 
 unit: extracted
 	$(VPYTHON) -m pytest -q -n auto --dist loadgroup tests

@@ -1,6 +1,7 @@
 * SNDR record: a -6 dBFS sine from power-on, the sinc3 decimator in d_cosim, its words and the bitstream
 .param vdd=1.8
 .param phase_deg=0
+.param tone_hz=4882.8125
 .include ../build/spice/modulator.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -8,7 +9,7 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 
 * -6 dBFS at fs / (128 x 32), so one cycle spans the 32 words after the 8 warm-up words
-VIN vin 0 SIN({vdd/2} {vdd/4} 4882.8125 0 0 {phase_deg})
+VIN vin 0 SIN({vdd/2} {vdd/4} {tone_hz} 0 0 {phase_deg})
 
 * CLK rises 35 ns into each period. The first rising edge comes before any decision has reached DOUT, so the
 * decimator is held in reset over it, and its first bit is DOUT at the second rising edge.

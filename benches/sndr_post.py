@@ -1,15 +1,20 @@
-"""Post script of the sndr bench: the co-simulated decimator's words against the sinc3 model of the bitstream.
+"""Post script of the sndr bench: the co-simulated decimator's words, their spectrum, and the numpy loop's spread.
 
-    python3 benches/sndr_post.py [--folder DIR]
+    python3 benches/sndr_post.py [--folder DIR] [--form short|long] [--corner NAME] [--netlist PATH] [--no-model]
 
 sndr_record.txt (time, CLK, DOUT, RESET, VDD) gives DOUT at each rising edge of CLK after RESET falls, which
-are the decimator's bits, and sndr_words.vcd the words at each rise of STROBE. Prints word_mismatches."""
+are the decimator's bits, and sndr_words.vcd the words at each rise of STROBE. Prints word_mismatches against
+the sinc3 model of the bits; SNDR, THD and settle_words of the words; and, at a corner, model_gap_db and
+noise_gap_db against 16 runs of the numpy loop fed the extracted R and C as ngspice measures them there.
+Under signoff the corner is SIGNOFF_CORNER and the netlist the run's cells.spice."""
 
 import argparse
+import math
 import os
 import sys
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -17,7 +22,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from poise_sigma import ngspice  # noqa: E402
-from poise_sigma.sizing import sinc3  # noqa: E402
+from poise_sigma.sizing import sinc3, spectrum, study  # noqa: E402
+from poise_sigma.sizing.loop import simulate  # noqa: E402
 
 RECORD = "sndr_record.txt"
 WORDS = "sndr_words.vcd"
@@ -31,24 +37,61 @@ STEADY_V = 1e-3
 RESET_CLEARANCE = 5e-9
 
 
+LIMITS = ROOT / "signoff" / "modulator.limits.toml"
+FORMS = ("short", "long")
+BAND_HZ = study.BAND
+WORD_RATE_HZ = study.WORD_RATE
+# decimated bins above the band whose noise the extracted loop and the numpy loop must share
+NOISE_BINS = (5, 16)
+
+
 class PostError(RuntimeError):
     pass
 
 
-def word_count(path=VALUES):
-    """Words of the bench's record: the warm-up words and the words of the FFT."""
+class Form(NamedTuple):
+    warmup_words: int
+    words: int
+    tone_bin: int
+
+    @property
+    def count(self):
+        return self.warmup_words + self.words
+
+    @property
+    def band_bins(self):
+        return int(BAND_HZ / (WORD_RATE_HZ / self.words))
+
+    @property
+    def tone_hz(self):
+        return self.tone_bin * WORD_RATE_HZ / self.words
+
+
+def form(name="short", path=VALUES):
+    """The short form of the values file's [sndr_bench], which CI runs, or the sizing study's long form."""
+    if name == "long":
+        return Form(study.DROPPED_WORDS, study.LONG_WORDS, study.LONG_TONE_BIN)
+    if name != "short":
+        raise PostError(f"form {name!r} is not one of {', '.join(FORMS)}")
     table = tomllib.loads(Path(path).read_text())
     try:
         entry = table["sndr_bench"]
-        counts = entry["warmup_words"], entry["words"]
+        counts = entry["warmup_words"], entry["words"], entry["tone_bin"]
     except KeyError as error:
         raise PostError(f"{path} has no sndr_bench entry {error}") from None
     for value in counts:
         if isinstance(value, bool) or not isinstance(value, int) or value < 0:
             raise PostError(f"{path}: sndr_bench holds {value!r}, not a whole number of words")
-    if sum(counts) <= sinc3.FILL_WORDS:
-        raise PostError(f"{path}: sndr_bench's {sum(counts)} words hold no word past the sinc3's fill")
-    return sum(counts)
+    if counts[2] < 1 or counts[2] > Form(*counts).band_bins:
+        raise PostError(f"{path}: sndr_bench's tone at bin {counts[2]} lies outside the band's bins")
+    if sum(counts[:2]) <= sinc3.FILL_WORDS:
+        raise PostError(f"{path}: sndr_bench's {sum(counts[:2])} words hold no word past the sinc3's fill")
+    return Form(*counts)
+
+
+def word_count(path=VALUES):
+    """Words of the bench's record: the warm-up words and the words of the FFT."""
+    return form("short", path).count
 
 
 # bitstream
@@ -179,10 +222,9 @@ def read_words(path):
 
 # comparison
 
-def measure(folder):
-    """Lines 'name = value' of the bench's figures from the records in the folder."""
+def checked_words(folder, count):
+    """(bits, words, lines) of the run: the words against the sinc3 model of the bits."""
     folder = Path(folder)
-    count = word_count()
     edges, bits = read_bits(folder / RECORD)
     if len(bits) != count * sinc3.RATIO:
         raise PostError(f"{folder / RECORD} holds {len(bits)} bits after the reset, not the {count * sinc3.RATIO} of "
@@ -203,19 +245,147 @@ def measure(folder):
     lines = [f"decimated_words = {len(words)}", f"word_mismatches = {len(mismatches)}"]
     if mismatches:
         lines.append(f"first_mismatch_word = {mismatches[0]}")
-    return lines
+    return bits, words, lines
+
+
+# spectrum
+
+def figures(words, shape):
+    """SNDR, THD and the tone of the words after the warm-up, settle_words of the whole record, and the noise in
+    NOISE_BINS. Settled: every word from there on lies within 1 % of full scale of a fit of DC, the tone and
+    harmonics 2 to 4 to the record's later half."""
+    if len(words) != shape.count:
+        raise PostError(f"the record holds {len(words)} words, not {shape.count}")
+    try:
+        settle = spectrum.settle_words(words, shape.tone_bin / shape.words)
+        found = spectrum.analyse(words[shape.warmup_words:], shape.tone_bin, shape.band_bins, length=shape.words)
+    except ValueError as error:
+        raise PostError(str(error)) from None
+    return {"sndr_db": found["sndr_db"], "thd_dbc": found["thd_dbc"], "tone_dbfs": found["tone_dbfs"],
+            "settle_words": settle, "noise_above_band": noise_above_band(words[shape.warmup_words:])}
+
+
+def noise_above_band(words, bins=NOISE_BINS):
+    """Mean-square power of the decimated bins from bins[0] to bins[1], in full-scale units."""
+    record = np.asarray(words, dtype=float) / sinc3.FULL_SCALE
+    if bins[1] > len(record) // 2:
+        raise PostError(f"a record of {len(record)} words has no bin {bins[1]}")
+    power = 2 * np.abs(np.fft.rfft(record)) ** 2 / len(record) ** 2
+    if len(record) % 2 == 0:
+        power[-1] /= 2
+    return float(np.sum(power[bins[0]:bins[1] + 1]))
+
+
+# the numpy loop
+
+def loop_comparison():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop_comparison as module
+    return module
+
+
+def corner_of(name, limits=LIMITS):
+    known = {corner.name: corner for corner in ngspice.corners(limits)}
+    if name not in known:
+        raise PostError(f"{limits} has no corner {name!r}")
+    return known[name]
+
+
+def measured_loops(netlist, corner, folder):
+    """The numpy loop of each trip point of the sizing study, fed R and C of the netlist as ngspice measures them
+    under the corner's header; and those parts."""
+    comparison = loop_comparison()
+    try:
+        found = comparison.extracted(netlist)
+        parts = comparison.measure(corner, found, folder)
+    except (comparison.ComparisonError, ngspice.SimulationError, ValueError) as error:
+        raise PostError(f"R and C at {corner.name}: {error}") from None
+    loops = [comparison.loop_at(parts, found, corner.vdd, offset) for offset in study.OFFSETS_MV
+             for _ in study.PHASES]
+    return loops, parts
+
+
+def model_runs(loops, shape):
+    """Figures of the numpy loops from power-on, each with its start phase of the sine, on the bench's record."""
+    phases = np.array([phase for _ in study.OFFSETS_MV for phase in study.PHASES])[:, None, None]
+    if len(loops) != len(phases):
+        raise PostError(f"{len(loops)} loops for {len(phases)} start phases")
+    vdd = np.array([loop.vdd for loop in loops])[:, None, None]
+    frequency = shape.tone_hz
+
+    def source(t):
+        return vdd / 2 + vdd / 4 * np.sin(2 * np.pi * frequency * t[None] + phases)
+
+    record = simulate(loops, shape.count * sinc3.RATIO, source, start="zero")
+    runs = []
+    for bits in record.bits:
+        words = sinc3.words(bits)
+        runs.append(figures(words, shape) | {"words": words})
+    return runs
+
+
+def gaps(bench, runs):
+    """model_gap_db, how far the bench's SNDR lies below the runs' least (zero at or above it), and noise_gap_db,
+    its noise above the band against the runs' median, in dB."""
+    if not runs:
+        raise PostError("no run of the numpy loop")
+    least = min(run["sndr_db"] for run in runs)
+    median = float(np.median([run["noise_above_band"] for run in runs]))
+    if not (median > 0 and bench["noise_above_band"] > 0):
+        raise PostError("a record holds no noise above the band")
+    return {"model_gap_db": max(0.0, least - bench["sndr_db"]),
+            "noise_gap_db": 10 * math.log10(bench["noise_above_band"] / median),
+            "model_sndr_least_db": least, "model_sndr_most_db": max(run["sndr_db"] for run in runs),
+            "model_sndr_median_db": float(np.median([run["sndr_db"] for run in runs])),
+            "model_thd_median_dbc": float(np.median([run["thd_dbc"] for run in runs]))}
+
+
+def analysis(folder, form_name="short", corner=None, netlist=None, model=True):
+    """(lines 'name = value' of the bench's figures, the words, the numpy loop's runs or None)."""
+    shape = form(form_name)
+    bits, words, lines = checked_words(folder, shape.count)
+    found = figures(words, shape)
+    lines += [f"sndr_db = {found['sndr_db']:.4f}", f"thd_dbc = {found['thd_dbc']:.4f}",
+              f"tone_dbfs = {found['tone_dbfs']:.4f}", f"settle_words = {found['settle_words']}"]
+    if not model:
+        return lines, words, None
+    if corner is None or netlist is None:
+        raise PostError("the numpy loop needs a corner and a netlist (or --no-model)")
+    loops, parts = measured_loops(netlist, corner_of(corner), Path(folder) / "passives")
+    runs = model_runs(loops, shape)
+    difference = gaps(found, runs)
+    lines += [f"{name} = {value:.4f}" for name, value in difference.items()]
+    lines += [f"model_{name} = {parts[name]:.6g}" for name in ("rin", "rfb", "r2", "c1", "c2")]
+    return lines, words, runs
+
+
+def measure(folder, form_name="short", corner=None, netlist=None, model=True):
+    """Lines 'name = value' of the bench's figures from the records in the folder."""
+    return analysis(folder, form_name, corner, netlist, model)[0]
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--folder", help="the run's folder; signoff's SIGNOFF_DIR when not given")
+    parser.add_argument("--form", choices=FORMS, default="short")
+    parser.add_argument("--corner", help="corner of the limits file; signoff's SIGNOFF_CORNER when not given")
+    parser.add_argument("--netlist", help="the extracted modulator; the run folder's cells.spice when not given")
+    parser.add_argument("--no-model", action="store_true", help="leave out the numpy loop's spread")
+    parser.add_argument("--write-words", type=Path, help="also write the decimated words here, one a line")
     options = parser.parse_args(arguments)
     folder = options.folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("sndr_post: no --folder and no SIGNOFF_DIR", file=sys.stderr)
         return 1
+    corner = options.corner or os.environ.get("SIGNOFF_CORNER")
+    netlist = options.netlist or Path(folder) / "cells.spice"
     try:
-        lines = measure(folder)
+        lines, words, _ = analysis(folder, options.form, corner, netlist, not options.no_model)
+        if options.write_words:
+            heading = (f"# Decimated words of the sndr bench's {options.form} form at {corner or 'no named corner'}, "
+                       f"written by benches/sndr_post.py --write-words at commit {study.commit()} from the run in "
+                       f"{Path(folder).resolve()}")
+            options.write_words.write_text("\n".join([heading, *map(str, words)]) + "\n")
     except (PostError, ValueError, OSError) as error:
         print(f"sndr_post: {error}", file=sys.stderr)
         return 1

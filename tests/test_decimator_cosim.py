@@ -39,7 +39,7 @@ def test_fixed_stream_words(tmp_path, name):
 
     words = sndr_post.read_words(run / sndr_post.WORDS)[1]
     assert words == expected
-    assert sndr_post.measure(run) == ["decimated_words = 40", "word_mismatches = 0"]
+    assert sndr_post.checked_words(run, WORDS)[2] == ["decimated_words = 40", "word_mismatches = 0"]
 
 
 def test_full_scale_literal():

@@ -36,8 +36,11 @@ def run(recorded, tmp_path):
     return folder
 
 
-def post(folder, **environment):
+def post(folder, *options, **environment):
+    """The script on the folder; the stand-in has no kit devices, so the numpy loop is left out unless options say
+    otherwise."""
     arguments = [] if "SIGNOFF_DIR" in environment else ["--folder", str(folder)]
+    arguments += list(options) or ["--no-model"]
     done = subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, capture_output=True, text=True,
                           timeout=120, env=dict(os.environ, **environment))
     return done.returncode, ngspice.figures(done.stdout), done.stderr
@@ -258,31 +261,47 @@ def test_reset_falling_at_a_clock_edge(run):
     assert "of the fall of RESET" in failure(run)
 
 
-# word count of the values file
+# forms of the record
 
 @pytest.mark.parametrize("entry, expected", [
-    ("[sndr_bench]\nwarmup_words = 8\nwords = 32\n", 40),
-    ("[sndr_bench]\nwarmup_words = 0\nwords = 3\n", 3),
+    ("[sndr_bench]\nwarmup_words = 8\nwords = 32\ntone_bin = 1\n", (8, 32, 1)),
+    ("[sndr_bench]\nwarmup_words = 0\nwords = 64\ntone_bin = 8\n", (0, 64, 8)),
 ])
-def test_word_count(tmp_path, entry, expected):
+def test_form(tmp_path, entry, expected):
     path = tmp_path / "values.toml"
     path.write_text(entry)
-    assert sndr_post.word_count(path) == expected
+    assert tuple(sndr_post.form("short", path)) == expected
+    assert sndr_post.word_count(path) == sum(expected[:2])
 
 
 @pytest.mark.parametrize("entry", [
     "[gain_bench]\nwords = 32\n",
-    "[sndr_bench]\nwords = 32\n",
-    "[sndr_bench]\nwarmup_words = 8\nwords = 32.0\n",
-    "[sndr_bench]\nwarmup_words = true\nwords = 32\n",
-    "[sndr_bench]\nwarmup_words = -1\nwords = 32\n",
-    "[sndr_bench]\nwarmup_words = 0\nwords = 2\n",
+    "[sndr_bench]\nwords = 32\ntone_bin = 1\n",
+    "[sndr_bench]\nwarmup_words = 8\nwords = 32\n",
+    "[sndr_bench]\nwarmup_words = 8\nwords = 32.0\ntone_bin = 1\n",
+    "[sndr_bench]\nwarmup_words = true\nwords = 32\ntone_bin = 1\n",
+    "[sndr_bench]\nwarmup_words = -1\nwords = 32\ntone_bin = 1\n",
+    "[sndr_bench]\nwarmup_words = 0\nwords = 2\ntone_bin = 1\n",
+    "[sndr_bench]\nwarmup_words = 8\nwords = 32\ntone_bin = 0\n",
+    # bin 5 of 32 words lies at 24.4 kHz, past the 20 kHz band
+    "[sndr_bench]\nwarmup_words = 8\nwords = 32\ntone_bin = 5\n",
 ])
-def test_word_count_refuses(tmp_path, entry):
+def test_form_refuses(tmp_path, entry):
     path = tmp_path / "values.toml"
     path.write_text(entry)
     with pytest.raises(sndr_post.PostError):
-        sndr_post.word_count(path)
+        sndr_post.form("short", path)
+
+
+def test_forms_of_the_plan():
+    """The short form of the values file and the long form of the sizing study, with the tone of each."""
+    short, long = sndr_post.form("short"), sndr_post.form("long")
+    assert tuple(short) == (8, 32, 1) and short.band_bins == 4
+    assert short.tone_hz == pytest.approx(4882.8125)
+    assert tuple(long) == (8, 256, 7) and long.band_bins == 32
+    assert long.tone_hz == pytest.approx(4272.4609375)
+    with pytest.raises(sndr_post.PostError):
+        sndr_post.form("medium")
 
 
 # VCD reading
@@ -293,3 +312,45 @@ def test_timescale():
     for text in ("ps", "1 parsec", "one ps"):
         with pytest.raises(sndr_post.PostError):
             sndr_post.timescale(text)
+
+
+# spectrum and the numpy loop
+
+def test_recorded_run_figures(run):
+    """The stand-in loop is ideal: its tone at -6.06 dBFS (half scale less the sinc3's 0.04 dB droop), settled
+    once the sinc3 has filled."""
+    code, found, message = post(run)
+    assert code == 0, message
+    assert found["tone_dbfs"][0] == pytest.approx(-6.06, abs=0.01)
+    assert found["sndr_db"][0] > 100
+    assert found["thd_dbc"][0] == pytest.approx(-found["sndr_db"][0])
+    assert found["settle_words"] == [sinc3.FILL_WORDS]
+    assert "model_gap_db" not in found
+
+
+def test_the_numpy_loop_needs_a_corner(run):
+    code, found, message = post(run, "--netlist", str(ROOT / "build" / "extracted" / "modulator.spice"))
+    assert code == 1 and not found
+    assert "needs a corner" in message
+
+
+def test_an_unknown_corner_fails(run):
+    code, found, message = post(run, "--corner", "nokit_27")
+    assert code == 1 and not found
+    assert "no corner 'nokit_27'" in message
+
+
+def test_a_missing_netlist_fails(run):
+    """Under signoff the netlist is the run folder's cells.spice, which this folder lacks."""
+    code, found, message = post(None, "--form", "short", SIGNOFF_DIR=str(run), SIGNOFF_CORNER="tt_27")
+    assert code == 1 and not found
+    assert "cells.spice is missing" in message
+
+
+def test_words_written(run, tmp_path):
+    path = tmp_path / "words.txt"
+    code, _, message = post(run, "--no-model", "--write-words", str(path))
+    assert code == 0, message
+    lines = path.read_text().split("\n")
+    assert lines[0].startswith("# Decimated words of the sndr bench's short form")
+    assert [int(line) for line in lines[1:] if line] == sndr_post.read_words(run / sndr_post.WORDS)[1]
