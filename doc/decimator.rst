@@ -128,6 +128,8 @@ runs the model on those bits, and compares its words with the decimator's. It pr
    * - sndr.first_mismatch_word
      - the index of the first differing word, printed only when one differs
 
+and then the spectrum's figures and the gaps to the numpy loop (the modulator's notes, "SNDR and THD").
+
 Our own row word_mismatches in signoff/modulator.toml holds the mismatches at zero at every corner. The script
 fails, and the run with it, when a record or the VCD is missing, cut short or garbled, when a word holds a bit
 that is not 0 or 1, when RESET does not fall exactly once or falls within 5 ns of a rising edge of CLK, when
@@ -172,11 +174,12 @@ modulator's notes ("CI table"), so d_cosim and its bridges add little to a perio
 whole run took 26 min 27 s (spec group 968 s, faults group 619 s) and ended SIGNOFF OPEN, with only the sndr_db
 and thd_dbc rows failing, both on signoff/pending.
 
-The bench's SNDR and THD are not computed yet. As a first look, the words of these runs were put through the
+As a first look, before the post script computed SNDR and THD, the words of these runs were put through the
 sizing study's coherent FFT by hand (``spectrum.settled`` with the values file's 8 warm-up words and 32 words).
 They read 62.4 to 67.2 dB of SNDR over the nine corners, the tone -6.00 to -6.03 dBFS, and the words settled
 within 3 to 5 words, which agrees with the sine records of the modulator's notes ("Settings of the loop
-benches").
+benches"). The post script now prints those figures itself, with the numpy loop's spread beside them (the
+modulator's notes, "SNDR and THD").
 
 Scale and sense against the gain bench
 --------------------------------------

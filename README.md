@@ -24,7 +24,7 @@ blocks are assembled from the primitives, so every layout and netlist is built f
 | loop settings: settings check (benches/settings_check.py), sine record (benches/sine.sp), comparator decision sweep (benches/decision_sweep.py), period cost | built; every loop bench runs at trtol 1 with a step limit of one period; the supply bench and the sine record agree with reltol 1e-4 on the extracted modulator, and the schematic fails the check by 13 dB, so it runs at reltol 1e-4 (doc/modulator.rst) |
 | modulator's gain and linearity benches (benches/gain.sp, benches/linearity.sp, post script benches/dc_post.py) and the long-Rfb fault | built; the gain row passes at all nine corners after extraction (0.38 to 0.86 %) and over 30 samples at tt_27 (at most 0.92 %), the long-Rfb fault is caught (20.6 to 21.3 %), the linearity stretch row reads 0.03 to 0.07 % at its three corners, and the numpy loop fed the extracted R and C reads 0.2 to 0.6 % less gain error, which is not yet explained (doc/modulator.rst) |
 | sinc3 decimator (rtl/sinc3.v), its Icarus tests and its Verilator library for d_cosim | built; the RTL gives the sinc3 model's words in Icarus, and the co-simulated words equal the model's on the recorded bitstream at all nine corners (doc/decimator.rst) |
-| modulator's sndr bench (benches/sndr.sp, post script benches/sndr_post.py) | the record from power-on with the co-simulated decimator is built; the FFT's SNDR and THD are not computed yet |
+| modulator's sndr bench (benches/sndr.sp, post script benches/sndr_post.py), its runs outside signoff (benches/sndr_runs.py, `make sndr-long`) and the numpy loop's spread | built; SNDR_STATUS |
 | converter, views | not built yet |
 
 signoff/pending lists every open item with its reason. doc/primitives.rst describes the primitives and their
@@ -49,6 +49,7 @@ make test     # the guard-ring check, unit tests in parallel, then signoff run o
 make sizing   # the sizing study, about 20 minutes on one core; it rewrites the values and doc/sizing/
 make picture  # the modulator's layout as doc/modulator/layout.png
 make extracted-rc  # the modulator extracted with wire resistance too, into build/extracted_rc
+make sndr-long     # the sndr bench's long form at nine corners beside the numpy loop, about 45 core-minutes a corner
 ```
 
 `.ci/run` installs the Debian packages it needs, runs `make test` and prints signoff/pending.
