@@ -41,8 +41,6 @@ LIMITS = ROOT / "signoff" / "modulator.limits.toml"
 FORMS = ("short", "long")
 BAND_HZ = study.BAND
 WORD_RATE_HZ = study.WORD_RATE
-# decimated bins above the band whose noise the extracted loop and the numpy loop must share
-NOISE_BINS = (5, 16)
 
 
 class PostError(RuntimeError):
@@ -61,6 +59,11 @@ class Form(NamedTuple):
     @property
     def band_bins(self):
         return int(BAND_HZ / (WORD_RATE_HZ / self.words))
+
+    @property
+    def noise_bins(self):
+        """Decimated bins above the band, up to half the word rate: 5 to 16 of the short form."""
+        return self.band_bins + 1, self.words // 2
 
     @property
     def tone_hz(self):
@@ -252,7 +255,7 @@ def checked_words(folder, count):
 
 def figures(words, shape):
     """SNDR, THD and the tone of the words after the warm-up, settle_words of the whole record, and the noise in
-    NOISE_BINS. Settled: every word from there on lies within 1 % of full scale of a fit of DC, the tone and
+    the bins above the band. Settled: every word from there on lies within 1 % of full scale of a fit of DC, the tone and
     harmonics 2 to 4 to the record's later half."""
     if len(words) != shape.count:
         raise PostError(f"the record holds {len(words)} words, not {shape.count}")
@@ -262,10 +265,11 @@ def figures(words, shape):
     except ValueError as error:
         raise PostError(str(error)) from None
     return {"sndr_db": found["sndr_db"], "thd_dbc": found["thd_dbc"], "tone_dbfs": found["tone_dbfs"],
-            "settle_words": settle, "noise_above_band": noise_above_band(words[shape.warmup_words:])}
+            "settle_words": settle,
+            "noise_above_band": noise_above_band(words[shape.warmup_words:], shape.noise_bins)}
 
 
-def noise_above_band(words, bins=NOISE_BINS):
+def noise_above_band(words, bins):
     """Mean-square power of the decimated bins from bins[0] to bins[1], in full-scale units."""
     record = np.asarray(words, dtype=float) / sinc3.FULL_SCALE
     if bins[1] > len(record) // 2:

@@ -33,18 +33,32 @@ def run(sndr_db, noise):
 def test_noise_above_band_by_hand():
     """A sine of amplitude A in a bin holds A^2 / 2; bins 4 and 17 lie outside 5 to 16."""
     record = words(32, {1: 0.25, 4: 0.1, 6: 0.01, 9: 0.002})
-    assert sndr_post.noise_above_band(record) == pytest.approx(0.01 ** 2 / 2 + 0.002 ** 2 / 2, rel=1e-9)
+    expected = 0.01 ** 2 / 2 + 0.002 ** 2 / 2
+    assert sndr_post.noise_above_band(record, SHORT.noise_bins) == pytest.approx(expected, rel=1e-9)
 
 
 def test_noise_above_band_at_half_the_record():
     """Bin 16 of 32 words is the last bin, a cosine of amplitude A holds A^2 there, not A^2 / 2."""
     record = np.full(32, 0.5 * FULL_SCALE) + 0.001 * FULL_SCALE * np.cos(np.pi * np.arange(32))
-    assert sndr_post.noise_above_band(record) == pytest.approx(0.001 ** 2, rel=1e-9)
+    assert sndr_post.noise_above_band(record, SHORT.noise_bins) == pytest.approx(0.001 ** 2, rel=1e-9)
+
+
+def test_noise_bins_of_both_forms():
+    """Above the band to half the word rate: 24.4 to 78.1 kHz in both forms."""
+    assert SHORT.noise_bins == (5, 16)
+    assert sndr_post.form("long").noise_bins == (33, 128)
+
+
+def test_long_form_noise_leaves_the_tone_out():
+    """The long form's tone at bin 7 lies in its band, so its noise above the band is the out-of-band sine's."""
+    record = words(256, {7: 0.25, 40: 0.001})
+    found = sndr_post.noise_above_band(record, sndr_post.form("long").noise_bins)
+    assert found == pytest.approx(0.001 ** 2 / 2, rel=1e-9)
 
 
 def test_noise_above_band_needs_bin_16():
     with pytest.raises(sndr_post.PostError, match="no bin 16"):
-        sndr_post.noise_above_band(words(24, {1: 0.25}))
+        sndr_post.noise_above_band(words(24, {1: 0.25}), (5, 16))
 
 
 # figures of a record

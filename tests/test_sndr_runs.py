@@ -50,20 +50,18 @@ def test_finer_deck(tmp_path):
     assert line(text, r"^\.option reltol=(.*)$") == "0.0001"
 
 
-def test_a_deck_whose_stop_moved_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("old, new, form, message", [
+    ("set stop = 256.045u", "set stop = 250u", "short", "not the short form's"),
+    (".param tone_hz=4882.8125\n", "", "long", "the tone once, not 0"),
+])
+def test_a_changed_deck_fails(old, new, form, message, tmp_path, monkeypatch):
     changed = tmp_path / "sndr.sp"
-    changed.write_text(sndr_runs.DECK.read_text().replace("set stop = 256.045u", "set stop = 250u"))
+    text = sndr_runs.DECK.read_text()
+    assert old in text
+    changed.write_text(text.replace(old, new))
     monkeypatch.setattr(sndr_runs, "DECK", changed)
-    with pytest.raises(sndr_runs.RunError, match="not the short form's"):
-        sndr_runs.deck("tt_27", NETLIST, "short", folder=tmp_path / "run")
-
-
-def test_a_deck_without_its_tone_fails(tmp_path, monkeypatch):
-    changed = tmp_path / "sndr.sp"
-    changed.write_text(sndr_runs.DECK.read_text().replace(".param tone_hz=4882.8125\n", ""))
-    monkeypatch.setattr(sndr_runs, "DECK", changed)
-    with pytest.raises(sndr_runs.RunError, match="the tone once, not 0"):
-        sndr_runs.deck("tt_27", NETLIST, "long", folder=tmp_path / "run")
+    with pytest.raises(sndr_runs.RunError, match=message):
+        sndr_runs.deck("tt_27", NETLIST, form, folder=tmp_path / "run")
 
 
 def test_unknown_corner_fails(tmp_path, capsys):
