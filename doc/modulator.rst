@@ -582,6 +582,340 @@ The fault's runs read:
 so the gain row catches it by a factor of ten. A divider resistor drawn long would only move VCM, which the
 slope cancels, so the fault is drawn in Rfb.
 
+SNDR and THD
+------------
+
+The sndr bench (benches/sndr.sp, the decimator's notes, "In the sndr bench") records 40 words of the co-simulated
+decimator from power-on. Its post script, benches/sndr_post.py, takes the values file's 8 warm-up words off and
+puts the other 32 through the sizing study's coherent, unwindowed FFT (poise_sigma/sizing/spectrum.py). The tone
+lies at bin 1 and the 20 kHz band holds bins 1 to 4, so SNDR is the tone against bins 2 to 4 and THD is
+harmonics 2 to 4 against the tone. With no other bin in the band, the short form's SNDR equals -THD. The script
+prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row
+   * - sndr.sndr_db
+     - SNDR of the 32 words in the 20 kHz band
+     - sndr_db, at least 40 dB
+   * - sndr.thd_dbc
+     - harmonics 2 to 4 against the tone
+     - thd_dbc, at most -40 dBc
+   * - sndr.tone_dbfs
+     - the tone against a full-scale sine; -6.06 dBFS by hand (half scale, less the sinc3's droop of 0.04 dB)
+     -
+   * - sndr.settle_words
+     - words from power-on until the record has settled
+     - our own, at most 8
+   * - sndr.model_gap_db
+     - how far SNDR lies below the least of 16 runs of the numpy loop, zero inside or above them
+     - our own, at most 5 dB
+   * - sndr.noise_gap_db
+     - the noise of decimated bins 5 to 16 against the median of the same 16 runs, in dB, signed
+     - our own, at most 4.5 dB
+   * - sndr.model_sndr_least_db, _median_db, _most_db, model_thd_median_dbc
+     - the 16 runs' SNDR and THD
+     -
+   * - sndr.model_rin, model_rfb, model_r2, model_c1, model_c2
+     - the R and C that the numpy loop took, in Ohm and F
+     -
+
+Settled is judged on the whole record of 40 words: a least-squares fit of DC, the tone and harmonics 2 to 4 to
+the record's later half (at least one cycle of the tone) is carried back over every word, and the record has
+settled from the first word after which every word lies within 1 % of full scale of the fit. The sinc3 alone
+takes two words to fill, so an ideal loop reads 2.
+
+Results in CI
+~~~~~~~~~~~~~
+
+.. list-table:: The sndr bench in the two-core ``.ci/run`` at commit c114f1a
+   :header-rows: 1
+
+   * - Corner
+     - sndr_db
+     - thd_dbc
+     - tone (dBFS)
+     - settle_words
+     - model_gap_db
+     - noise_gap_db
+     - numpy SNDR, 16 runs (dB)
+     - ngspice's elapsed time (s)
+   * - tt_m40
+     - 63.9
+     - -63.9
+     - -6.02
+     - 4
+     - 1.03
+     - -3.20
+     - 65.0 to 71.6
+     - 280
+   * - tt_27
+     - 67.2
+     - -67.2
+     - -6.01
+     - 4
+     - 0
+     - -3.74
+     - 65.0 to 71.6
+     - 272
+   * - tt_125
+     - 62.4
+     - -62.4
+     - -6.01
+     - 4
+     - 2.74
+     - +0.21
+     - 65.1 to 70.7
+     - 262
+   * - ss_m40
+     - 65.0
+     - -65.0
+     - -6.01
+     - 5
+     - 0
+     - -0.13
+     - 62.0 to 70.3
+     - 292
+   * - ss_27
+     - 65.2
+     - -65.2
+     - -6.00
+     - 5
+     - 0
+     - -0.91
+     - 62.0 to 70.5
+     - 259
+   * - ss_125
+     - 66.7
+     - -66.7
+     - -6.00
+     - 4
+     - 0
+     - -0.63
+     - 62.0 to 70.5
+     - 242
+   * - ff_m40
+     - 64.0
+     - -64.0
+     - -6.03
+     - 4
+     - 0
+     - -1.62
+     - 58.3 to 64.9
+     - 287
+   * - ff_27
+     - 63.2
+     - -63.2
+     - -6.02
+     - 3
+     - 0
+     - -1.45
+     - 58.3 to 64.9
+     - 289
+   * - ff_125
+     - 65.2
+     - -65.2
+     - -6.02
+     - 3
+     - 0
+     - -1.62
+     - 58.3 to 64.9
+     - 288
+
+Every row holds at all nine corners: SNDR 62.4 to 67.2 dB against the 40 dB row, THD the same with its sign,
+settle_words 3 to 5 against the 8 words dropped, and word_mismatches 0. The tone reads -6.00 to -6.03 dBFS
+against -6.06 dBFS by hand, so the words' scale holds to 0.06 dB. The bench lies inside the numpy loop's spread at
+seven corners and 1.03 and 2.74 dB below its floor at tt_m40 and tt_125, inside the 5 dB that correct loops show.
+Its noise above the band lies 3.7 dB under the spread's median to 0.2 dB over it. At the three tt corners the
+numpy loop is nearly the same loop, because ngspice gives xhigh_po no temperature coefficient, while the
+extracted loop's SNDR moves from 62.4 to 67.2 dB, within the short form's scatter: the 16 runs of one loop span
+5.6 to 6.6 dB there.
+
+The numpy loop
+~~~~~~~~~~~~~~
+
+One 32-word record of a correct loop scatters by 10 dB and more with the comparator's trip point and the sine's
+start phase (finding S2 of the plan's review), so the bench is held against a spread, not a figure. At the run's
+corner the post script finds the loop's resistors and MiM capacitors in the run's netlist and measures them by
+the operating-point and AC run of benches/loop_comparison.py under the corner's own header (finding R8). xhigh_po
+reads 1.15 times its tt_27 value at ss_m40 and 0.85 times at ff_125 there, since ngspice applies no temperature
+coefficient to it (signoff/pending, sizing:xhigh_po_temperature). It then runs the sizing study's numpy loop with
+those values, the resistors' body capacitance, the VCM divider and the decoupling, at the loop's delay of half a
+period (findings S4 and S7), from 0 V like the bench, on the same 40 words: 16 runs, the trip point at -20, -13,
+-6 and +1 mV from VCM (the extracted comparator trips near -9 mV) each at start phases of 0, 90, 180 and 270
+degrees. The passives run and the 16 runs add about half a second to the post script.
+
+tests/test_sndr_model.py holds the loop's Rin, Rfb and R2 at ss_m40 and ff_125 against a DC run of the same
+device lines with 1 uA forced through them, within 1 % (they agree within 0.05 %: Rin 229,991 against 230,087
+Ohm at ss_m40, 169,985 against 170,058 Ohm at ff_125), and the post script's runs against runs made with the
+sizing study's own sine and spectrum code.
+
+The two rows' limits come from how far correct loops fall from the 16 runs. ``python3 benches/sndr_spread.py``
+(commit ec0dc4b, 29 s on one core) runs the same loop 256 more times at each corner, with the trip point drawn
+from -20 to +1 mV and the start phase from 0 to 360 degrees (seed 7), and measures each draw as the bench is
+measured:
+
+.. list-table:: Draws of a correct numpy loop against the 16 runs, ``benches/sndr_spread.py`` at commit ec0dc4b
+   :header-rows: 1
+
+   * - Corner
+     - 16 runs' SNDR (dB)
+     - 256 draws' SNDR (dB)
+     - Draws below the 16 runs' least
+     - Most below (dB)
+     - Draws' noise gap (dB)
+     - Draws' settle_words, most
+   * - tt_m40, tt_27
+     - 65.0 to 71.6
+     - 60.1 to 77.3, 60.9 to 77.0
+     - 24 %, 23 %
+     - 4.84, 4.11
+     - -5.14 to +3.31, -3.95 to +4.08
+     - 5
+   * - tt_125
+     - 65.1 to 70.7
+     - 61.1 to 76.0
+     - 26 %
+     - 4.00
+     - -3.12 to +3.36
+     - 5
+   * - ss_m40, ss_27, ss_125
+     - 62.0 to 70.3, 62.0 to 70.5, 62.0 to 70.5
+     - 60.6 to 81.5, 59.8 to 76.5, 57.8 to 78.4
+     - 7 %, 9 %, 7 %
+     - 1.39, 2.24, 4.27
+     - -4.17 to +3.49, -4.67 to +2.96, -4.06 to +3.00
+     - 6
+   * - ff_m40, ff_27, ff_125
+     - 58.3 to 64.9
+     - 57.5 to 69.9, 57.5 to 69.8, 57.3 to 68.2
+     - 2 %, 1 %, 2 %
+     - 0.81, 0.79, 1.03
+     - -6.73 to +2.14, -5.59 to +2.02, -5.56 to +1.79
+     - 4
+
+A correct loop falls below the 16 runs' least in up to a quarter of its starts, by at most 4.84 dB in 2,304
+draws, so model_gap_db is held at 5 dB. Its noise above the band lies at most 4.08 dB over the 16 runs' median,
+so noise_gap_db is held at 4.5 dB. Bins 5 to 16 hold 12 bins, 23 degrees of freedom, against 3 for SNDR, which
+is why the noise gap is the sharper of the two. The noise gap has no lower limit: a loop quieter than the model
+loses nothing, and the figure is signed (the bench lists it in as_printed, since signoff otherwise fails a figure
+that meets a lone upper limit only by being negative). A draw of other seeds is a score of these limits, not a
+gate. A loss of a few dB can hide in the short form's scatter, so the long form below is where the agreement of
+SNDR and THD with the numpy loop is judged.
+
+The warm-up words
+~~~~~~~~~~~~~~~~~
+
+From power-on C2 charges through R2 alone, so the loop takes 3 to 5 words to settle, longest at ss_m40, and the
+sinc3 two more (finding R2). tests/cases/sndr_words_ss_m40.txt holds the 40 words of ``signoff sim
+signoff/modulator.toml sndr --corner ss_m40`` on the working tree that became commit ec0dc4b (written by the post
+script's ``--write-words``). With the 8 warm-up words dropped they read 65.0 dB and settle_words 5. The first 32 words,
+with the warm-up kept, read 5.1 dB, far below the 40 dB row, and the spectrum code's ``settled()`` refuses that
+record and the one that drops only 2 words (tests/test_sndr_warmup.py).
+
+The same file shows the settling test's weakness. Word 4 lies 1.37 % of full scale off the fit of all 40 words,
+but 0.97 % off the fit of the first 36, so ``settled()`` takes words 4 to 35 as settled, and they read 44.1 dB
+against 65.0 dB. A 1 % threshold is loose beside a 65 dB record, whose noise is about 0.05 % of full scale. That
+case stays in the tests as a listed miss (an expected failure). The bench itself judges settle_words on its whole
+record, which reads 5 there, and drops 8.
+
+The long form
+~~~~~~~~~~~~~
+
+``make sndr-long`` runs the same deck with the sizing study's long form, 8 warm-up words and 256 words with the
+tone at bin 7 (4,272.46 Hz), so the band holds bins 1 to 32 and the noise has 31 bins besides the tone: 33,793
+clock periods, about 33 minutes of ngspice per corner. It runs outside CI. The numpy loop's 16 runs are made on
+the same record length, with the same R and C, trip points and start phases as in CI. The table and the spectra
+below are its output (benches/sndr_runs.py with ``--out doc/modulator``), committed with the line that names the
+command and commit.
+
+.. include:: modulator/sndr_long.rst
+
+The runs were made on the working tree that became commit ec0dc4b, four side by side on an eight-core machine
+(1,796 to 2,085 s of ngspice's elapsed time a corner, 53 to 62 ms per period), and read again with ``--reuse``
+at commit 652f9a3. Across the nine corners the extracted modulator reads 60.8 to 67.7 dB. It lies inside the
+numpy loop's 16 runs at seven corners and 0.04 dB (tt_27) and 0.44 dB (tt_125) below their least, and from
+1.95 dB under their median SNDR (tt_125) to 3.05 dB over it (ss_m40). Its noise above the band, bins 33 to 128, lies 1.75 dB under to 0.12 dB
+over their median. THD reads -62.2 to -72.9 dBc against the runs' medians of -63.2 to -71.7 dBc: within 1.3 dB at the ff
+corners, 1.5 to 4.3 dB better at the ss corners, and 2.0 to 4.6 dB worse at the tt corners, still 26 dB inside
+the -40 dBc row. Both loops read least at the ff corners (60.8 to 61.2 dB against
+medians of 61.9 to 62.0 dB), where R1C1 and R2C2 are shortest. So the extracted modulator's SNDR agrees with the
+numpy loop at every corner, and its THD within 5 dB, with the extra distortion at the tt corners not traced. The
+settled words were reached after 3 to 5 words, as in the short form.
+
+With the warm-up words kept, the first 256 words read 11.8 to 14.7 dB at the nine corners (12.2 dB at ss_m40,
+printed by ``--keep-warmup`` in the same run), against 60.8 to 67.7 dB with them dropped.
+
+The spectra show the extracted modulator's words and the numpy run of median SNDR at tt_27 and at ff_27, the
+corner of least SNDR; the line marks the 20 kHz band.
+
+.. image:: modulator/sndr_long_tt_27.png
+
+.. image:: modulator/sndr_long_ff_27.png
+
+Both extractions and finer settings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 benches/sndr_runs.py FOLDER --form short --corners tt_27`` runs the CI's deck outside signoff, with
+``--netlist build/extracted_rc/modulator.spice`` on the extraction with wire resistance and with ``--finer`` at a
+step limit of 5 ns and reltol 1e-4, ten times finer than the bench's 50 ns and ngspice's default of 1e-3. The
+runs below were made on the working tree that became commit ec0dc4b, one beside five others on an eight-core
+machine, and read again with ``--reuse`` at commit c114f1a.
+
+.. list-table:: The sndr bench at tt_27 (short form)
+   :header-rows: 1
+
+   * - Extraction
+     - Settings
+     - sndr_db
+     - model_gap_db
+     - noise_gap_db
+     - ngspice's elapsed time
+   * - capacitance only
+     - the bench's
+     - 67.18
+     - 0
+     - -3.74
+     - 272 s (in the two-core CI at c114f1a)
+   * - capacitance only
+     - step limit 5 ns, reltol 1e-4
+     - 67.29
+     - 0
+     - -1.37
+     - 614 s
+   * - with wire resistance
+     - the bench's
+     - 56.74
+     - 8.23
+     - +9.80
+     - 908 s
+   * - with wire resistance
+     - step limit 5 ns, reltol 1e-4
+     - 65.39
+     - 0
+     - -1.84
+     - 1,412 s
+
+On the capacitance-only extraction, which sign-off simulates, the finer settings move SNDR by 0.1 dB, so the
+bench's settings hold there, as they held for the sine record at four start phases ("Settings of the loop
+benches"). On the extraction with wire resistance they do not. At the bench's settings that netlist reads 10 dB
+less, with 9.8 dB more noise above the band than the numpy loop, which would fail both of our gap rows, and at the
+finer settings it reads 65.4 dB, inside the numpy spread, 1.9 dB from the capacitance-only figure. So the loss is
+the simulator's, as with the schematic at the default reltol: the extracted wiring adds nodes of a few ohms and
+femtofarads at the comparator, and at the bench's tolerances its decisions near the trip point go wrong. The two
+finer runs' decisions part at period 254, as two runs of one loop do. Every loop run of the wire-resistance
+extraction therefore needs the finer settings, and the gain window's miss on that extraction (signoff/pending,
+study:gain_window_rc), run at the bench's settings, may be the same effect; it was not run again. Its wiring
+is not of a few ohms everywhere: the extraction writes VDD and VSS as meshes with branches of up to 60 MOhm and
+the comparator's tail and the clock with branches of 5 to 225 kOhm, but the effective resistance from the port
+to any device terminal is at most 42 Ohm on X, 93 Ohm on Y, 114 Ohm on VCM, 290 Ohm on VSS, 421 Ohm on CLK and
+457 Ohm on the comparator's tail (by a solve of each net's resistor mesh, a check made here and not kept). The
+four runs were made under different loads (the CI's beside one other run, the rest beside five or six), so
+their times compare only roughly.
+
 Settings of the loop benches
 ----------------------------
 
@@ -827,40 +1161,64 @@ about 1.2 core-minutes (the resistor pair's notes, "Run time").
 
 At 104 ms per period the loop benches take about 20 minutes of an eight-core machine and about 80 minutes of a
 two-core one, on top of the rest of CI. With the runs side by side the cost per period rises, so these are the
-least that CI will take. Without the sndr bench they take about 80 core-minutes, and the whole two-core CI took
-39 min 35 s (Timed CI, below). The sndr bench's 80 core-minutes will take the two-core CI past 60 minutes unless the cost
-per period falls. The levers left are a comparator and a retimer of fewer devices (the
+least that CI will take. Without the sndr bench they took about 80 core-minutes, and the whole two-core CI
+39 min 35 s; with it the two-core CI took 54 min 10 s (Timed CI, below), less than the table's price, as the sndr runs
+cost 75 to 86 ms per period in the eight-core signoff run rather than 104 ms. That leaves about 6 minutes of the 60 on two cores for any bench still to come. The
+levers left are a comparator and a retimer of fewer devices (the
 transistors and wiring are about half of every period), records at the least that their statistics need, and
 resistors in the fewest segments.
 
 Timed CI
 --------
 
-Both runs below are ``bash .ci/run`` in a fresh clone of commit 99057fe beside the shared folder, with an empty
-HOME and CI=true, timed by ``/usr/bin/time``, one after the other, with no other simulation of ours on the
-machine.
+Each run below is ``bash .ci/run`` in a fresh clone of main beside the shared folder, with an empty HOME and
+CI=true, timed by ``/usr/bin/time``. The two-core runs are pinned with ``taskset -c 0,1`` while runs of ours
+outside CI used other cores of the same eight-core machine.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cores
+   * - Commit
+     - Cores
      - Whole run
      - Unit tests
      - spec group of signoff/modulator.toml
      - faults group of signoff/modulator.toml
-   * - all eight
+   * - 99057fe (no sndr bench)
+     - all eight
      - 1,100 s (18 min 20 s)
      - 1,338 passed and 3 expected failures in 87 s
      - 454 s
      - 506 s
-   * - two (``taskset -c 0,1``)
+   * - 99057fe (no sndr bench)
+     - two
      - 2,375 s (39 min 35 s)
      - the same in 196 s
      - 1,548 s
      - 520 s
+   * - 2339a3d (sndr bench with the decimator)
+     - all eight
+     - 1,889 s (31 min 29 s)
+     - 1,419 passed and 3 expected failures in 221 s
+     - 1,019 s
+     - 560 s
+   * - e46f7ad (the same benches)
+     - two
+     - 3,250 s (54 min 10 s)
+     - 1,431 passed and 3 expected failures in 256 s
+     - 2,477 s
+     - 401 s
+   * - c114f1a (sndr figures and the numpy loop)
+     - two
+     - 3,070 s (51 min 10 s)
+     - 1,476 passed and 4 expected failures in 251 s
+     - 2,326 s
+     - 357 s
 
-Both ended with primitives SIGNOFF PASS and modulator SIGNOFF OPEN, with only the sndr rows of signoff/pending
-failing. The gain and linearity benches took the two-core run from 717 s (commit c9576c1) to 2,375 s. The sndr
-bench's 46,080 periods, about 80 core-minutes at 104 ms, would add about 40 minutes there, so the two-core CI
-will pass 60 minutes with the sndr bench unless the cost per period falls. On eight cores it would come to about
-30 minutes.
+Every run ended with exit code 0 and primitives SIGNOFF PASS. Up to e46f7ad the modulator ended SIGNOFF OPEN,
+with only the sndr_db and thd_dbc rows of signoff/pending failing; at c114f1a every row of its specification and
+our own rows passed at every corner and it ended SIGNOFF PASS. The sndr bench took the two-core run from 2,375 s
+to 3,250 s, and its figures and the numpy loop left it at 3,070 s, within the 60 minutes; on all eight cores it
+went from 1,100 s to 1,889 s. The post script's numpy loop and passives run add about half a second to each of its nine
+runs. The unit stage on eight cores took 221 s at 2339a3d against 87 s at 99057fe; since fa9bd0e its longest
+test, the DC scale test of the decimated words (tests/test_sndr_dc.py), is handed out first.

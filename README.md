@@ -24,7 +24,7 @@ blocks are assembled from the primitives, so every layout and netlist is built f
 | loop settings: settings check (benches/settings_check.py), sine record (benches/sine.sp), comparator decision sweep (benches/decision_sweep.py), period cost | built; every loop bench runs at trtol 1 with a step limit of one period; the supply bench and the sine record agree with reltol 1e-4 on the extracted modulator, and the schematic fails the check by 13 dB, so it runs at reltol 1e-4 (doc/modulator.rst) |
 | modulator's gain and linearity benches (benches/gain.sp, benches/linearity.sp, post script benches/dc_post.py) and the long-Rfb fault | built; the gain row passes at all nine corners after extraction (0.38 to 0.86 %) and over 30 samples at tt_27 (at most 0.92 %), the long-Rfb fault is caught (20.6 to 21.3 %), the linearity stretch row reads 0.03 to 0.07 % at its three corners, and the numpy loop fed the extracted R and C reads 0.2 to 0.6 % less gain error, which is not yet explained (doc/modulator.rst) |
 | sinc3 decimator (rtl/sinc3.v), its Icarus tests and its Verilator library for d_cosim | built; the RTL gives the sinc3 model's words in Icarus, and the co-simulated words equal the model's on the recorded bitstream at all nine corners (doc/decimator.rst) |
-| modulator's sndr bench (benches/sndr.sp, post script benches/sndr_post.py), its runs outside signoff (benches/sndr_runs.py, `make sndr-long`) and the numpy loop's spread | built; SNDR_STATUS |
+| modulator's sndr bench (benches/sndr.sp, post script benches/sndr_post.py), its runs outside signoff (benches/sndr_runs.py, `make sndr-long`) and the numpy loop's spread | built; SNDR 62.4 to 67.2 dB and THD the same with its sign at all nine corners after extraction, every word equal to the sinc3 model's, inside the numpy loop's spread or at most 2.7 dB below it; the long form outside CI reads 60.8 to 67.7 dB, within the numpy loop's spread or 0.4 dB under it; on the extraction with wire resistance the bench needs reltol 1e-4 (doc/modulator.rst) |
 | converter, views | not built yet |
 
 signoff/pending lists every open item with its reason. doc/primitives.rst describes the primitives and their
