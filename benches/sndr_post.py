@@ -368,6 +368,12 @@ def measure(folder, form_name="short", corner=None, netlist=None, model=True):
     return analysis(folder, form_name, corner, netlist, model)[0]
 
 
+def shown(folder):
+    """The folder relative to the project, where it lies inside it."""
+    path = Path(folder).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--folder", help="the run's folder; signoff's SIGNOFF_DIR when not given")
@@ -388,7 +394,7 @@ def main(arguments):
         if options.write_words:
             heading = (f"# Decimated words of the sndr bench's {options.form} form at {corner or 'no named corner'}, "
                        f"written by benches/sndr_post.py --write-words at commit {study.commit()} from the run in "
-                       f"{Path(folder).resolve()}")
+                       f"{shown(folder)}")
             options.write_words.write_text("\n".join([heading, *map(str, words)]) + "\n")
     except (PostError, ValueError, OSError) as error:
         print(f"sndr_post: {error}", file=sys.stderr)
