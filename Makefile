@@ -61,7 +61,7 @@ extracted-rc: all
 
 # The sndr bench's long form outside CI: 8 warm-up words and 256 words with the tone at bin 7, at nine corners,
 # beside the numpy loop; doc/modulator/sndr_long.rst and the spectra at tt_27 and at the corner of least SNDR.
-# About 45 core-minutes a corner; JOBS runs at a time.
+# About 35 minutes of ngspice a corner with four side by side; JOBS runs at a time.
 JOBS ?= 4
 sndr-long: extracted $(VENV)/.study
 	$(VPYTHON) benches/sndr_runs.py $(BUILD)/sndr_long --form long --keep-warmup --reuse --jobs $(JOBS) --out doc/modulator

@@ -49,7 +49,7 @@ make test     # the guard-ring check, unit tests in parallel, then signoff run o
 make sizing   # the sizing study, about 20 minutes on one core; it rewrites the values and doc/sizing/
 make picture  # the modulator's layout as doc/modulator/layout.png
 make extracted-rc  # the modulator extracted with wire resistance too, into build/extracted_rc
-make sndr-long     # the sndr bench's long form at nine corners beside the numpy loop, about 45 core-minutes a corner
+make sndr-long     # the sndr bench's long form at nine corners beside the numpy loop, about 35 minutes of ngspice a corner
 ```
 
 `.ci/run` installs the Debian packages it needs, runs `make test` and prints signoff/pending.
