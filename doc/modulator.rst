@@ -614,7 +614,8 @@ prints:
      - how far SNDR lies below the least of 16 runs of the numpy loop, zero inside or above them
      - our own, at most 5 dB
    * - sndr.noise_gap_db
-     - the noise of decimated bins 5 to 16 against the median of the same 16 runs, in dB, signed
+     - the noise of decimated bins 5 to 16, above the band (33 to 128 in the long form), against the median of
+       the same 16 runs, in dB, signed
      - our own, at most 4.5 dB
    * - sndr.model_sndr_least_db, _median_db, _most_db, model_thd_median_dbc
      - the 16 runs' SNDR and THD
@@ -741,8 +742,8 @@ One 32-word record of a correct loop scatters by 10 dB and more with the compara
 start phase (finding S2 of the plan's review), so the bench is held against a spread, not a figure. At the run's
 corner the post script finds the loop's resistors and MiM capacitors in the run's netlist and measures them by
 the operating-point and AC run of benches/loop_comparison.py under the corner's own header (finding R8). xhigh_po
-reads 1.15 times its tt_27 value at ss_m40 and 0.85 times at ff_125 there, since ngspice applies no temperature
-coefficient to it (signoff/pending, sizing:xhigh_po_temperature). It then runs the sizing study's numpy loop with
+reads 1.15 times its tt_27 value at ss_m40 and 0.85 times at ff_125 there, its process corners alone, since
+ngspice applies no temperature coefficient to it (signoff/pending, sizing:xhigh_po_temperature). It then runs the sizing study's numpy loop with
 those values, the resistors' body capacitance, the VCM divider and the decoupling, at the loop's delay of half a
 period (findings S4 and S7), from 0 V like the bench, on the same 40 words: 16 runs, the trip point at -20, -13,
 -6 and +1 mV from VCM (the extracted comparator trips near -9 mV) each at start phases of 0, 90, 180 and 270
@@ -756,7 +757,7 @@ sizing study's own sine and spectrum code.
 The two rows' limits come from how far correct loops fall from the 16 runs. ``python3 benches/sndr_spread.py``
 (commit ec0dc4b, 29 s on one core) runs the same loop 256 more times at each corner, with the trip point drawn
 from -20 to +1 mV and the start phase from 0 to 360 degrees (seed 7), and measures each draw as the bench is
-measured:
+measured (tests/test_sndr_spread.py runs it on a few draws):
 
 .. list-table:: Draws of a correct numpy loop against the 16 runs, ``benches/sndr_spread.py`` at commit ec0dc4b
    :header-rows: 1
