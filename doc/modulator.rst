@@ -823,6 +823,10 @@ against 65.0 dB. A 1 % threshold is loose beside a 65 dB record, whose noise is 
 case stays in the tests as a listed miss (an expected failure). The bench itself judges settle_words on its whole
 record, which reads 5 there, and drops 8.
 
+The warm-up stays at 8 words. The extracted loop settles within 3 to 5 words at the nine corners, which would
+allow 7, but the numpy loop's draws at the ss corners settle within 6 (the draws' table above), and 6 plus the
+two words of margin is 8.
+
 The long form
 ~~~~~~~~~~~~~
 
