@@ -58,7 +58,7 @@ class Form(NamedTuple):
 
     @property
     def band_bins(self):
-        return int(BAND_HZ / (WORD_RATE_HZ / self.words))
+        return study.band_bins(self.words)
 
     @property
     def noise_bins(self):
@@ -255,8 +255,8 @@ def checked_words(folder, count):
 
 def figures(words, shape):
     """SNDR, THD and the tone of the words after the warm-up, settle_words of the whole record, and the noise in
-    the bins above the band. Settled: every word from there on lies within 1 % of full scale of a fit of DC, the tone and
-    harmonics 2 to 4 to the record's later half."""
+    the bins above the band. Settled: every word from there on lies within 1 % of full scale of a fit of DC, the
+    tone and harmonics 2 to 4 to the record's later half."""
     if len(words) != shape.count:
         raise PostError(f"the record holds {len(words)} words, not {shape.count}")
     try:
@@ -309,9 +309,12 @@ def measured_loops(netlist, corner, folder):
     return loops, parts
 
 
-def model_runs(loops, shape):
-    """Figures of the numpy loops from power-on, each with its start phase of the sine, on the bench's record."""
-    phases = np.array([phase for _ in study.OFFSETS_MV for phase in study.PHASES])[:, None, None]
+def model_runs(loops, shape, phases=None):
+    """Figures of the numpy loops from power-on, each with its start phase of the sine in radians, on the bench's
+    record. The phases default to the sizing study's four for each of its trip points."""
+    if phases is None:
+        phases = [phase for _ in study.OFFSETS_MV for phase in study.PHASES]
+    phases = np.asarray(phases, dtype=float)[:, None, None]
     if len(loops) != len(phases):
         raise PostError(f"{len(loops)} loops for {len(phases)} start phases")
     vdd = np.array([loop.vdd for loop in loops])[:, None, None]

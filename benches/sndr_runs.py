@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from poise_sigma import ngspice  # noqa: E402
 from poise_sigma.sizing import sinc3  # noqa: E402
 
+import loop_comparison  # noqa: E402
 import settings_check  # noqa: E402
 import sndr_post  # noqa: E402
 
@@ -102,8 +103,7 @@ def kept_warmup(folder, form_name="short"):
     """SNDR and THD of the record's first words, warm-up words kept: the case that shows why they are dropped."""
     shape = sndr_post.form(form_name)
     _, words, _ = sndr_post.checked_words(folder, shape.count)
-    kept = sndr_post.Form(0, shape.words, shape.tone_bin)
-    return sndr_post.spectrum.analyse(words[:shape.words], kept.tone_bin, kept.band_bins)
+    return sndr_post.spectrum.analyse(words[:shape.words], shape.tone_bin, shape.band_bins)
 
 
 COLUMNS = ("sndr_db", "thd_dbc", "tone_dbfs", "settle_words", "word_mismatches", "model_sndr_least_db",
@@ -115,8 +115,7 @@ def table(results):
     rows = [["corner", *COLUMNS]]
     for corner, found in results.items():
         rows.append([corner, *(f"{found[name]:.4g}" if name in found else "-" for name in COLUMNS)])
-    widths = [max(len(row[k]) for row in rows) for k in range(len(rows[0]))]
-    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows)
+    return loop_comparison.plain(rows)
 
 
 # outputs for the notes
@@ -138,11 +137,7 @@ def rst_table(results, arguments):
                      f"{found['thd_dbc']:.1f}", f"{found['model_thd_median_dbc']:.1f}",
                      f"{found['model_gap_db']:.2f}", f"{found['noise_gap_db']:+.2f}", f"{found['settle_words']:g}",
                      f"{found['tone_dbfs']:.2f}", f"{found['elapsed_s']:.0f}"])
-    lines = [f".. {written_by(arguments)}", "", ".. list-table:: The sndr bench and the numpy loop", "   :header-rows: 1", ""]
-    for row in rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines) + "\n"
+    return f".. {written_by(arguments)}\n\n" + loop_comparison.list_table(rows, "The sndr bench and the numpy loop") + "\n"
 
 
 def spectrum_plot(path, corner, found, shape, arguments):

@@ -22,8 +22,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from poise_sigma import ngspice  # noqa: E402
-from poise_sigma.sizing import sinc3, study  # noqa: E402
-from poise_sigma.sizing.loop import simulate  # noqa: E402
+from poise_sigma.sizing import study  # noqa: E402
 
 import sndr_post  # noqa: E402
 
@@ -35,15 +34,9 @@ TRIP_RANGE_MV = (min(study.OFFSETS_MV), max(study.OFFSETS_MV))
 def draws(loop, shape, count, rng):
     """Figures of `count` runs of the loop with trip point and start phase drawn."""
     offsets = rng.uniform(*TRIP_RANGE_MV, count)
-    phases = rng.uniform(0, 2 * np.pi, count)[:, None, None]
+    phases = rng.uniform(0, 2 * np.pi, count)
     loops = [dataclasses.replace(loop, offset=offset / 1000) for offset in offsets]
-    vdd = loop.vdd
-
-    def source(t):
-        return vdd / 2 + vdd / 4 * np.sin(2 * np.pi * shape.tone_hz * t[None] + phases)
-
-    record = simulate(loops, shape.count * sinc3.RATIO, source, start="zero")
-    return [sndr_post.figures(sinc3.words(bits), shape) for bits in record.bits]
+    return sndr_post.model_runs(loops, shape, phases)
 
 
 def corner_statistics(name, netlist, folder, count, rng):
