@@ -6,10 +6,12 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .blocks import comparator, modulator, retimer
+from .blocks import comparator, converter, modulator, phases, retimer
 from .primitives import GENERATORS
 
-BLOCKS = {"comparator": comparator.comparator, "retimer": retimer.retimer, "modulator": modulator.modulator}
+BLOCKS = {"comparator": comparator.comparator, "retimer": retimer.retimer, "modulator": modulator.modulator,
+          "phase_first": phases.phase_first, "phase_delayed": phases.phase_delayed,
+          "converter_stage": converter.stage_block, "converter": converter.converter}
 
 
 def value(text):
