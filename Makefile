@@ -8,7 +8,7 @@ GRID := tests/cases/primitive_points.toml
 RING_LISTS := $(shell find poise_sigma -name '*.rings.toml')
 DECIMATOR := $(BUILD)/cosim/sinc3.so
 
-.PHONY: all rings extracted extracted-rc unit signoff test sizing picture sndr-long clean
+.PHONY: all rings extracted extracted-rc unit signoff test sizing picture sndr-long converter-load converter-picture clean
 
 all: $(BUILD)/.built $(DECIMATOR)
 
@@ -53,6 +53,7 @@ rings: all
 # signoff's own extraction, which the benches simulate
 extracted: all
 	signoff extract signoff/modulator.toml comparator modulator
+	signoff extract signoff/converter.toml converter
 	signoff extract signoff/primitives.toml grid_mim_1to4_w17p5_l17p5_4x5_ring
 
 # the modulator with wire resistance as well, beside sign-off's capacitance-only netlist
@@ -66,12 +67,21 @@ JOBS ?= 4
 sndr-long: extracted $(VENV)/.study
 	$(VPYTHON) benches/sndr_runs.py $(BUILD)/sndr_long --form long --keep-warmup --reuse --jobs $(JOBS) --out doc/modulator
 
+# The converter outside CI: efficiency, VOUT and ripple against the load at tt_27 on the extracted netlist, and the
+# layout picture, into doc/converter.
+converter-load: extracted $(VENV)/.study
+	$(VPYTHON) benches/converter_load.py $(BUILD)/converter_load --netlist $(BUILD)/extracted/converter.spice --corner tt_27
+	cp $(BUILD)/converter_load/converter_load.txt $(BUILD)/converter_load/converter_load.png doc/converter/
+
+converter-picture: all
+	$(VPYTHON) -m poise_sigma.picture $(BUILD)/gds/converter.gds doc/converter/layout.png
+
 unit: extracted
 	$(VPYTHON) -m pytest -q -n auto --dist loadgroup tests
 
 # every configuration runs, and the target fails if one failed
 signoff: all
-	status=0; for config in primitives modulator; do signoff run signoff/$$config.toml || status=1; done; exit $$status
+	status=0; for config in primitives modulator converter; do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 test: rings unit signoff
 

@@ -41,15 +41,17 @@ work that will build it; its row on signoff/pending keeps it open.
    * - R4
      - The first plan's converter ripple is ten times the 20 mV row.
      - medium
-     - Not built yet. See also C2, which finds the plan's own fix short by a factor of two.
-     - Not built yet (the converter bench at tt_27, ss_m40 and ff_125).
+     - Four stages of 10 pF at 20 MHz, an eighth of a period apart, with 20 pF at VOUT (doc/converter.rst). See
+       also C2.
+     - The converter bench at nine corners after extraction reads 5.8 to 8.0 mV of ripple at 100 uA (the
+       converter's notes, "Results"), under the slow-switching bound I T / (8 C) of 10.4 mV.
    * - R5
      - Transmission gates at VOUT sized at tt leave VOUT at 0.58 V at ss_m40.
      - medium
-     - The switch cells are built, with nfet_01v8_lvt for the NMOS kind (doc/switch.rst). The converter is not
-       built yet. Its VOUT switches will be NMOS cells sized at ss_m40.
-     - The row switch_ron_ohm of signoff/primitives.toml holds a mid-rail LVT switch of 8 x 6 / 0.15 um under
-       150 Ohm at every corner (94.4 Ohm at ss_m40, 108.0 Ohm at ss_125). The converter bench is not built yet.
+     - The two switches at VOUT are NMOS cells of nfet_01v8_lvt, 2 x 2.5 / 0.15 um, sized at ss_m40 in the sizing
+       bench with the XSPICE phases (doc/converter/sizing.rst).
+     - Our own row vout_v (at least 0.8 V at 100 uA) passes at nine corners after extraction, 0.842 V at ss_125
+       and 0.850 V at ss_m40 (the converter's notes, "Results").
    * - R6
      - A signed 22-bit sinc3 word wraps at full scale, and a masked model wraps with it.
      - medium
@@ -80,18 +82,23 @@ work that will build it; its row on signoff/pending keeps it open.
      - The converter's phases come from XSPICE models and d_dac bridges, so the bench leaves out the
        generator's and gate inverters' current. A converter at 67 % on the chip reads 72 % on the bench.
      - medium (stretch row, and no cell makes the phases)
-     - Not built yet. The phase and non-overlap generator is a transistor cell inside the converter,
-       supplied from VIN, and the bench drives only its clock input (doc/converter.rst).
-     - Not built yet (the converter's efficiency bench).
+     - The phase generator is a transistor cell in four slices inside the converter, supplied from VIN, and the
+       converter bench drives only CLK (doc/converter.rst). The XSPICE model serves the sizing bench and the
+       phase check only.
+     - The converter bench after extraction counts every current from VIN. It reads 40.5 to 43.5 % against the
+       70 % stretch row, because the generator and its wiring draw about 45 uA at 20 MHz (the converter's notes,
+       "Efficiency"); the row stays open on signoff/pending.
    * - C2
      - Four cells a quarter period apart change phase in pairs, so VOUT is refreshed every 12.5 ns and the
        ripple is 20.8 mV by the plan's own formula, not 10 mV.
      - medium (stretch row)
-     - Not built yet. The cells are driven an eighth of a period apart (doc/converter.rst).
-     - Not built yet (the converter's ripple bench, held against I x T / (8 C)).
+     - The stages change phase an eighth of a period apart, one stage delay of the generator's line after
+       another (doc/converter.rst).
+     - Our own rows on the stage delay (4.5 to 12.5 ns) and the order of the stages' phase changes against the
+       XSPICE model pass at nine corners; the ripple is held against I T / (8 C) and a numpy model of the four
+       stages at tt_27 (tests/test_converter_hand.py).
 
-Both cases of the second review held for the plan when worked by hand; neither needed a simulation, because
-the converter is not drawn yet.
+The converter was built after both cases of the second review, and each is answered above.
 
 The plan allowed the comparator's input-length fault to go uncaught if the comparator has margin at ss. With
 the input pair's L doubled, signoff catches it at ss_125 alone, where Q falls 10.07 ns after the clock edge
@@ -135,8 +142,9 @@ laid out, or to the part that will build it.
    * - S3
      - The converter's start-up row "peak VOUT at most 1.8 V" cannot fail.
      - low
-     - Not built yet. The row becomes the start-up time to 0.8 V at 100 uA (the converter's notes).
-     - Not built yet (the converter's start-up bench).
+     - Our own row startup_ns: from VIN applied until VOUT first reaches 0.8 V at 100 uA, at most 1,000 ns.
+     - The converter bench at nine corners after extraction, from 0 V, reads 11.7 to 20.2 ns. A stand-in whose
+       generator never starts fails the row (tests/test_converter_post.py).
    * - S4
      - A feedback driver after the SR latch moves each feedback edge with the latch's regeneration time, an
        error at the loop's input that nothing shapes.

@@ -25,13 +25,14 @@ blocks are assembled from the primitives, so every layout and netlist is built f
 | modulator's gain and linearity benches (benches/gain.sp, benches/linearity.sp, post script benches/dc_post.py) and the long-Rfb fault | built; the gain row passes at all nine corners after extraction (0.38 to 0.86 %) and over 30 samples at tt_27 (at most 0.92 %), the long-Rfb fault is caught (20.6 to 21.3 %), the linearity stretch row reads 0.03 to 0.07 % at its three corners, and the numpy loop fed the extracted R and C reads 0.2 to 0.6 % less gain error, which is not yet explained (doc/modulator.rst) |
 | sinc3 decimator (rtl/sinc3.v), its Icarus tests and its Verilator library for d_cosim | built; the RTL gives the sinc3 model's words in Icarus, and the co-simulated words equal the model's on the recorded bitstream at all nine corners (doc/decimator.rst) |
 | modulator's sndr bench (benches/sndr.sp, post script benches/sndr_post.py), its runs outside signoff (benches/sndr_runs.py, `make sndr-long`) and the numpy loop's spread | built; SNDR 62.4 to 67.2 dB and THD the same with its sign at all nine corners after extraction, every word equal to the sinc3 model's, inside the numpy loop's spread or at most 2.7 dB below it; the long form outside CI reads 60.8 to 67.7 dB, within the numpy loop's spread or 0.4 dB under it; on the extraction with wire resistance the bench needs reltol 1e-4 (doc/modulator.rst) |
-| converter, views | not built yet |
+| 2:1 switched-capacitor converter (four stages, transistor phase generator, layout, bench, signoff/converter.toml) | built; drc, lvs and pex pass for the converter and its three sub-cells, and our own rows (VOUT at least 0.8 V and start-up to 0.8 V within 1 us at 100 uA, the phases' dead time, order and stage delays) pass at all nine corners after extraction; ripple 4.8 to 9.0 mV against the 20 mV stretch row; efficiency 40.5 to 43.7 % against the 70 % stretch row, open on signoff/pending (doc/converter.rst) |
+| views | not built yet |
 
 signoff/pending lists every open item with its reason. doc/primitives.rst describes the primitives and their
 grid, doc/switch.rst the switch cells, doc/resistor.rst the resistor pair, doc/mim.rst the MiM array,
 doc/input_pair.rst the input pair's offset, doc/comparator.rst the comparator, doc/sizing.rst the sizing study,
-doc/modulator.rst the modulator as laid out, doc/decimator.rst the decimator and doc/design_review.rst the
-project's review of the plan.
+doc/modulator.rst the modulator as laid out, doc/decimator.rst the decimator, doc/converter.rst the converter and
+doc/design_review.rst the project's review of the plan.
 
 ## Set-up
 
@@ -45,11 +46,13 @@ On a fresh machine, two commands build and test everything:
 
 ```
 make          # every GDS and SPICE netlist and the decimator's d_cosim library into build/, in a virtual environment .venv
-make test     # the guard-ring check, unit tests in parallel, then signoff run on signoff/primitives.toml and signoff/modulator.toml
+make test     # the guard-ring check, unit tests in parallel, then signoff run on signoff/primitives.toml, signoff/modulator.toml and signoff/converter.toml
 make sizing   # the sizing study, about 20 minutes on one core; it rewrites the values and doc/sizing/
 make picture  # the modulator's layout as doc/modulator/layout.png
 make extracted-rc  # the modulator extracted with wire resistance too, into build/extracted_rc
 make sndr-long     # the sndr bench's long form at nine corners beside the numpy loop, about 35 minutes of ngspice a corner
+make converter-load     # the converter's efficiency, VOUT and ripple against the load at tt_27, into doc/converter
+make converter-picture  # the converter's layout as doc/converter/layout.png
 ```
 
 `.ci/run` installs the Debian packages it needs, runs `make test` and prints signoff/pending.
@@ -60,7 +63,7 @@ make sndr-long     # the sndr bench's long form at nine corners beside the numpy
 |---|---|
 | poise_sigma/ | technology table, drawing helpers, the row placer and channel router (route.py), the primitive grid (grid.py), the guard-ring check (rings.py) and the layout picture (picture.py) |
 | poise_sigma/primitives/ | MOS devices and pairs, guard rings, switch cells, the resistor pair, the MiM array |
-| poise_sigma/blocks/ | the comparator, the retimer (retiming flip-flop, feedback driver, DOUT buffer) and the modulator, with the list of devices that each block's guard rings must enclose |
+| poise_sigma/blocks/ | the comparator, the retimer (retiming flip-flop, feedback driver, DOUT buffer), the modulator, the converter and its phase generator, with the list of devices that each block's guard rings must enclose |
 | poise_sigma/sizing/ | the loop model, the sinc3 model, the spectrum code, the derivation and the sizing study, with the chosen values (values.toml) and the corner passives (passives.toml) that the study writes |
 | rtl/ | the sinc3 decimator in Verilog |
 | benches/ | ngspice benches, run by signoff on the extracted cells; benches/sizing/ holds the study's decks |
