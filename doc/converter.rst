@@ -26,14 +26,14 @@ top cell, and poise_sigma/blocks/phases.py for the phase generator.
      - 1.8 V; the power input, and the supply of the switches' gate inverters and of the phase generator
    * - VOUT
      - output
-     - about VIN/2, for loads up to about 100 uA
+     - VIN/2 less the output drop: 0.854 V at 100 uA and 0.813 V at 200 uA at tt_27
    * - VSS
      - supply
      - ground and substrate
 
 The top cell also labels the generator's outputs (phase1_K, phase1_b_K and phase2_b_K for stage K = 0 to 3), the
-clock of each slice (clock_0 to clock_3) and the bias nets (bias_n, bias_p), so that the bench can probe the
-phases.
+clock of each slice (clock_0 to clock_3) and the bias nets (bias_n, bias_p), so that they can be probed on the
+extracted netlist. The bench itself probes the switches' gates inside the stages.
 
 Stages
 ------
@@ -78,7 +78,7 @@ nfet_01v8_lvt conducts about 2.6 times as well as nfet_01v8 and a PMOS adds gate
 Every gate inverter has the primitive's 0.42 / 0.15 um NMOS and 0.84 / 0.15 um PMOS.
 
 The switches are small on purpose. Four stages of 10 pF at 20 MHz give a slow-switching output resistance of
-1/(4 C f) = 312 Ohm, and the switches add to it only where a stage's RC is not short against its phase. Wider
+1/(4 C f) = 312 Ohm, with C the four flying capacitors together, and the switches add to it only where a stage's RC is not short against its phase. Wider
 switches lower the output resistance a little and cost gate drive in every period. The sizing bench below drives
 the stages from the XSPICE model of the phases and swept every switch from half to twice these sizes at ss_m40,
 tt_27 and ff_125 (doc/converter/sizing.rst).
@@ -123,7 +123,10 @@ gates of the three stages soon after power-up. In an early version with 4 um mir
 the first 700 ns, while only stage 0 switched and VOUT waited near 0.78 V.
 
 The stage delay is set by the slow node's capacitance after extraction, which the schematic does not have. On the
-extracted converter a stage takes 5.1 to 8.1 ns over the corners (Results), and on the schematic about 1.5 ns. The
+extracted converter a stage takes 5.1 to 8.1 ns over the corners (Results), and on the schematic 1.1 to 1.5 ns, so
+the schematic's stages change phase almost together and its ripple at tt_27 is 18.0 mV against 5.8 mV after
+extraction. A load capacitor of its own on the slow node would make the two agree better, at the price of its
+charge in every period; the converter does without it and is judged, as signoff judges it, after extraction. The
 delay line needs no lock to the clock, because each stage's RC spreads its refresh of VOUT over the phase. In the
 sizing bench below, the ripple at tt_27 is 2.3 mV at a stage delay of 6.25 ns and at most 7.8 mV from 4.5 to
 12.5 ns, and 22.5 mV with the four stages in phase.
@@ -425,3 +428,51 @@ about 1,200 time points a period (42,203 in all). At reltol 1e-3 the same run to
 The nine corners then cost about 12.4 core-minutes. In a ``signoff run signoff/converter.toml -j 6`` of this tree,
 with six runs side by side, the nine runs took 93 to 122 s each, 15.9 core-minutes, and the whole configuration
 3 min 46 s of wall time (drc, lvs and pex of the four cells 25 s).
+
+CI table
+--------
+
+The converter adds one configuration to every CI run, priced from the cost above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs in one CI signoff
+     - Clock periods each
+     - Core-minutes
+   * - converter bench, 9 corners
+     - 35 (and the 10 ns before VIN)
+     - 12.4 at 2.36 s a period
+   * - drc, lvs and pex of the converter and its three sub-cells
+     -
+     - about 1
+   * - all
+     -
+     - about 13.4
+
+The 15 core-minutes that the converter may take hold on one core alone. Side by side with other runs a period
+costs more, as the signoff run above shows (15.9 core-minutes with six runs at once).
+
+Timed CI
+--------
+
+Each run is ``bash .ci/run`` in a fresh clone of main at commit e77340e, with an empty HOME and CI=true, timed by
+``/usr/bin/time``, while nothing else of ours ran on the eight-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cores
+     - Whole run
+     - Unit tests
+     - signoff/modulator.toml
+     - signoff/converter.toml
+   * - all eight
+     - 2,289 s (38 min 9 s)
+     - 1,731 passed and 6 expected failures in 157 s
+     - 1,853 s (spec 1,204 s, faults 649 s)
+     - 181 s (drc, lvs and pex 20 s, spec 180 s)
+
+The run ended with exit code 0 and SIGNOFF PASS for all three configurations; the converter's efficiency row is a
+stretch row, printed as missed, and stays on signoff/pending. The converter's own configuration took about
+3 minutes of the 38, and the modulator's 31.

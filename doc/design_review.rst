@@ -43,7 +43,7 @@ work that will build it; its row on signoff/pending keeps it open.
      - medium
      - Four stages of 10 pF at 20 MHz, an eighth of a period apart, with 20 pF at VOUT (doc/converter.rst). See
        also C2.
-     - The converter bench at nine corners after extraction reads 5.8 to 8.0 mV of ripple at 100 uA (the
+     - The converter bench at nine corners after extraction reads 4.8 to 9.0 mV of ripple at 100 uA (the
        converter's notes, "Results"), under the slow-switching bound I T / (8 C) of 10.4 mV.
    * - R5
      - Transmission gates at VOUT sized at tt leave VOUT at 0.58 V at ss_m40.
@@ -85,9 +85,9 @@ work that will build it; its row on signoff/pending keeps it open.
      - The phase generator is a transistor cell in four slices inside the converter, supplied from VIN, and the
        converter bench drives only CLK (doc/converter.rst). The XSPICE model serves the sizing bench and the
        phase check only.
-     - The converter bench after extraction counts every current from VIN. It reads 40.5 to 43.5 % against the
-       70 % stretch row, because the generator and its wiring draw about 45 uA at 20 MHz (the converter's notes,
-       "Efficiency"); the row stays open on signoff/pending.
+     - The converter bench after extraction counts every current from VIN. It reads 40.5 to 43.7 % against the
+       70 % stretch row, because the wiring of the generator and of the phase routes draws about 50 uA at
+       20 MHz (the converter's notes, "Efficiency"); the row stays open on signoff/pending.
    * - C2
      - Four cells a quarter period apart change phase in pairs, so VOUT is refreshed every 12.5 ns and the
        ripple is 20.8 mV by the plan's own formula, not 10 mV.
@@ -143,7 +143,7 @@ laid out, or to the part that will build it.
      - The converter's start-up row "peak VOUT at most 1.8 V" cannot fail.
      - low
      - Our own row startup_ns: from VIN applied until VOUT first reaches 0.8 V at 100 uA, at most 1,000 ns.
-     - The converter bench at nine corners after extraction, from 0 V, reads 11.7 to 20.2 ns. A stand-in whose
+     - The converter bench at nine corners after extraction, from 0 V, reads 11.8 to 20.2 ns. A stand-in whose
        generator never starts fails the row (tests/test_converter_post.py).
    * - S4
      - A feedback driver after the SR latch moves each feedback edge with the latch's regeneration time, an
