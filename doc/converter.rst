@@ -456,23 +456,33 @@ costs more, as the signoff run above shows (15.9 core-minutes with six runs at o
 Timed CI
 --------
 
-Each run is ``bash .ci/run`` in a fresh clone of main at commit e77340e, with an empty HOME and CI=true, timed by
-``/usr/bin/time``, while nothing else of ours ran on the eight-core machine.
+Each run is ``bash .ci/run`` in a fresh clone of main beside the shared folder, with an empty HOME and CI=true,
+timed by ``/usr/bin/time``. The eight-core run had the machine to itself. The two-core run was pinned with
+``taskset -c 0,1`` while shorter runs of ours (the supply bench at nine corners, one converter bench and unit tests)
+used cores 2 to 7. Commit 18e13c1 differs from e77340e only in the notes.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cores
+   * - Commit
+     - Cores
      - Whole run
      - Unit tests
      - signoff/modulator.toml
      - signoff/converter.toml
-   * - all eight
+   * - e77340e
+     - all eight
      - 2,289 s (38 min 9 s)
      - 1,731 passed and 6 expected failures in 157 s
      - 1,853 s (spec 1,204 s, faults 649 s)
      - 181 s (drc, lvs and pex 20 s, spec 180 s)
+   * - 18e13c1
+     - two
+     - 3,355 s (55 min 55 s)
+     - the same in 240 s
+     - 2,743 s (spec 2,388 s, faults 355 s)
+     - 267 s (drc, lvs and pex 10 s, spec 266 s)
 
-The run ended with exit code 0 and SIGNOFF PASS for all three configurations; the converter's efficiency row is a
-stretch row, printed as missed, and stays on signoff/pending. The converter's own configuration took about
-3 minutes of the 38, and the modulator's 31.
+Both runs ended with exit code 0 and SIGNOFF PASS for all three configurations; the converter's efficiency row is
+a stretch row, printed as missed, and stays on signoff/pending. On two cores the converter's configuration took
+about 4.5 minutes of the 56, and 4 minutes of the 60 are left for what is still to come.
