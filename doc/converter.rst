@@ -429,6 +429,12 @@ The nine corners then cost about 12.4 core-minutes. In a ``signoff run signoff/c
 with six runs side by side, the nine runs took 93 to 122 s each, 15.9 core-minutes, and the whole configuration
 3 min 46 s of wall time (drc, lvs and pex of the four cells 25 s).
 
+The same deck at tt_27 from ``signoff sim signoff/converter.toml converter --corner tt_27 -j 1`` at commit 18e13c1,
+pinned to one core while two other runs used two more, took 49.1 s of ngspice's elapsed time (42,174 points), so
+the 2.36 s a period above is the dearer of the two measurements and the table below is priced from it. Saving only
+the recorded vectors instead of ``save all`` took 53.0 s against 54.9 s in a pair of runs side by side, too little
+to change the deck for.
+
 CI table
 --------
 
