@@ -48,8 +48,9 @@ class Tolerance:
 
 # The means of the short form's figures over four start phases; one short record scatters by 10 dB and more.
 SINE_TOLERANCES = {"sndr_db": Tolerance(3.0), "thd_dbc": Tolerance(3.0)}
-# A tenth of the feedback-spread row's 0.5 ns, and twice the supply's scatter between run lengths.
-SUPPLY_TOLERANCES = {"idd_ua": Tolerance(0.02, relative=True), "feedback_spread_ns": Tolerance(0.05)}
+# A tenth of the feedback rows' 0.5 ns and 5 ns, and twice the supply's scatter between run lengths.
+SUPPLY_TOLERANCES = {"idd_ua": Tolerance(0.02, relative=True), "feedback_spread_ns": Tolerance(0.05),
+                     "feedback_delay_ns": Tolerance(0.5)}
 KINDS = ("sine", "supply", "gain", "linearity")
 
 
@@ -188,7 +189,7 @@ def supply_figures(log, folder):
         raise CheckError(str(error)) from None
     found = ngspice.figures("\n".join(lines))
     return {"idd_ua": printed["idd_ua"][0], "feedback_spread_ns": found["feedback_spread_ns"][0],
-            "feedback_edges": found["feedback_edges"][0]}
+            "feedback_delay_ns": found["feedback_delay_ns"][0], "feedback_edges": found["feedback_edges"][0]}
 
 
 # comparison

@@ -1,4 +1,4 @@
-"""Spread of the feedback edge's delay after the falling edge of CLK, from the supply bench's record."""
+"""Spread and largest delay of the feedback edge after the falling edge of CLK, from the supply bench's record."""
 
 import math
 import os
@@ -11,6 +11,9 @@ PERIODS = 256
 PERIOD = 50e-9
 # every falling edge of CLK lies a whole number of periods from the first to within this
 PERIOD_TOLERANCE = 10e-12
+# At VIN = VDD/2 the loop's limit cycles keep DOUT's density within a few hundredths of one half over the window;
+# a density this far off comes from a stuck loop or another input.
+DENSITY_TOLERANCE = 0.1
 
 
 class RecordError(Exception):
@@ -74,10 +77,8 @@ def crossings(columns, name, direction=0):
     return found
 
 
-def delays(columns):
-    """Delay from each falling edge of CLK to the feedback edge that follows it in the same period.
-
-    A period without a feedback edge gives none. A feedback that crosses twice in a period is a glitch, which fails."""
+def clock_falls(columns):
+    """The falling edges of CLK, one a period, each a whole number of periods after the first."""
     falls = crossings(columns, "clk", -1)
     if len(falls) != PERIODS:
         raise RecordError(f"the record holds {len(falls)} falling edges of CLK, not {PERIODS}")
@@ -85,17 +86,64 @@ def delays(columns):
         if abs(fall - falls[0] - index * PERIOD) > PERIOD_TOLERANCE:
             raise RecordError(f"the falling edge of CLK at {fall * 1e9:.4f} ns is not a whole number of "
                               f"{PERIOD * 1e9:g} ns periods after the first one")
-    edges = crossings(columns, "feedback")
+    return falls
+
+
+def per_period(columns, name, falls):
+    """Each period's mid-rail crossings of a column, the period running from a falling edge of CLK to the next.
+
+    A column that crosses twice in a period is a glitch, which fails."""
+    edges = crossings(columns, name)
     ends = falls[1:] + [math.inf]
     found = []
     for fall, end in zip(falls, ends):
         inside = [edge for edge in edges if fall <= edge < end]
         if len(inside) > 1:
-            raise RecordError(f"FEEDBACK crosses mid-rail {len(inside)} times in the period after the falling "
+            raise RecordError(f"{name.upper()} crosses mid-rail {len(inside)} times in the period after the falling "
                               f"edge of CLK at {fall * 1e9:.4f} ns")
-        if inside:
-            found.append(inside[0] - fall)
+        found.append(inside)
     return found
+
+
+def delays(columns):
+    """Delay from each falling edge of CLK to the feedback edge that follows it in the same period.
+
+    A period without a feedback edge gives none."""
+    falls = clock_falls(columns)
+    return [inside[0] - fall for fall, inside in zip(falls, per_period(columns, "feedback", falls)) if inside]
+
+
+def unmatched(columns):
+    """The first period in which DOUT toggles and FEEDBACK has no edge, or the other way round, as a message.
+
+    Both come from the retimer after the same falling edge of CLK, so each toggle of DOUT has its feedback edge in
+    the same period."""
+    falls = clock_falls(columns)
+    for fall, feedback, dout in zip(falls, per_period(columns, "feedback", falls), per_period(columns, "dout", falls)):
+        if bool(feedback) != bool(dout):
+            toggles, edge = ("toggles", "no FEEDBACK edge") if dout else ("does not toggle", "a FEEDBACK edge")
+            return (f"in the period after the falling edge of CLK at {fall * 1e9:.4f} ns DOUT {toggles} and there is "
+                    f"{edge}")
+    return None
+
+
+def density(columns):
+    """Fraction of the time from the first falling edge of CLK on that DOUT lies above mid-rail, with each crossing
+    placed by linear interpolation."""
+    times, values, supply = columns["time"], columns["dout"], columns["vdd"]
+    start = clock_falls(columns)[0]
+    high = 0.0
+    for index in range(len(times) - 1):
+        begin, end = times[index], times[index + 1]
+        before = values[index] - supply[index] / 2
+        after = values[index + 1] - supply[index + 1] / 2
+        if (before >= 0) == (after >= 0):
+            pieces = [(begin, end, before >= 0)]
+        else:
+            crossing = begin + before / (before - after) * (end - begin)
+            pieces = [(begin, crossing, before >= 0), (crossing, end, after >= 0)]
+        high += sum(max(0.0, stop - max(first, start)) for first, stop, above in pieces if above)
+    return high / (times[-1] - start)
 
 
 def measure(folder):
@@ -108,8 +156,16 @@ def measure(folder):
     if len(found) < 2:
         raise RecordError(f"FEEDBACK has {len(found)} edges after a falling edge of CLK in the window, "
                           "and a spread needs two")
+    mismatch = unmatched(columns)
+    if mismatch:
+        raise RecordError(mismatch)
+    share = density(columns)
+    if abs(share - 0.5) > DENSITY_TOLERANCE:
+        raise RecordError(f"DOUT is high {100 * share:.1f} % of the window at a mid-scale input, so the loop does "
+                          "not work")
     spread = (max(found) - min(found)) * 1e9
-    return [f"feedback_spread_ns = {spread:.4f}", f"feedback_edges = {len(found)}"]
+    return [f"feedback_spread_ns = {spread:.4f}", f"feedback_delay_ns = {max(found) * 1e9:.4f}",
+            f"feedback_edges = {len(found)}", f"dout_density = {share:.4f}"]
 
 
 def main():

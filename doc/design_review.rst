@@ -157,7 +157,9 @@ laid out, or to the part that will build it.
        spreads the edge by only 0.130 ns at tt_27, so the row does not catch it at mid-scale, and both cases
        that ask for more than 1 ns and more than 2 ns are expected failures (the modulator's notes, "Supply and
        the feedback edge"). The 1.6 ns read earlier came from wrong decisions at the default reltol (third
-       round).
+       round). Our own row feedback_delay_ns (at most 5 ns from the falling edge of CLK) catches it: the edge
+       after the latch comes 26.26 ns after the falling edge, against 0.40 ns retimed, and a stand-in clocked on
+       the rising edge fails it as well (tests/test_retiming.py, tests/test_supply_bench.py).
    * - S5
      - A 20-device flip-flop adds about 8 ms to every simulated period.
      - high
@@ -281,4 +283,5 @@ nearly every period at mid-scale, where the extracted modulator sits in a limit 
 reltol 1e-4 the schematic sits in a limit cycle too, so the toggling came from its comparator's wrong decisions
 at the coarse settings. With the schematic at reltol 1e-4, the driver after the SR latch spreads the feedback
 edge by only 0.130 ns at mid-scale, and the feedback-spread row no longer catches it. That case (S4) is kept as
-an expected failure in tests/test_retiming.py.
+an expected failure in tests/test_retiming.py. The feedback-delay row added later catches the same fault by the
+time of the edge rather than its spread.

@@ -232,8 +232,15 @@ periods at ``.option trtol=1`` with KLU and a step limit of one clock period, as
 clock's edges are breakpoints, and trtol 1 sets the step around them. It prints the mean current drawn from VDD over
 the last 256 whole periods (supply.idd_ua). Over the same window it records CLK, FEEDBACK, DOUT and VDD, and
 benches/supply_edges.py finds, after each falling edge of CLK, the feedback node's mid-rail crossing in that
-period. It prints the spread of these delays (supply.feedback_spread_ns), which our own row holds to 0.5 ns, and
-the number of periods with an edge (supply.feedback_edges). The first Newton attempt at the operating point
+period. It prints the spread of these delays (supply.feedback_spread_ns), which our own row holds to 0.5 ns, their
+largest value (supply.feedback_delay_ns), which our own row holds to 5 ns, the number of periods with an edge
+(supply.feedback_edges), and the share of the window in which DOUT lies above mid-rail (supply.dout_density). The
+spread alone cannot tell a feedback edge that follows the rising edge of CLK, a steady 25 ns after the fall, from
+one that follows the falling edge, so the delay row ties the edge to its own clock edge. The script also compares
+FEEDBACK's crossings with DOUT's period by period, because both come from the retimer after the same falling edge.
+It refuses a record in which one of them toggles in a period and the other does not, in which either crosses
+mid-rail twice in a period, or in which DOUT is high for less than 40 % or more than 60 % of the window, which at
+a mid-scale input means a stuck loop. The first Newton attempt at the operating point
 overflows the xhigh_po model's body expression, an ngspice error that voids the run, so the deck starts the
 operating point from gmin stepping (``.option noopiter``).
 
@@ -339,11 +346,12 @@ tests/test_retiming.py runs the bench on the modulator's schematic at tt_27 and 
 the retimer's two clocked devices held on, so that the driver follows the SR latch directly. Retimed, the spread
 stays under 0.5 ns (0.035 ns, 32 feedback edges in 256 periods, 13.25 uA). With the driver after the latch it
 reads only 0.130 ns (51 edges, 13.70 uA), so the 0.5 ns row does not catch the driver after the latch at
-mid-scale. In the limit cycle Y lies far from the trip point at nearly every decision, and the regeneration time
+mid-scale. The delay row does: the feedback edge then follows the decision on the rising edge of CLK, and its
+largest delay after the falling edge is 26.26 ns against 0.40 ns retimed. In the limit cycle Y lies far from the trip point at nearly every decision, and the regeneration time
 hardly moves. At ngspice's default reltol the same case read 1.6 ns with the 0.5 ns step limit and 5.1 ns with
 the one-period step limit, because the comparator then took decisions near its trip point that it should not
 have taken. Both cases that ask for a spread above 1 ns and above 2 ns are kept as expected failures, and the
-feedback-spread row is no guard against this fault at mid-scale. A stimulus that gives the comparator small
+feedback-spread row is no guard against this fault at mid-scale; the delay row is. A stimulus that gives the comparator small
 inputs, such as the sndr bench's sine, may show the fault, but that has not been tried. The figures come from ``tests/test_retiming.py``'s ``spread()`` at commit
 6b7eb66. The same test checks, 5 ns before every falling edge of the window, that DOUT is the complement of
 FEEDBACK.
@@ -947,8 +955,8 @@ point, and after it they take different paths, so the check then holds the figur
      - Agreement
    * - supply
      - benches/supply.sp, mid-scale, 300 periods
-     - supply.idd_ua and supply.feedback_spread_ns
-     - within 2 % and within 0.05 ns (a tenth of the row)
+     - supply.idd_ua, supply.feedback_spread_ns and supply.feedback_delay_ns
+     - within 2 %, within 0.05 ns and within 0.5 ns (a tenth of each row)
    * - sine
      - benches/sine.sp, the short form's -6 dBFS sine from power-on, 40 words of 128 periods, at start phases of
        0, 90, 180 and 270 degrees
@@ -1063,6 +1071,11 @@ FOLDER --jobs 4``, where the netlist is that of ``signoff extract signoff/modula
 build/spice/modulator.spice for the schematic. On a machine shared with other work, a sine run took 590 to
 1,400 s of ngspice's analysis time at the bench's settings and 1,060 to 2,700 s at reltol 1e-4 on the extracted
 modulator, 460 to 980 s and 770 to 1,330 s on the schematic, and a supply run 25 to 105 s and 48 to 190 s.
+
+The feedback delay came with a later commit. On the extracted modulator of ``signoff sim signoff/modulator.toml
+supply`` at commit 18e13c1 with the present post script, the supply row at tt_27 read the feedback delay as
+1.168 ns at the bench's settings and 1.169 ns at reltol 1e-4 (17.00 and 17.09 uA, 0.147 and 0.148 ns, no
+decision differing in 300 periods), so the delay agrees as well.
 
 Simulation cost
 ---------------

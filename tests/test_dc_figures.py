@@ -189,6 +189,35 @@ def test_points_in_either_order_agree():
     assert dc.inl_pct(FRACTIONS[::-1] * VDD, bowed(0.005, 0.97)[::-1], VDD) == pytest.approx(forward, abs=1e-12)
 
 
+# distances from the line, orthogonal to a constant and to the inputs' distances from mid-scale
+END_HEAVY = np.array([1.0, -0.8, -0.7, 0.0, 0.5])
+
+
+@pytest.mark.parametrize("shape", [END_HEAVY, END_HEAVY[::-1]], ids=["first", "last"])
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_largest_distance_at_an_end(shape, order):
+    """0.004 of full scale times (1, -0.8, -0.7, 0, 0.5), or that reversed, on a loop of gain 0.97 and 10 mV offset.
+    The shape sums to zero, and to zero against the inputs' distances from mid-scale (-0.4, -0.25, 0, 0.25 and 0.4
+    of VDD), so the least-squares line is the loop's own and the distances are the shape: 0.4 % of VDD at the end
+    point, 0.32 % at its neighbour and 0.28 % at the middle."""
+    densities = bowed(0, 0.97, 0.01) + 0.004 * shape
+    found = dc.inl_pct(FRACTIONS[::order] * VDD, densities[::order], VDD)
+    assert found == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("end", [0, -1], ids=["first", "last"])
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_one_end_level_off(end, order):
+    """One end level of a straight loop raised by d = 0.00445 of full scale. The inputs lie -0.4, -0.25, 0, 0.25 and
+    0.4 of VDD from mid-scale, whose squares sum to 0.445, so the line rises by d / 5 at mid-scale and by
+    d 0.16 / 0.445 more at that end, which leaves the end d (0.8 - 0.16 / 0.445) = 196 / 445 d = 0.196 % of VDD off
+    it; its neighbour lies d (0.2 + 0.1 / 0.445) = 0.189 % off and the middle point d / 5 = 0.089 %."""
+    densities = bowed(0, 1.03, 0.01)
+    densities[end] += 0.00445
+    found = dc.inl_pct(FRACTIONS[::order] * VDD, densities[::order], VDD)
+    assert found == pytest.approx(0.196, abs=1e-9)
+
+
 def test_three_points_are_enough():
     """Points at 0, 0.5 and 1 V of levels 0, 0.03 and 0 V: the line lies at 0.01 V, so the middle is 0.02 V off."""
     assert dc.inl_pct([0.0, 0.5, 1.0], [0.0, 0.03 / VDD, 0.0], VDD) == pytest.approx(100 * 0.02 / VDD, abs=1e-12)

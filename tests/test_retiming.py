@@ -2,6 +2,7 @@
 the comparator's SR latch directly."""
 
 import importlib.util
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,7 @@ from poise_sigma import ngspice
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "supply.sp"
 SCHEMATIC = ROOT / "build" / "spice" / "modulator.spice"
+CONFIGURATION = ROOT / "signoff" / "modulator.toml"
 # The clocked inverter's two clocked devices held on, so that the held node follows the decision at once.
 BYPASS = {"Xgated_p held CLK stack_p VDD ": "Xgated_p held VSS stack_p VDD ",
           "Xgated_n held clock_b stack_n VSS ": "Xgated_n held VDD stack_n VSS "}
@@ -67,17 +69,25 @@ def test_dout_is_the_complement_of_feedback(retimed):
 
 @pytest.fixture(scope="module")
 def bypassed(tmp_path_factory):
-    return spread(tmp_path_factory.mktemp("bypass"), BYPASS)[1]["feedback_spread_ns"][0]
+    return spread(tmp_path_factory.mktemp("bypass"), BYPASS)[1]
 
 
 @pytest.mark.xfail(strict=True, reason="at reltol 1e-4 the mid-scale limit cycle leaves Y far from the trip at "
                    "nearly every decision, so the driver after the SR latch spreads its edge by about 0.13 ns at "
                    "tt_27 and the 0.5 ns row does not catch it")
 def test_feedback_after_the_latch_breaks_the_spread_row(bypassed):
-    assert bypassed > 2 * 0.5
+    assert bypassed["feedback_spread_ns"][0] > 2 * 0.5
 
 
 @pytest.mark.xfail(strict=True, reason="the driver after the SR latch spreads its edge by about 0.13 ns at tt_27 "
                    "in the mid-scale limit cycle at reltol 1e-4; several nanoseconds were expected")
 def test_feedback_after_the_latch_spreads_by_several_nanoseconds(bypassed):
-    assert bypassed > 2
+    assert bypassed["feedback_spread_ns"][0] > 2
+
+
+def test_feedback_after_the_latch_fails_the_delay_row(bypassed, retimed):
+    """The driver after the latch moves with the rising edge of CLK, 25 ns after the falling one."""
+    limit = next(row["max"] for row in tomllib.loads(CONFIGURATION.read_text())["spec"]
+                 if row["name"] == "feedback_delay_ns")
+    assert retimed[1]["feedback_delay_ns"][0] < limit
+    assert bypassed["feedback_delay_ns"][0] > 25 > 2 * limit

@@ -53,13 +53,15 @@ def test_just_inside_three_db_passes(first, second):
 
 
 def test_supply_tolerances_just_past_and_inside():
-    inside = {"idd_ua": 17.0 * 1.0199, "feedback_spread_ns": 0.1 + 0.0499}
-    past = {"idd_ua": 17.0 * 1.0201, "feedback_spread_ns": 0.1}
-    fine = {"idd_ua": 17.0, "feedback_spread_ns": 0.1}
+    inside = {"idd_ua": 17.0 * 1.0199, "feedback_spread_ns": 0.1 + 0.0499, "feedback_delay_ns": 1.2 - 0.499}
+    past = {"idd_ua": 17.0 * 1.0201, "feedback_spread_ns": 0.1, "feedback_delay_ns": 1.2}
+    fine = {"idd_ua": 17.0, "feedback_spread_ns": 0.1, "feedback_delay_ns": 1.2}
     assert agrees(inside, fine, settings_check.SUPPLY_TOLERANCES)
     assert not agrees(past, fine, settings_check.SUPPLY_TOLERANCES)
     assert not agrees(fine | {"feedback_spread_ns": 0.1501}, fine, settings_check.SUPPLY_TOLERANCES)
     assert not agrees(fine | {"idd_ua": 17.0 * (1 - 0.0201)}, fine, settings_check.SUPPLY_TOLERANCES)
+    assert not agrees(fine | {"feedback_delay_ns": 1.7001}, fine, settings_check.SUPPLY_TOLERANCES)
+    assert not agrees(fine | {"feedback_delay_ns": 0.6999}, fine, settings_check.SUPPLY_TOLERANCES)
 
 
 @pytest.mark.parametrize("bench", [{}, {"sndr_db": math.nan}, {"sndr_db": "64"}])

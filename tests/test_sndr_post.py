@@ -1,5 +1,6 @@
 """The sndr bench's post script on a run of the deck and its d_cosim decimator around the ideal stand-in loop."""
 
+import itertools
 import os
 import shutil
 import subprocess
@@ -81,6 +82,32 @@ def rewrite_record(path, change):
     np.savetxt(path, np.column_stack(columns), fmt="%.9e", header=header, comments="")
 
 
+def reset_falling_at(columns, moment):
+    """RESET high up to the moment and low from it: two rows at the moment, the first high and the second low."""
+    time = columns[0]
+    index = int(np.searchsorted(time, moment))
+    columns = [np.insert(column, index, [np.interp(moment, time, column)] * 2) for column in columns]
+    columns[0][index:index + 2] = moment
+    columns[3] = np.where(np.arange(columns[0].size) <= index, columns[4], 0.0)
+    return columns
+
+
+def ended_at_last_edge(columns, keep_edge):
+    """The record up to the row that takes CLK above VDD/2 at its last rising edge, or up to the row before."""
+    above = columns[1] >= columns[4] / 2
+    last = np.flatnonzero(~above[:-1] & above[1:])[-1] + 1
+    end = last + 1 if keep_edge else last
+    return [column[:end] for column in columns]
+
+
+def last_period_repeated(columns):
+    """The record with the rows of its last period copied one period later."""
+    tail = columns[0] > columns[0][-1] - PERIOD
+    repeated = [column[tail] for column in columns]
+    repeated[0] = repeated[0] + PERIOD
+    return [np.concatenate(pair) for pair in zip(columns, repeated)]
+
+
 # the run as recorded
 
 def test_recorded_run_matches(run):
@@ -126,6 +153,19 @@ def test_word_off_by_one_lsb(run, index, change):
     assert found["first_mismatch_word"] == [index]
 
 
+@pytest.mark.parametrize("changes", [{7: 1, 23: 1000}, {7: 1000, 23: 1}, {0: -3, 39: 1}])
+def test_two_words_wrong(run, changes):
+    """Unequal errors in either order: the earlier word is reported, not the larger error."""
+    rises, words = sndr_post.read_words(run / sndr_post.WORDS)
+    for index, change in changes.items():
+        words[index] += change
+    write_words(run / sndr_post.WORDS, rises, words)
+    code, found, message = post(run)
+    assert code == 0, message
+    assert found["word_mismatches"] == [2]
+    assert found["first_mismatch_word"] == [min(changes)]
+
+
 @pytest.mark.parametrize("shift", [PERIOD, -PERIOD])
 def test_bitstream_shifted_one_period(run, shift):
     """DOUT read one period early or late, as a decimator on the wrong edge count would see it."""
@@ -143,6 +183,43 @@ def test_strobe_one_period_late(run):
     rises, words = sndr_post.read_words(run / sndr_post.WORDS)
     write_words(run / sndr_post.WORDS, [rise + PERIOD for rise in rises], words)
     assert "not within the period after its last bit" in failure(run)
+
+
+@pytest.mark.parametrize("index", [0, 17, 39])
+@pytest.mark.parametrize("delay, inside", [
+    (-1e-12, False),
+    (1e-12, True),
+    (PERIOD - 1e-12, True),
+    (PERIOD + 1e-12, False),
+])
+def test_strobe_at_the_ends_of_its_period(run, index, delay, inside):
+    """One word's STROBE moved to its last bit's edge plus the delay. The VCD rounds to 1 ps, which keeps each
+    time at least 0.5 ps on its side of the edge or of the period's end."""
+    edges, _ = sndr_post.read_bits(run / sndr_post.RECORD)
+    rises, words = sndr_post.read_words(run / sndr_post.WORDS)
+    rises[index] = edges[(index + 1) * sinc3.RATIO - 1] + delay
+    write_words(run / sndr_post.WORDS, rises, words)
+    if inside:
+        code, found, message = post(run)
+        assert code == 0, message
+        assert found["word_mismatches"] == [0]
+    else:
+        assert f"word {index} came at" in failure(run)
+
+
+@pytest.mark.parametrize("delay", [0.0, PERIOD], ids=["at the edge", "a period after it"])
+def test_strobe_on_the_ends_of_its_period(run, delay):
+    """STROBE exactly at its last bit's edge or exactly one period after it is out of the period. The VCD holds whole
+    picoseconds, so the case takes the first word whose time lands on that grid as the script reads it back."""
+    edges, _ = sndr_post.read_bits(run / sndr_post.RECORD)
+    rises, words = sndr_post.read_words(run / sndr_post.WORDS)
+    moments = [edges[(index + 1) * sinc3.RATIO - 1] + delay for index in range(len(words))]
+    on_grid = [index for index, moment in enumerate(moments) if round(moment * 1e12) * 1e-12 == moment]
+    assert on_grid, "no word's time lies on the VCD's grid"
+    index = on_grid[0]
+    rises[index] = moments[index]
+    write_words(run / sndr_post.WORDS, rises, words)
+    assert f"word {index} came at" in failure(run)
 
 
 # missing, cut short or garbled
@@ -167,6 +244,27 @@ def test_record_cut_at_a_line(run):
     assert "not the 5120 of 40 words" in failure(run)
 
 
+@pytest.mark.parametrize("repeated, keep_edge, bits", [
+    (False, True, 5120),
+    (False, False, 5119),
+    (True, True, 5121),
+    (True, False, 5120),
+])
+def test_record_one_bit_off(run, repeated, keep_edge, bits):
+    """The record, or the record with its last period repeated, ended at the row of its last rising edge of CLK or
+    one row before it."""
+    def change(columns):
+        return ended_at_last_edge(last_period_repeated(columns) if repeated else columns, keep_edge)
+
+    rewrite_record(run / sndr_post.RECORD, change)
+    if bits == 40 * sinc3.RATIO:
+        code, found, message = post(run)
+        assert code == 0, message
+        assert found["word_mismatches"] == [0]
+    else:
+        assert f"holds {bits} bits after the reset, not the 5120 of 40 words" in failure(run)
+
+
 def test_record_garbled(run):
     path = run / sndr_post.RECORD
     lines = path.read_text().split("\n")
@@ -181,6 +279,21 @@ def test_words_cut_short(run):
     rises, words = sndr_post.read_words(run / sndr_post.WORDS)
     write_words(run / sndr_post.WORDS, rises[:30], words[:30])
     assert "holds 30 words, not 40" in failure(run)
+
+
+@pytest.mark.parametrize("change, count", [("first left out", 39), ("last left out", 39), ("one more before", 41),
+                                           ("one more after", 41)])
+def test_words_one_off(run, change, count):
+    rises, words = sndr_post.read_words(run / sndr_post.WORDS)
+    spacing = sinc3.RATIO * PERIOD
+    rises, words = {
+        "first left out": (rises[1:], words[1:]),
+        "last left out": (rises[:-1], words[:-1]),
+        "one more before": ([rises[0] - spacing, *rises], [words[0], *words]),
+        "one more after": ([*rises, rises[-1] + spacing], [*words, words[-1]]),
+    }[change]
+    write_words(run / sndr_post.WORDS, rises, words)
+    assert f"holds {count} words, not 40" in failure(run)
 
 
 def test_words_cut_mid_header(run):
@@ -221,6 +334,32 @@ def test_supply_moves(run):
     assert "VDD moves by 2 mV" in failure(run)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("step, inside", [(0.999e-3, True), (1.001e-3, False)])
+def test_supply_step_at_the_limit(run, sign, step, inside):
+    def change(columns):
+        time, clk, dout, reset, vdd = columns
+        return [time, clk, dout, reset, vdd + sign * step * (time > 100e-6)]
+
+    rewrite_record(run / sndr_post.RECORD, change)
+    if inside:
+        code, found, message = post(run)
+        assert code == 0, message
+        assert found["word_mismatches"] == [0]
+    else:
+        assert "VDD moves by 1 mV" in failure(run)
+
+
+@pytest.mark.parametrize("supply", [0.0, -1.8])
+def test_supply_at_or_below_zero(run, supply):
+    def change(columns):
+        time, clk, dout, reset, vdd = columns
+        return [time, clk, dout, reset, np.full_like(vdd, supply)]
+
+    rewrite_record(run / sndr_post.RECORD, change)
+    assert f"VDD is {supply:g} V" in failure(run)
+
+
 def test_dout_at_mid_rail(run):
     """DOUT held at VDD/2 from 1 us on: no bit can be read there."""
     def change(columns):
@@ -259,6 +398,37 @@ def test_reset_falling_at_a_clock_edge(run):
 
     rewrite_record(run / sndr_post.RECORD, change)
     assert "of the fall of RESET" in failure(run)
+
+
+@pytest.mark.parametrize("edge, side", [(0, 1), (1, -1)], ids=["after the first edge", "before the second edge"])
+@pytest.mark.parametrize("clearance, inside", [(4.99e-9, False), (5.01e-9, True)])
+def test_reset_clearance_at_the_limit(run, edge, side, clearance, inside):
+    """RESET falling just under or just over 5 ns after the first rising edge of CLK (35.05 ns), which the decimator
+    does not take, or before the second (85.05 ns), its first bit."""
+    path = run / sndr_post.RECORD
+    time, clk, _, _, vdd = ngspice.read_vectors(path, sndr_post.COLUMNS)
+    moment = ngspice.rising_edges(time, clk, vdd[0])[edge] + side * clearance
+    rewrite_record(path, lambda columns: reset_falling_at(columns, moment))
+    if inside:
+        code, found, message = post(run)
+        assert code == 0, message
+        assert found["word_mismatches"] == [0]
+    else:
+        assert "of the fall of RESET" in failure(run)
+
+
+@pytest.mark.parametrize("high, falls, rises", [
+    (lambda time: (time < 60e-9) | ((time > 100e-6) & (time < 101e-6)), 2, 1),
+    (lambda time: (time < 60e-9) | (time > 200e-6), 1, 1),
+    (lambda time: (time < 60e-9) | (time == time[-1]), 1, 1),
+], ids=["falls twice", "rises again", "rises at the last row"])
+def test_reset_not_one_fall(run, high, falls, rises):
+    def change(columns):
+        time, clk, dout, reset, vdd = columns
+        return [time, clk, dout, np.where(high(time), vdd, 0.0), vdd]
+
+    rewrite_record(run / sndr_post.RECORD, change)
+    assert f"RESET falls {falls} times and rises {rises} times" in failure(run)
 
 
 # forms of the record
@@ -326,6 +496,36 @@ def test_recorded_run_figures(run):
     assert found["thd_dbc"][0] == pytest.approx(-found["sndr_db"][0])
     assert found["settle_words"] == [sinc3.FILL_WORDS]
     assert "model_gap_db" not in found
+
+
+def model_run(sndr_db, thd_dbc, noise_above_band):
+    return {"sndr_db": sndr_db, "thd_dbc": thd_dbc, "noise_above_band": noise_above_band}
+
+
+THREE_RUNS = [model_run(58.0, -74.0, 1e-8), model_run(64.0, -71.0, 4e-8), model_run(62.0, -78.0, 2e-8)]
+FOUR_RUNS = [*THREE_RUNS, model_run(62.5, -72.0, 8e-8)]
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_gaps_of_three_runs(order):
+    """SNDR of 58, 64 and 62 dB: least 58, most 64, median 62. THD of -74, -71 and -78 dBc: median -74, which is not
+    the THD of the run of median SNDR. Noise of 1, 4 and 2 (times 1e-8): median 2e-8. A bench of 55 dB and 2e-7
+    lies 3 dB under the least run and 10 dB over the median noise. No median here equals its mean."""
+    found = sndr_post.gaps(model_run(55.0, -60.0, 2e-7), [THREE_RUNS[index] for index in order])
+    assert found == pytest.approx({"model_gap_db": 3.0, "noise_gap_db": 10.0, "model_sndr_least_db": 58.0,
+                                   "model_sndr_most_db": 64.0, "model_sndr_median_db": 62.0,
+                                   "model_thd_median_dbc": -74.0}, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(4))))
+def test_gaps_of_four_runs(order):
+    """An even count takes the mean of the middle two: SNDR of 58, 62, 62.5 and 64 dB has its median at 62.25, THD
+    of -78, -74, -72 and -71 dBc at -73, and noise of 1, 2, 4 and 8 (times 1e-8) at 3e-8, which a bench noise of
+    3e-7 lies 10 dB over."""
+    found = sndr_post.gaps(model_run(55.0, -60.0, 3e-7), [FOUR_RUNS[index] for index in order])
+    assert found == pytest.approx({"model_gap_db": 3.0, "noise_gap_db": 10.0, "model_sndr_least_db": 58.0,
+                                   "model_sndr_most_db": 64.0, "model_sndr_median_db": 62.25,
+                                   "model_thd_median_dbc": -73.0}, abs=1e-12)
 
 
 def test_the_numpy_loop_needs_a_corner(run):

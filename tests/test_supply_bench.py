@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "supply.sp"
 SCRIPT = ROOT / "benches" / "supply_edges.py"
 STANDIN = ROOT / "tests" / "cases" / "supply_standin.spice"
+CONFIGURATION = ROOT / "signoff" / "modulator.toml"
 KNOWN = {"LOAD": "180k", "CURRENT": "20u", "EARLY_RISE": "1.0n", "EARLY_FALL": "1.0n",
          "LATE_RISE": "1.5n", "LATE_FALL": "1.5n", "STEP_TIME": "1"}
 # 10 uA in the load, 20 uA for 10 ns of every 50 ns and 0.9 uA in the VCM divider
@@ -93,7 +95,33 @@ def test_fixed_delay_has_no_spread(tmp_path):
     assert 2.2e-6 <= times[0] < 2.21e-6
     assert times[-1] == pytest.approx(15e-6, abs=1e-15)
     assert found["feedback_spread_ns"][0] < 0.005
+    # the flip-flop's 1 ns, picoseconds of bridges and gates, and up to the deck's 0.1 ns step before the bridge
+    # sees CLK fall
+    assert 1.0 <= found["feedback_delay_ns"][0] < 1.1
     assert found["feedback_edges"] == [256]
+    assert found["feedback_delay_ns"][0] < row_limit("feedback_delay_ns")
+
+
+def row_limit(name):
+    rows = [row for row in tomllib.loads(CONFIGURATION.read_text())["spec"] if row["name"] == name]
+    assert len(rows) == 1, f"{CONFIGURATION} holds {len(rows)} rows {name}"
+    return rows[0]["max"]
+
+
+def test_feedback_on_the_rising_edge_fails_the_delay_row(tmp_path):
+    """Both flip-flops clocked on the rising edge of CLK, 25 ns after its fall: the delay is steady, so the spread
+    row passes and only the delay row sees it."""
+    path = standin(tmp_path)
+    text = path.read_text()
+    for flip_flop in ("Aearly early_qb", "Alate late_qb"):
+        text = text.replace(f"{flip_flop} falling_clock", f"{flip_flop} digital_clock")
+    assert text.count("digital_clock") == 4
+    path.write_text(text)
+    found, run = simulate(tmp_path, path)
+    found |= edge_figures(run)
+    assert found["feedback_spread_ns"][0] < row_limit("feedback_spread_ns")
+    assert 26.0 <= found["feedback_delay_ns"][0] < 26.1
+    assert found["feedback_delay_ns"][0] > 2 * row_limit("feedback_delay_ns")
 
 
 @pytest.mark.parametrize("first, second", [("1.6n", "1.0n"), ("1.0n", "1.6n")])
@@ -133,12 +161,14 @@ SUPPLY = 1.8
 DOUT_TWICE = [(0, 0.0), (100, 0.0), (100.1, SUPPLY), (200, SUPPLY), (200.1, 0.0), (PERIODS * PERIOD_NS, 0.0)]
 
 
-def record(delays, extra_edges_ns=(), feedback_high=SUPPLY, dout=None, periods=PERIODS, moved_fall=(0, 0.0)):
+def record(delays, extra_edges_ns=(), feedback_high=SUPPLY, dout=None, periods=PERIODS, moved_fall=(0, 0.0),
+           supply=SUPPLY):
     """Text of a record as the deck writes it: CLK falls 10 ns into each period, as in the bench's window.
 
     delays[k] is the feedback edge's delay in ns after the k-th falling edge of CLK, or None for no edge, and
     extra_edges_ns adds feedback edges at those times. DOUT is the complement of FEEDBACK unless dout gives
-    its (ns, V) corners. moved_fall moves one falling edge of CLK by some ns."""
+    its (ns, V) corners. moved_fall moves one falling edge of CLK by some ns. supply is the VDD column; CLK and DOUT
+    keep their 1.8 V levels."""
     clock = []
     for index in range(periods):
         start = index * PERIOD_NS
@@ -147,21 +177,32 @@ def record(delays, extra_edges_ns=(), feedback_high=SUPPLY, dout=None, periods=P
     end = periods * PERIOD_NS
     clock.append((end, SUPPLY))
 
-    toggles = [index * PERIOD_NS + 10.05 + delay for index, delay in enumerate(delays) if delay is not None]
-    feedback, level = [(0, 0.0)], 0.0
-    for toggle in sorted(toggles + list(extra_edges_ns)):
-        feedback += [(toggle - 0.05, level), (toggle + 0.05, feedback_high - level)]
-        level = feedback_high - level
-    feedback.append((end, level))
+    feedback = toggling(delays, extra_edges_ns, feedback_high, end)
     if dout is None:
-        dout = [(time, SUPPLY - value) for time, value in feedback]
+        dout = complement(feedback)
 
     times = np.unique([time for corners in (clock, feedback, dout) for time, _ in corners])
     columns = [np.interp(times, *zip(*corners)) for corners in (clock, feedback, dout)]
     lines = [" time              clk               feedback          dout              vdd"]
     for time, clk, level, output in zip(times, *columns):
-        lines.append(f" {time * 1e-9:.10e}  {clk:.10e}  {level:.10e}  {output:.10e}  {SUPPLY:.10e}")
+        lines.append(f" {time * 1e-9:.10e}  {clk:.10e}  {level:.10e}  {output:.10e}  {supply:.10e}")
     return "\n".join(lines) + "\n"
+
+
+def toggling(delays, extra_edges_ns=(), high=SUPPLY, end=PERIODS * PERIOD_NS):
+    """(ns, V) corners of a wave from 0 V that toggles delays[k] ns after the k-th falling edge of CLK (None for
+    no toggle) and at the extra times, each edge 0.1 ns long."""
+    toggles = [index * PERIOD_NS + 10.05 + delay for index, delay in enumerate(delays) if delay is not None]
+    corners, level = [(0, 0.0)], 0.0
+    for toggle in sorted(toggles + list(extra_edges_ns)):
+        corners += [(toggle - 0.05, level), (toggle + 0.05, high - level)]
+        level = high - level
+    corners.append((end, level))
+    return corners
+
+
+def complement(corners):
+    return [(time, SUPPLY - value) for time, value in corners]
 
 
 def write(folder, text):
@@ -179,15 +220,76 @@ def test_clean_record_gives_its_spread(tmp_path, first, second):
     assert done.returncode == 0, done.stderr
     found = ngspice.figures(done.stdout)
     assert found["feedback_spread_ns"] == [pytest.approx(0.6, abs=1e-4)]
+    assert found["feedback_delay_ns"] == [pytest.approx(1.6, abs=1e-4)]
     assert found["feedback_edges"] == [PERIODS]
+    assert found["dout_density"] == [pytest.approx(hand_density(first, second), abs=1e-4)]
 
 
-def test_two_feedback_edges_are_enough(tmp_path):
+def test_two_feedback_edges_with_a_stuck_dout_fail(tmp_path):
+    """FEEDBACK and DOUT toggle together in two periods only, so DOUT is high for all but one period at a
+    mid-scale input."""
     done = write(tmp_path, record([None] * 100 + [1.0, 1.3] + [None] * 154))
-    assert done.returncode == 0, done.stderr
-    found = ngspice.figures(done.stdout)
-    assert found["feedback_spread_ns"] == [pytest.approx(0.3, abs=1e-4)]
-    assert found["feedback_edges"] == [2]
+    assert done.returncode != 0
+    assert "DOUT is high 99.6 % of the window" in done.stderr
+
+
+def test_feedback_following_two_of_many_dout_toggles_fails(tmp_path):
+    dout = complement(toggling(alternating(1.0, 1.6)))
+    done = write(tmp_path, record([None] * 100 + [1.0, 1.3] + [None] * 154, dout=dout))
+    assert done.returncode != 0
+    assert "at 10.0500 ns DOUT toggles and there is no FEEDBACK edge" in done.stderr
+
+
+@pytest.mark.parametrize("missing", [0, 77, PERIODS - 1])
+def test_dout_toggle_without_feedback_edge_fails(tmp_path, missing):
+    delays = alternating(1.0, 1.6)
+    delays[missing] = None
+    done = write(tmp_path, record(delays, dout=complement(toggling(alternating(1.0, 1.6)))))
+    assert done.returncode != 0
+    assert f"at {missing * PERIOD_NS + 10.05:.4f} ns DOUT toggles and there is no FEEDBACK edge" in done.stderr
+
+
+@pytest.mark.parametrize("missing", [0, 77, PERIODS - 1])
+def test_feedback_edge_without_dout_toggle_fails(tmp_path, missing):
+    delays = alternating(1.0, 1.6)
+    delays[missing] = None
+    done = write(tmp_path, record(alternating(1.0, 1.6), dout=complement(toggling(delays))))
+    assert done.returncode != 0
+    assert f"at {missing * PERIOD_NS + 10.05:.4f} ns DOUT does not toggle and there is a FEEDBACK edge" in done.stderr
+
+
+def test_dout_crossing_twice_in_a_period_fails(tmp_path):
+    """DOUT leaves out its toggle in the period from 4,010.05 ns and crosses at 4,030 and 4,032 ns instead."""
+    delays = alternating(1.0, 1.6)
+    delays[80] = None
+    done = write(tmp_path, record(alternating(1.0, 1.6),
+                                  dout=complement(toggling(delays, extra_edges_ns=[4030.0, 4032.0]))))
+    assert done.returncode != 0
+    assert "DOUT crosses mid-rail 2 times in the period after the falling edge of CLK at 4010.0500 ns" in done.stderr
+
+
+def hand_density(first, second):
+    """DOUT's high share from the first falling edge of CLK at 10.05 ns to the record's end at 12,800 ns, for a
+    FEEDBACK that rises first-delay and falls second-delay after its falling edges, DOUT its complement: high until
+    the first rise, then for 50 + first - second ns in each of the 127 whole pairs, and from the last fall to the
+    end (39.95 ns - second)."""
+    high = first + 127 * (50 + first - second) + 39.95 - second
+    return high / (PERIODS * PERIOD_NS - 10.05)
+
+
+@pytest.mark.parametrize("first, second, passes", [(1.0, 10.9, True), (1.0, 11.0, False),
+                                                   (11.0, 1.0, True), (11.1, 1.0, False)])
+def test_dout_density_at_its_edge(tmp_path, first, second, passes):
+    """The shares lie just inside and just past 0.5 +- 0.1: 0.4005, 0.3995, 0.5997 and 0.6007."""
+    share = hand_density(first, second)
+    assert (abs(share - 0.5) <= supply_edges.DENSITY_TOLERANCE) == passes
+    done = write(tmp_path, record(alternating(first, second)))
+    if passes:
+        assert done.returncode == 0, done.stderr
+        assert ngspice.figures(done.stdout)["dout_density"] == [pytest.approx(share, abs=1e-4)]
+    else:
+        assert done.returncode != 0
+        assert f"DOUT is high {100 * share:.1f} % of the window" in done.stderr
 
 
 def test_feedback_edge_before_first_clock_edge_is_left_out(tmp_path):
@@ -219,6 +321,22 @@ def test_feedback_glitch_fails(tmp_path):
     done = write(tmp_path, record(alternating(1.0, 1.6), extra_edges_ns=[130.0, 131.0]))
     assert done.returncode != 0
     assert "crosses mid-rail 3 times in the period" in done.stderr
+
+
+def test_feedback_crossing_twice_in_a_period_fails(tmp_path):
+    """An extra pair of edges in a period without its own edge."""
+    delays = alternating(1.0, 1.6)
+    delays[2] = None
+    done = write(tmp_path, record(delays, extra_edges_ns=[130.0, 131.0]))
+    assert done.returncode != 0
+    assert "FEEDBACK crosses mid-rail 2 times in the period" in done.stderr
+
+
+@pytest.mark.parametrize("supply", [0.0, -1.8])
+def test_supply_at_or_below_zero_fails(tmp_path, supply):
+    done = write(tmp_path, record(alternating(1.0, 1.6), supply=supply))
+    assert done.returncode != 0
+    assert f"holds a supply of {supply:g} V" in done.stderr
 
 
 def test_dout_short_of_mid_rail_fails(tmp_path):

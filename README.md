@@ -20,7 +20,7 @@ blocks are assembled from the primitives, so every layout and netlist is built f
 | interdigitated xhigh_po resistor pair | built; its six grid points pass drc, lvs and pex alone, its resistance row passes, and its ratio row passes over signoff's 300 samples but fails on two other draws of 300 (open on signoff/pending) |
 | MiM unit array (common centroid, optional dummy ring) | built; its five grid points pass drc, lvs and pex alone, its unit-capacitance row passes at all nine corners, and its planted spacing fault is caught |
 | sizing study (`make sizing`): transfer functions, numpy loop, sinc3 model, spectrum code, chosen values | built; the chosen values in poise_sigma/sizing/values.toml keep every margin over nine corners in the numpy loop, and the loop agrees with ngspice on the paper's ramp within 0.17 % of VDD |
-| modulator loop (layout, schematic, retimer, supply bench) | built; drc, lvs and pex pass for the modulator, the comparator and the retimer, the area and supply rows and our own feedback-edge row pass at all nine corners after extraction, and the clock-via and MiM-spacing faults are caught |
+| modulator loop (layout, schematic, retimer, supply bench) | built; drc, lvs and pex pass for the modulator, the comparator and the retimer, the area and supply rows and our own feedback-edge rows (spread and delay) pass at all nine corners after extraction, and the clock-via and MiM-spacing faults are caught |
 | loop settings: settings check (benches/settings_check.py), sine record (benches/sine.sp), comparator decision sweep (benches/decision_sweep.py), period cost | built; every loop bench runs at trtol 1 with a step limit of one period; the supply bench and the sine record agree with reltol 1e-4 on the extracted modulator, and the schematic fails the check by 13 dB, so it runs at reltol 1e-4 (doc/modulator.rst) |
 | modulator's gain and linearity benches (benches/gain.sp, benches/linearity.sp, post script benches/dc_post.py) and the long-Rfb fault | built; the gain row passes at all nine corners after extraction (0.38 to 0.86 %) and over 30 samples at tt_27 (at most 0.92 %), the long-Rfb fault is caught (20.6 to 21.3 %), the linearity stretch row reads 0.03 to 0.07 % at its three corners, and the numpy loop fed the extracted R and C reads 0.2 to 0.6 % less gain error, which is not yet explained (doc/modulator.rst) |
 | sinc3 decimator (rtl/sinc3.v), its Icarus tests and its Verilator library for d_cosim | built; the RTL gives the sinc3 model's words in Icarus, and the co-simulated words equal the model's on the recorded bitstream at all nine corners (doc/decimator.rst) |
