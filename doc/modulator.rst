@@ -288,6 +288,47 @@ operating point from gmin stepping (``.option noopiter``).
      - 0.014
      - 46
 
+.. list-table:: From ``signoff run signoff/modulator.toml`` at commit 67f1422, capacitance-only extraction
+   :header-rows: 1
+
+   * - Corner
+     - feedback_delay_ns
+     - dout_density
+   * - tt_m40
+     - 1.247
+     - 0.520
+   * - tt_27
+     - 1.168
+     - 0.504
+   * - tt_125
+     - 1.120
+     - 0.500
+   * - ss_m40
+     - 1.429
+     - 0.520
+   * - ss_27
+     - 1.338
+     - 0.509
+   * - ss_125
+     - 1.381
+     - 0.507
+   * - ff_m40
+     - 1.080
+     - 0.512
+   * - ff_27
+     - 1.014
+     - 0.512
+   * - ff_125
+     - 0.946
+     - 0.511
+
+In that run the supply, the spread and the edges read as in the table above at every corner, to the last digit
+printed. The feedback edge comes 0.95 to 1.43 ns after the falling edge of CLK, well inside the 5 ns of the delay
+row, and DOUT is high for 50.0 to 52.0 % of the window. On the stand-in of tests/test_supply_bench.py, whose
+flip-flops have a delay of 1.0 ns, the script reads 1.0 to 1.1 ns (the flip-flop's nanosecond and up to one 0.1 ns
+step before the bridge sees CLK fall); clocked on the rising edge instead, the same stand-in reads 26.0 ns with a
+spread under the 0.5 ns row, and fails only the delay row.
+
 Both rows pass at every corner, the supply with 17.7 uA of margin at ff_125 against 40 uA. With the 0.5 ns step
 limit that the bench had before (``signoff run`` at commit 838618c) every figure was within 0.06 uA, 0.005 ns
 and one edge of these. At mid-scale the
@@ -353,7 +394,7 @@ the one-period step limit, because the comparator then took decisions near its t
 have taken. Both cases that ask for a spread above 1 ns and above 2 ns are kept as expected failures, and the
 feedback-spread row is no guard against this fault at mid-scale; the delay row is. A stimulus that gives the comparator small
 inputs, such as the sndr bench's sine, may show the fault, but that has not been tried. The figures come from ``tests/test_retiming.py``'s ``spread()`` at commit
-6b7eb66. The same test checks, 5 ns before every falling edge of the window, that DOUT is the complement of
+6b7eb66, and the two delays from the same function at commit 67f1422. The same test checks, 5 ns before every falling edge of the window, that DOUT is the complement of
 FEEDBACK.
 
 DC gain, offset and linearity
