@@ -8,7 +8,7 @@ GRID := tests/cases/primitive_points.toml
 RING_LISTS := $(shell find poise_sigma -name '*.rings.toml')
 DECIMATOR := $(BUILD)/cosim/sinc3.so
 
-.PHONY: all rings extracted extracted-rc unit signoff test sizing picture sndr-long converter-load converter-picture clean
+.PHONY: all rings extracted extracted-rc unit signoff test sizing picture sndr-long converter-load converter-picture crossings clean
 
 all: $(BUILD)/.built $(DECIMATOR)
 
@@ -75,6 +75,13 @@ converter-load: extracted $(VENV)/.study
 
 converter-picture: all
 	$(VPYTHON) -m poise_sigma.picture $(BUILD)/gds/converter.gds doc/converter/layout.png
+
+# The crossing study outside CI: each block's shortest benches at the crossings of study/corners.toml by signoff sim,
+# one bench at a time with JOBS runs side by side, and their tables in doc/comparator.rst, doc/modulator.rst and
+# doc/converter.rst.
+crossings: all
+	$(VPYTHON) study/crossings.py run --jobs $(JOBS)
+	$(VPYTHON) study/crossings.py tables
 
 unit: extracted
 	$(VPYTHON) -m pytest -q -n auto --dist loadgroup tests

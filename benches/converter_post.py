@@ -38,7 +38,9 @@ WINDOW_PERIODS = 15
 # The deck runs this many periods after VIN is applied; a record that ends sooner was cut short.
 RECORD_PERIODS = 35
 END_TOLERANCE = 1e-9
-STARTED_V = 0.8
+# The start-up level is the 0.8 V of our own rows at VIN = 1.8 V, and the same fraction of VIN at other supplies,
+# where a 2:1 stage gives at most VIN/2.
+STARTED_FRACTION = 0.8 / 1.8
 APPLIED_FRACTION = 0.01
 # VIN and the load are DC once applied; a record in which either wanders this far was not the bench's.
 STEADY_V = 1e-3
@@ -155,14 +157,15 @@ def window(record, supply):
     return start, stop
 
 
-def startup(record, moment):
-    """Time from VIN applied until VOUT first reaches 0.8 V."""
+def startup(record, moment, supply):
+    """Time from VIN applied until VOUT first reaches 0.8/1.8 of VIN, 0.8 V at 1.8 V."""
     time, vout = record["time"], record["vout"]
-    if np.any(vout[time <= moment] >= STARTED_V):
-        raise PostError(f"VOUT is at {STARTED_V:g} V before VIN is applied at {1e9 * moment:.3f} ns")
-    reached = crossing(time, vout, STARTED_V, moment)
+    level = STARTED_FRACTION * supply
+    if np.any(vout[time <= moment] >= level):
+        raise PostError(f"VOUT is at {level:.4g} V before VIN is applied at {1e9 * moment:.3f} ns")
+    reached = crossing(time, vout, level, moment)
     if reached is None:
-        raise PostError(f"VOUT never reaches {STARTED_V:g} V (at most {np.max(vout):.4f} V), so the converter did "
+        raise PostError(f"VOUT never reaches {level:.4g} V (at most {np.max(vout):.4f} V), so the converter did "
                         "not start")
     return reached - moment
 
@@ -225,10 +228,11 @@ def measure(folder, judge=None):
     record = read(Path(folder) / RECORD)
     moment, supply = applied(record)
     start, stop = window(record, supply)
-    found = {"startup_ns": 1e9 * startup(record, moment)}
+    found = {"startup_ns": 1e9 * startup(record, moment, supply)}
     found |= steady(record, start, stop)
     phases = phase_figures(record, start, stop, judge)
     lines = [f"startup_ns = {found['startup_ns']:.3f}", f"vout_v = {found['vout_v']:.5f}",
+             f"vout_per_vin = {found['vout_v'] / supply:.5f}",
              f"ripple_mv = {found['ripple_mv']:.4f}", f"efficiency_pct = {found['efficiency_pct']:.3f}",
              f"load_ua = {found['load_ua']:.4f}", f"input_uw = {found['input_uw']:.4f}",
              f"output_uw = {found['output_uw']:.4f}", f"vin_applied_ns = {1e9 * moment:.4f}"]

@@ -1,10 +1,11 @@
-"""Wrong decisions of the comparator over DC levels about its trip point, at the comparator bench's or the loop's
-settings."""
+"""Wrong decisions of the comparator over DC levels about its trip point, and its trip point after a decision of
+each sign, at the comparator bench's or the loop's settings."""
 
 import argparse
 import dataclasses
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from poise_sigma import ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = {corner.name: corner for corner in ngspice.corners(ROOT / "signoff" / "modulator.limits.toml")}
+LIMITS = ROOT / "signoff" / "modulator.limits.toml"
+CORNERS = {corner.name: corner for corner in ngspice.corners(LIMITS)}
 PERIOD_NS = 50
 CHANGE_NS = 5
 READ_NS = 45
@@ -48,16 +50,58 @@ SETTINGS = {
 }
 
 
-def supply(corner):
+def resolve(corner):
+    """A corner as given, or one of the modulator's limits by name."""
+    if isinstance(corner, ngspice.Corner):
+        return corner
     if corner not in CORNERS:
         raise SweepError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
-    return CORNERS[corner].vdd
+    return CORNERS[corner]
+
+
+def read_corner(path, name):
+    """The named corner of a corner file, with the kit's models for it found.
+
+    Only the named entry is checked, since a study's file may also hold corners that this script cannot run."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"no corner file {path}")
+    try:
+        entries = tomllib.loads(path.read_text()).get("corner")
+    except tomllib.TOMLDecodeError as error:
+        raise SweepError(f"{path} is not readable: {error}") from None
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SweepError(f"{path} has no [[corner]] table")
+    names = [entry.get("name") for entry in entries]
+    if name not in names:
+        raise SweepError(f"corner {name!r} is not one of {', '.join(map(str, names))} in {path}")
+    if names.count(name) > 1:
+        raise SweepError(f"{path} holds corner {name!r} {names.count(name)} times")
+    entry = entries[names.index(name)]
+
+    unknown = set(entry) - {"name", "process", "vdd", "temp", "res", "cap"}
+    missing = {"name", "process", "vdd", "temp"} - set(entry)
+    if unknown or missing:
+        raise SweepError(f"corner {name} in {path}: unknown {sorted(unknown)}, missing {sorted(missing)}")
+    try:
+        corner = ngspice.Corner(name, entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                                entry.get("res"), entry.get("cap"))
+    except (TypeError, ValueError):
+        raise SweepError(f"corner {name} in {path} gives a temperature or supply that is not a number") from None
+    if not corner.vdd > 0:
+        raise SweepError(f"corner {name} in {path} has a supply of {corner.vdd:g} V")
+    try:
+        corner.header()
+    except (ValueError, ngspice.SimulationError) as error:
+        raise SweepError(f"the kit's models for corner {name} in {path} cannot be loaded: {error}") from None
+    return corner
 
 
 def circuit(netlist, corner, source):
     """The comparator bench's circuit: its clock, INN at VDD/2 and the retimer's DECISION input on Q."""
-    vdd = supply(corner)
-    return [CORNERS[corner].header(), f".include {Path(netlist).resolve()}",
+    corner = resolve(corner)
+    vdd = corner.vdd
+    return [corner.header(), f".include {Path(netlist).resolve()}",
             f"VDD vdd 0 {vdd:g}", "VSS vss 0 0",
             f"VCLK clk 0 PULSE(0 {vdd:g} 25n 100p 100p 24.9n {PERIOD_NS}n)",
             f"VINN inn 0 {vdd / 2:g}", source,
@@ -69,7 +113,7 @@ def circuit(netlist, corner, source):
 
 def bisection_deck(netlist, corner):
     """Single decisions as in the comparator bench, at reltol 1e-4, which gives one clean trip."""
-    vdd = supply(corner)
+    vdd = resolve(corner).vdd
     lines = ["* trip point of the comparator by bisection", ".param level=0"]
     lines += circuit(netlist, corner, f"VINP inp 0 {{{vdd / 2:g}+level}}")
     lines += [".option klu", ".option reltol=1e-4", ".control",
@@ -128,7 +172,7 @@ def sweep_deck(netlist, corner, settings, level_list):
     """One transient over the whole sweep, with Q written out."""
     if settings not in SETTINGS:
         raise SweepError(f"settings {settings!r} are not one of {', '.join(SETTINGS)}")
-    vdd = supply(corner)
+    vdd = resolve(corner).vdd
     inputs, _ = schedule(level_list)
     volts = [f"{vdd / 2 + value / 1000:.6f}" for value in inputs]
 
@@ -247,6 +291,20 @@ def analyse(pairs):
     return found
 
 
+def memory(rows):
+    """{trip_after_high_mv, trip_after_low_mv, memory_mv} of record rows, from the first read after each sign.
+
+    Only that read follows a decision of known sign, the last of the three periods 30 mV past the centre.
+    memory_mv is the trip point after the low decisions less that after the high ones, so it is positive when the
+    comparator leans towards its last decision."""
+    found = {}
+    for before, key in ((OVERDRIVE_MV, "trip_after_high_mv"), (-OVERDRIVE_MV, "trip_after_low_mv")):
+        pairs = [(level, decision) for level, sign, read, _, decision in rows if sign == before and read == 1]
+        found[key] = analyse(pairs)["trip_mv"]
+    found["memory_mv"] = found["trip_after_low_mv"] - found["trip_after_high_mv"]
+    return found
+
+
 def patterns(rows, low, high):
     """A line for each level from low to high: its decisions after each sign, H or L in read order."""
     lines = []
@@ -271,21 +329,24 @@ def cost(log):
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", help="comparator netlist, extracted or schematic")
-    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("corner", help="a corner of the corner file")
     parser.add_argument("folder", help="run folder of its own")
     parser.add_argument("--settings", choices=sorted(SETTINGS), required=True)
+    parser.add_argument("--corners", default=LIMITS,
+                        help="corner file, the modulator's limits unless given; the corner's vdd is the supply")
     parser.add_argument("--span-mv", type=float, default=15.0, help="levels this far either side of the trip point")
     parser.add_argument("--centre-mv", type=float, help="trip point to sweep about, in place of the bisection")
     options = parser.parse_args(arguments)
     if not Path(options.netlist).is_file():
         raise SweepError(f"no netlist {options.netlist}")
+    corner = read_corner(options.corners, options.corner)
     folder = Path(options.folder)
 
     # trip point to sweep about
     centre, bisection_seconds = options.centre_mv, 0.0
     if centre is None:
         try:
-            log = ngspice.simulate(bisection_deck(options.netlist, options.corner), folder / "bisection",
+            log = ngspice.simulate(bisection_deck(options.netlist, corner), folder / "bisection",
                                    timeout=None)
         except ngspice.SimulationError as error:
             said = re.findall(r"^Error: .*$", (folder / "bisection" / "bench.out").read_text(), re.M)
@@ -296,20 +357,23 @@ def main(arguments):
 
     # sweep and record
     level_list = levels(centre, options.span_mv)
-    log = ngspice.simulate(sweep_deck(options.netlist, options.corner, options.settings, level_list),
+    log = ngspice.simulate(sweep_deck(options.netlist, corner, options.settings, level_list),
                            folder / "sweep", timeout=None)
     elapsed, analysis, points = cost(log)
     _, reads = schedule(level_list)
     time, q = read_waveform(folder / "sweep" / WAVEFORM)
-    rows = decisions(time, q, reads, CORNERS[options.corner].vdd)
+    rows = decisions(time, q, reads, corner.vdd)
     record = folder / RECORD
-    write_record(record, rows, f"{Path(options.netlist).name} at {options.corner}, {options.settings} settings")
+    write_record(record, rows, f"{Path(options.netlist).name} at {corner.name} ({corner.vdd:g} V), "
+                               f"{options.settings} settings")
     rows = read_record(record)
 
     figures = analyse([(level, decision) for level, _, _, _, decision in rows])
     print(f"sweep.trip_mv = {figures['trip_mv']:g}")
     print(f"sweep.wrong_decisions = {figures['wrong_decisions']}")
     print(f"sweep.band_mv = {figures['band_mv']:g}")
+    for name, value in memory(rows).items():
+        print(f"sweep.{name} = {value:g}")
     print(f"sweep.levels = {len(level_list)}")
     print(f"sweep.bisection_s = {bisection_seconds:g}")
     print(f"sweep.transient_s = {elapsed:g}")

@@ -38,6 +38,7 @@ RESET_CLEARANCE = 5e-9
 
 
 LIMITS = ROOT / "signoff" / "modulator.limits.toml"
+CORNER_FILES = (LIMITS, ROOT / "study" / "corners.toml")
 FORMS = ("short", "long")
 BAND_HZ = study.BAND
 WORD_RATE_HZ = study.WORD_RATE
@@ -288,10 +289,11 @@ def loop_comparison():
     return module
 
 
-def corner_of(name, limits=LIMITS):
-    known = {corner.name: corner for corner in ngspice.corners(limits)}
+def corner_of(name, files=CORNER_FILES):
+    """The corner of that name in the limits file or among the crossing study's corners."""
+    known = {corner.name: corner for path in files for corner in ngspice.corners(path)}
     if name not in known:
-        raise PostError(f"{limits} has no corner {name!r}")
+        raise PostError(f"{' and '.join(str(path) for path in files)} have no corner {name!r}")
     return known[name]
 
 

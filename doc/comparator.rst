@@ -274,6 +274,20 @@ cycle). The other seven corners resolved in 3.9 to 7.0 ns. So the previous decis
 shows in the planted fault's run at ff_125 below. We kept the layout whose figures are in the table; the memory
 itself is not found yet and stays open.
 
+Crossing study
+--------------
+
+Outside CI, the comparator bench also runs at the seven crossings of the crossing study (study/corners.toml):
+slow and cold at 1.62 V, fast and hot at 1.62 V, fast and cold at 1.98 V, slow transistors with low resistors
+and capacitors at 125 C, fast transistors with high ones at -40 C, and the two skews at 27 C. The specification
+gives the supply only as 1.8 V, so the study takes the kit's customary range for a 1.8 V supply, 1.62 to 1.98 V.
+``make crossings`` runs the study and writes the table below.
+
+.. crossing study table comparator: written by study/crossings.py tables, not by hand
+.. end of crossing study table comparator
+
+COMPARATOR_CROSSING_TEXT
+
 Planted fault
 -------------
 
@@ -619,9 +633,12 @@ so that all rising edges follow the same breakpoints. The sweep is centred on a 
 which gives one clean trip. That trip point is rounded to the 0.25 mV grid, which puts the levels on multiples
 of 0.25 mV from VCM.
 
-The option ``--settings`` selects one of two sets of simulator settings. Corners come from the modulator's
-limits file, and the netlist is either the extracted comparator (signoff's extraction, with wire resistance) or
-the schematic.
+The option ``--settings`` selects one of two sets of simulator settings. Corners come from the modulator's limits
+file, or with ``--corners`` from another corner file, such as the crossing study's study/corners.toml. The
+corner's vdd then sets the supply, the clock's high level, INN at VDD/2 and the load's supply. Only the named
+corner of the file is read, so the study's skew corners, whose processes the project's ngspice helper does not
+load (it knows tt, ss and ff), do not stop a run at another corner. The netlist is either the extracted comparator
+(signoff's extraction, with wire resistance) or the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -642,19 +659,26 @@ the schematic.
      - 1
      - 1e-3 (ngspice's default)
 
-The script prints three figures. ``sweep.trip_mv`` is the single best trip point, relative to VCM. The candidates
-lie halfway between adjacent levels and half a step beyond either end of the sweep. A decision is wrong for a
-candidate when it is high below it or low above it, and decisions within 0.25 mV of the candidate are not
-counted. With levels 0.25 mV apart this leaves out the two levels beside the candidate. The best candidate
-leaves the fewest wrong decisions. A tie goes to the candidate with the fewest wrong decisions when every level
-is counted, then to the candidate nearest the middle of the sweep, then to the lower one. A best candidate
-beyond either end of the sweep fails the run, because such a sweep never crossed the trip point.
-``sweep.wrong_decisions`` is the count that the best candidate leaves. ``sweep.band_mv`` is the width of the
-band from the lowest to the highest level that holds one of those decisions. It counts 0.25 mV for every level
-in the band. One level gives 0.25 mV and a clean sweep gives 0. The script also prints the six decisions of
-each level in the band, ngspice's time for the transient (``rusage``) and its time points. Note that the
-tolerance forgives a lone wrong level beside the trip point. A single low decision at -8.75 mV in a sweep that
-is otherwise clean between -9.25 and -9 mV moves the best trip point up a step and leaves nothing to count.
+The script prints three figures for the wrong decisions and three for the memory. ``sweep.trip_mv`` is the single
+best trip point, relative to VCM. The candidates lie halfway between adjacent levels and half a step beyond either
+end of the sweep. A decision is wrong for a candidate when it is high below it or low above it, and decisions
+within 0.25 mV of the candidate are not counted. With levels 0.25 mV apart this leaves out the two levels beside
+the candidate. The best candidate leaves the fewest wrong decisions. A tie goes to the candidate with the fewest
+wrong decisions when every level is counted, then to the candidate nearest the middle of the sweep, then to the
+lower one. A best candidate beyond either end of the sweep fails the run, because such a sweep never crossed the
+trip point. ``sweep.wrong_decisions`` is the count that the best candidate leaves. ``sweep.band_mv`` is the width
+of the band from the lowest to the highest level that holds one of those decisions. It counts 0.25 mV for every
+level in the band. One level gives 0.25 mV and a clean sweep gives 0. The script also prints the six decisions of
+each level in the band, ngspice's time for the transient (``rusage``) and its time points. Note that the tolerance
+forgives a lone wrong level beside the trip point. A single low decision at -8.75 mV in a sweep that is otherwise
+clean between -9.25 and -9 mV moves the best trip point up a step and leaves nothing to count.
+
+The memory figures use only the first decision at each level after each sign, the one whose previous decision
+is known (the last of the three periods 30 mV away). ``sweep.trip_after_high_mv`` and ``sweep.trip_after_low_mv``
+are the best trip points of those decisions after +30 mV and after -30 mV, found as above, and
+``sweep.memory_mv`` is the second less the first. A comparator that leans towards its last decision trips higher
+after a low one and gives a positive memory. With one decision for each level and sign the memory comes in steps
+of 0.25 mV, and a sign whose best trip point lies beyond the sweep fails the run.
 
 The whole sweep is one transient of 1,452 periods (72.6 us) with a PWL source. We compared it with a separate
 transient for each level and sign in the same ngspice session, on nine levels of the extracted comparator at
@@ -869,6 +893,336 @@ must fail with a clear error, and so must a trip point past either end of the bi
 extracted comparator at tt_27 with the loop's settings over -13.75 to -5.75 mV and requires wrong decisions. The
 same sweep (``--centre-mv -9.75 --span-mv 4``) gave 74 wrong decisions over 4.75 mV with a best trip point of
 -6.375 mV, and the whole test file ran in 48 s on one core.
+
+For the memory, a second stand-in (tests/cases/decision_sweep_memory_standin.spice) trips 1 mV below -7.1 mV after
+a high decision and 1 mV above it after a low one, and must give a memory of +2 mV, and -2 mV with the lean
+reversed. Written records with unequal trip points after the two signs, in both orders, must give the memory with
+its sign, whatever the later reads at each level say, and a sign that never crosses within the sweep must fail.
+Made-up corners (tests/cases/decision_sweep_corners.toml) check that a corner's supply of 1.5 V reaches both decks
+and that a name the file lacks, a process the kit has no models for (nokit), a missing, worded or zero supply and
+a name given twice all fail, and that the corner without models fails before any run. The stand-in also runs at
+the study's ss_m40_1v62, whose decks must hold 1.62 V, -40 C and the high passives.
+
+At the slow-cold crossing
+-------------------------
+
+The crossing study runs the comparator bench beyond the nine corners. At ss, -40 C and 1.62 V (the crossing
+ss_m40_1v62 of study/corners.toml, with the high passives of the ss corners) the 1 mV decision with Q rising
+misses the 10 ns row. We measured why, with the cell as it stands. The cell is not changed here, and the miss
+stays open on signoff/pending as study:comparator_crossing.
+
+The bench's figures come from ``signoff sim study/modulator.toml comparator --corner ss_m40_1v62 --samples 0
+--out build/crossing_comparator -j 1`` and, for comparison at 1.8 V, ``signoff sim signoff/modulator.toml
+comparator --corner ss_m40 --samples 0 --out build/crossing_comparator_ss_m40 -j 1``, both at commit 40f5548,
+extracted with wire resistance and without mismatch. The ss_m40_1v62 crossing is ss_m40 with the supply alone
+lowered.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - resolve, Q rising (ns)
+     - resolve, Q falling (ns)
+     - tau, Q rising (ps)
+     - tau, Q falling (ps)
+     - trip point (mV)
+     - mean supply (uA)
+     - while holding (uA)
+   * - ss_m40
+     - 1.8
+     - 5.47
+     - 5.42
+     - 324
+     - 187
+     - -8.44
+     - 9.8
+     - 5.3
+   * - ss_m40_1v62
+     - 1.62
+     - 54.91
+     - 9.24
+     - none
+     - 204
+     - -6.89
+     - 6.0
+     - 1.4
+
+At 1.62 V the comparator decides low 1 mV above the bench's trip point, after the bench's decision 100 mV
+below it. Q rises only at the next period's 100 mV decision, and the bench reads that edge, 54.91 ns after the
+clock. The tau printed for Q rising (20,319 ps) comes from that edge and means nothing.
+
+Memory of the last decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decision sweep (under Decisions near the trip point) ran at the bench's settings with ``python
+benches/decision_sweep.py build/extracted/comparator.spice ss_m40_1v62 build/crossing_sweep/ss_m40_1v62
+--settings bench --corners study/corners.toml`` and the same command at ss_m40 without ``--corners``, at commit
+40f5548 with the script as changed alongside these notes. The netlist is signoff's extraction (``signoff extract
+signoff/modulator.toml comparator``), the same as the bench's. The two ran side by side with other work on the
+machine. The first trip point column is the bench's, from single decisions that each start at the operating
+point, and the second is the sweep's own bisection of such decisions at reltol 1e-4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bench trip point (mV)
+     - sweep.bisection_mv
+     - sweep.trip_after_high_mv
+     - sweep.trip_after_low_mv
+     - sweep.memory_mv
+     - sweep.wrong_decisions
+     - time (s)
+   * - ss_m40
+     - -8.44
+     - -8.50
+     - -8.125
+     - -8.125
+     - 0
+     - 0
+     - 757
+   * - ss_m40_1v62
+     - -6.89
+     - -6.93
+     - -5.875
+     - -5.875
+     - 0
+     - 0
+     - 778
+
+Both sweeps are clean, and after a high decision the comparator trips where it trips after a low one, to the
+sweep's step of 0.25 mV. For a finer figure we bisected in 16 steps the decision of the second of two periods,
+the first 100 mV below or above, in a copy of the bench's deck in our own run folder (the run.sp and cells.spice
+that ``signoff sim`` leaves, at commit 40f5548, run with ``ngspice -b``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trip point after a low decision (mV)
+     - trip point after a high decision (mV)
+     - memory (mV)
+     - above the bench's trip point (mV)
+   * - ss_m40
+     - -8.095
+     - -8.055
+     - -0.040
+     - 0.35 and 0.39
+   * - ss_m40_1v62
+     - -5.812
+     - -5.788
+     - -0.024
+     - 1.08 and 1.10
+
+The comparator leans away from its last decision by 0.02 to 0.04 mV, which is about the solver's scatter near the
+trip point (see Bench cost). It does not remember which way it decided. It remembers that it decided: once
+clocked, it trips about 1.1 mV above the trip point that the bench finds from the operating point, against 0.35 to
+0.39 mV at 1.8 V, and the bench's input 1 mV above its own trip point (-5.89 mV) lies 0.08 to 0.10 mV below the
+clocked trip point. Under Decisions near the trip point the sweeps at four corners already put the clocked trip
+point up to 1 mV above the bench's, and at 1.62 V the gap exceeds the bench's 1 mV.
+
+The node that keeps the decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same copy of the deck writes the comparator's internal nodes over the bench's sequence and over two single
+decisions from the operating point, 1 mV either side of the bench's trip point, as in the bench's bisection. The
+table gives them as CLK starts to rise: at 25.0 ns for the fresh start 1 mV above, at 75.0 ns for the decision
+1 mV above after 100 mV below (the one that goes wrong at 1.62 V) and at 175.0 ns for the decision 1 mV below
+after 100 mV above. In this cell the input pair's drains are the latch nodes themselves, and the precharge
+switches sit on the same nets. The input devices' drain terminals in the extraction read within 4 uV of the
+nets' main nodes there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node (V)
+     - ss_m40, fresh
+     - ss_m40, after 100 mV below
+     - ss_m40, after 100 mV above
+     - ss_m40_1v62, fresh
+     - ss_m40_1v62, after 100 mV below (wrong)
+     - ss_m40_1v62, after 100 mV above
+   * - tail
+     - 0.495
+     - 0.281
+     - 0.288
+     - 0.424
+     - 0.208
+     - 0.216
+   * - latch_p
+     - 1.8000
+     - 1.7996
+     - 1.7997
+     - 1.6191
+     - 1.6195
+     - 1.6197
+   * - latch_n
+     - 1.8000
+     - 1.7995
+     - 1.7996
+     - 1.6195
+     - 1.6194
+     - 1.6196
+   * - latch_p less latch_n (mV)
+     - 0.00
+     - 0.10
+     - 0.09
+     - -0.41
+     - 0.09
+     - 0.08
+   * - sense_p, sense_n
+     - 0.000, 0.000
+     - 0.000, 0.000
+     - 0.000, 0.000
+     - -0.001, 0.001
+     - 0.000, 0.000
+     - 0.000, 0.000
+   * - set_n, reset_n
+     - 1.800, 1.800
+     - 1.800, 1.800
+     - 1.800, 1.800
+     - 1.610, 1.623
+     - 1.620, 1.620
+     - 1.620, 1.620
+   * - Q, QB
+     - 0.000, 1.800
+     - 0.000, 1.800
+     - 1.800, 0.000
+     - 0.544, 0.912
+     - 0.000, 1.620
+     - 1.620, 0.000
+
+After a decision the precharge switches bring both latch nodes back to VDD within 0.5 mV, and the sense inverters
+and the drive inverters start every decision in the same state. The tail does not come back. While CLK is high the
+tail switch holds it at VSS. While CLK is low nothing drives it but the input devices, from latch nodes at VDD,
+and their current falls steeply as the tail rises towards their gate voltage less a threshold. In the 25 ns of
+reset the tail climbs to 0.21 V (0.28 V at 1.8 V), against 0.42 V (0.50 V) at the operating point. The sign of the
+last decision moves it by 7 to 8 mV. At 1.62 V the SR latch also starts from the operating point undecided, with Q
+at 0.54 V and QB at 0.91 V.
+
+To tell the tail from the rest, the copy's comparator holds the tail at a chosen voltage through 10 mS, switched
+on over a window and off again 0.5 ns before CLK starts to rise. The bench's own figures then show which tail
+voltage decides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tail before the decision
+     - trip point (mV)
+     - resolve, Q rising (ns)
+     - resolve, Q falling (ns)
+   * - ss_m40_1v62
+     - left alone (the bench)
+     - -6.89
+     - 54.91
+     - 9.24
+   * - ss_m40_1v62
+     - held at 0.208 V, its own value, from 60 to 74.4 ns
+     - -6.89
+     - 54.91
+     - 9.24
+   * - ss_m40_1v62
+     - held at 0.425 V, its fresh-start value, from 60 to 74.4 ns
+     - -6.89
+     - 10.14
+     - 9.24
+   * - ss_m40_1v62
+     - held at 0.208 V from 10 to 24.4 ns, before every single decision
+     - -5.82
+     - 9.30
+     - 9.52
+   * - ss_m40
+     - held at 0.280 V from 10 to 24.4 ns, before every single decision
+     - -8.10
+     - 5.37
+     - 5.49
+
+Holding the tail at its own value changes nothing, so the hold itself does not disturb the decision. With the
+tail given back its fresh-start value, the decision that went wrong goes high, and with the clocked tail before
+the bench's single decisions, the bisection finds the clocked trip point (-5.82 mV against -5.81 and -5.79 mV
+above) and both 1 mV decisions come within the row. The tail keeps the last decision, as a voltage about 0.2 V
+below its rest, and the trip point moves 1.07 mV with it at 1.62 V and 0.34 mV at 1.8 V.
+
+The slow node
+~~~~~~~~~~~~~
+
+From the same waveforms, the times from CLK at mid-rail until each latch node has moved 10 % of VDD from its
+value at the edge, until the two latch nodes are 10 % of VDD apart, and until each later stage crosses mid-rail.
+Both decisions are the bench's, with Q falling after 100 mV above: 1 mV and 10 mV below the trip point. Q at
+10 % of VDD is the bench's resolve time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time from CLK (ns)
+     - ss_m40, 1 mV
+     - ss_m40_1v62, 1 mV
+     - ss_m40, 10 mV
+     - ss_m40_1v62, 10 mV
+   * - latch_p moved 10 % of VDD
+     - 0.75
+     - 1.30
+     - 0.79
+     - 1.40
+   * - latch_n moved 10 % of VDD
+     - 0.73
+     - 1.25
+     - 0.74
+     - 1.26
+   * - latch node that ends high, at its lowest
+     - 3.12
+     - 5.83
+     - 2.88
+     - 5.57
+   * - latch nodes 10 % of VDD apart
+     - 3.79
+     - 6.64
+     - 3.08
+     - 5.69
+   * - sense_n at mid-rail
+     - 4.02
+     - 7.21
+     - 3.67
+     - 6.83
+   * - reset_n at mid-rail
+     - 4.61
+     - 8.17
+     - 4.20
+     - 7.72
+   * - QB at mid-rail
+     - 5.00
+     - 8.71
+     - 4.57
+     - 8.24
+   * - Q at mid-rail
+     - 5.26
+     - 9.06
+     - 4.83
+     - 8.59
+   * - Q at 10 % of VDD
+     - 5.42
+     - 9.24
+     - 4.99
+     - 8.78
+
+The latch nodes are the slow node. At 1 mV they take 2.85 ns longer to split at 1.62 V, three quarters of the
+3.82 ns that the decision loses, while the sense inverter, the drive inverter and the SR latch together take
+2.60 ns against 1.63 ns. The regeneration itself hardly slows: tau with Q falling is 204 ps against 187 ps,
+and the 10 mV decision loses nearly as much as the 1 mV one. The time goes before regeneration. Both latch nodes
+fall together through their input devices, 10 % of VDD in 1.25 to 1.40 ns against 0.73 to 0.79 ns, down to
+about 40 % of VDD (0.67 V against 0.76 V at 1 mV), and only then does the one that ends high turn back, 5.83 ns
+after the edge against 3.12 ns. The input devices' gates sit at VDD/2, 0.81 V against 0.9 V, at the slow
+corner and -40 C, so they carry much less current (see Sizing for why the low side falls only through its input
+device). The fresh start's 1 mV decision with Q rising takes 9.35 ns, with the latch nodes 10 % of VDD apart at
+7.00 ns (5.40 and 3.88 ns at 1.8 V).
+
+At this crossing the row thus fails for two reasons together. The bench's trip point comes from a fresh start
+while the tail of a clocked comparator starts 0.2 V lower, which puts its 1 mV step on the wrong side of the
+clocked trip point. And the latch nodes are slow enough that even right decisions at 1 mV take 9.2 to 10.1 ns,
+with 10.14 ns for the rising one when the tail starts at its fresh value. Whether the trial layout's misses at
+125 C under Results come from the same tail we have not checked.
 
 Run times
 ---------

@@ -162,10 +162,12 @@ benches/converter_post.py then prints:
    * - Figure
      - Taken as
    * - startup_ns
-     - from VIN passing 1 % of its final value until VOUT first reaches 0.8 V; a record in which it never does is
-       refused, so the row fails
+     - from VIN passing 1 % of its final value until VOUT first reaches 0.8/1.8 of VIN (0.8 V at the corners'
+       1.8 V); a record in which it never does is refused, so the row fails
    * - vout_v, ripple_mv
      - VOUT's mean and its peak to peak over the last 15 periods
+   * - vout_per_vin
+     - VOUT's mean over VIN, which the crossing study judges at 0.8/1.8 where VIN is not 1.8 V
    * - efficiency_pct
      - mean output power (VOUT times the load's recorded current) over mean input power (VIN times its current)
        over the same 15 periods
@@ -283,6 +285,20 @@ converter (capacitance only) at the specification's nine corners.
 Every period of every corner changed phase in the XSPICE model's order. VOUT and start-up keep a wide margin on our
 own rows, and the ripple stays under half of the 20 mV stretch row. The efficiency misses its 70 % stretch row at
 every corner (Efficiency below).
+
+Crossing study
+--------------
+
+Outside CI, the converter bench runs at the seven crossings of the crossing study (study/corners.toml, see the
+comparator's notes, "Crossing study"). Our own rows on VOUT and the start-up are written for VIN at 1.8 V, and a
+2:1 stage gives at most VIN/2, so at the crossings VOUT is judged over VIN at 0.8/1.8 (the study's own row
+vout_per_vin) and the start-up level is that fraction of VIN, exactly 0.8 V at 1.8 V. The nine corners keep their
+rows as written. ``make crossings`` writes the table below.
+
+.. crossing study table converter: written by study/crossings.py tables, not by hand
+.. end of crossing study table converter
+
+CONVERTER_CROSSING_TEXT
 
 Efficiency
 ----------

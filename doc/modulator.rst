@@ -970,6 +970,19 @@ to any device terminal is at most 42 Ohm on X, 93 Ohm on Y, 114 Ohm on VCM, 290 
 four runs were made under different loads (the CI's beside one other run, the rest beside five or six), so
 their times compare only roughly.
 
+Crossing study
+--------------
+
+Outside CI, the supply bench runs at the seven crossings of the crossing study (study/corners.toml, see the
+comparator's notes, "Crossing study"), and the gain bench and the sndr bench's short form at the three that move
+the loop's time constants most: slow and cold at 1.62 V and the two passive crossings, where the resistors and
+capacitors move against the transistors. ``make crossings`` writes the table below.
+
+.. crossing study table modulator: written by study/crossings.py tables, not by hand
+.. end of crossing study table modulator
+
+MODULATOR_CROSSING_TEXT
+
 Settings of the loop benches
 ----------------------------
 

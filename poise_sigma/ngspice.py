@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-PROCESSES = ("tt", "ss", "ff")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("low", "high")
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = *([-+0-9.eE]+)\s*$", re.M)

@@ -166,7 +166,7 @@ class Shape:
     def vout_points(self):
         top = self.vout + self.ripple / 2
         begin = SUPPLY_RISE[1]
-        slope = converter_post.STARTED_V / (APPLIED + self.startup - begin)
+        slope = converter_post.STARTED_FRACTION * VIN / (APPLIED + self.startup - begin)
         reach = begin + top / slope
         points = [(0.0, 0.0), (begin, 0.0), (reach, top)]
         tooth = math.ceil(reach / TOOTH) + 1
@@ -262,6 +262,7 @@ def refused(folder, match, judge=None):
 def test_known_figures(tmp_path):
     found = measured(written(tmp_path))
     assert found["vout_v"] == [pytest.approx(0.858, abs=1e-5)]
+    assert found["vout_per_vin"] == [pytest.approx(0.858 / 1.8, abs=1e-5)]
     assert found["ripple_mv"] == [pytest.approx(6.6, abs=1e-4)]
     assert found["efficiency_pct"] == [pytest.approx(80.0, abs=1e-3)]
     assert found["startup_ns"] == [pytest.approx(80.0, abs=1e-3)]
@@ -331,6 +332,34 @@ def test_startup_near_the_row(tmp_path, value):
 
 def test_vout_that_stays_under_the_start_level_gives_no_figure(tmp_path):
     refused(written(tmp_path, vout=0.7995, ripple=0.5e-3), r"VOUT never reaches 0.8 V \(at most 0.7997 V\)")
+
+
+def scaled(factor):
+    def change(columns):
+        for name in ("vin", "vout"):
+            columns[name] = factor * columns[name]
+    return change
+
+
+def test_start_level_follows_vin(tmp_path):
+    """VIN and VOUT 0.9 times the shape's, VIN at 1.62 V: VOUT passes 0.72 V when it passed 0.8 V at 1.8 V, so the
+    start-up time and VOUT per VIN stay as they were, while VOUT itself never reaches 0.8 V."""
+    found = measured(written(tmp_path, scaled(0.9)))
+    assert found["startup_ns"] == [pytest.approx(80.0, abs=1e-3)]
+    assert found["vout_per_vin"] == [pytest.approx(0.858 / 1.8, abs=1e-5)]
+    assert found["vout_v"] == [pytest.approx(0.9 * 0.858, abs=1e-5)]
+    assert 0.9 * (0.858 + 6.6e-3 / 2) < 0.8
+
+
+@pytest.mark.parametrize("vout, starts", [(0.7995, False), (0.8005, True)])
+def test_start_level_at_a_low_vin(tmp_path, vout, starts):
+    """At 0.9 times, the top of a 0.5 mV ripple about 0.7995 V lies at 0.7198 V, under the 0.72 V level, and about
+    0.8005 V at 0.7207 V, over it."""
+    folder = written(tmp_path, scaled(0.9), vout=vout, ripple=0.5e-3)
+    if starts:
+        assert measured(folder)["vout_per_vin"] == [pytest.approx(vout / 1.8, abs=1e-5)]
+    else:
+        refused(folder, r"VOUT never reaches 0.72 V \(at most 0.7198 V\)")
 
 
 def test_late_start_leaves_no_steady_window(tmp_path):

@@ -11,6 +11,9 @@ import standins
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 STANDIN = CASES / "decision_sweep_standin.spice"
+LEANING = CASES / "decision_sweep_memory_standin.spice"
+MADE_UP_CORNERS = CASES / "decision_sweep_corners.toml"
+STUDY_CORNERS = ROOT / "study" / "corners.toml"
 EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
 sweep = standins.script("decision_sweep")
 
@@ -118,6 +121,110 @@ def test_tie_goes_to_the_candidate_nearest_the_middle():
 def test_unusable_decisions_fail(bad, message):
     with pytest.raises(sweep.SweepError, match=message):
         sweep.analyse(bad)
+
+
+# trip point after each sign
+
+def leaning(after_high, after_low):
+    """Record rows over -10 to -6 mV, low below and high above the given trip point for the first read after each
+    sign, and the other way round for the second and third reads."""
+    rows = []
+    for index in range(17):
+        level = -10 + 0.25 * index
+        for before, trip in ((30, after_high), (-30, after_low)):
+            for read in (1, 2, 3):
+                high = (level > trip) == (read == 1)
+                rows.append((level, before, read, 1.8 * high, int(high)))
+    return rows
+
+
+def test_clean_record_has_no_memory():
+    rows = sweep.read_record(CASES / "decision_sweep_clean.txt")
+    assert sweep.memory(rows) == {"trip_after_high_mv": -9.125, "trip_after_low_mv": -9.125, "memory_mv": 0.0}
+
+
+@pytest.mark.parametrize("after_high, after_low, memory", [(-8.1, -7.9, 0.25), (-7.9, -8.1, -0.25),
+                                                           (-9.1, -6.9, 2.25), (-6.9, -9.1, -2.25)])
+def test_memory_takes_its_sign_from_the_lean(after_high, after_low, memory):
+    """Only the first read after each sign counts: the other two, made the other way round, must not move it."""
+    found = sweep.memory(leaning(after_high, after_low))
+    assert found["memory_mv"] == pytest.approx(memory, abs=1e-9)
+    assert found["trip_after_high_mv"] == pytest.approx(round(after_high * 8) / 8, abs=1e-9)
+
+
+def test_memory_with_one_sign_beyond_the_sweep_fails():
+    with pytest.raises(sweep.SweepError, match="beyond the sweep"):
+        sweep.memory(leaning(-8.1, -5.0))
+
+
+def test_memory_without_first_reads_fails():
+    rows = [row for row in sweep.read_record(CASES / "decision_sweep_clean.txt") if row[2] != 1]
+    with pytest.raises(sweep.SweepError, match="no decisions"):
+        sweep.memory(rows)
+
+
+# corners of another file
+
+def test_study_corner_gives_its_own_supply():
+    corner = sweep.read_corner(STUDY_CORNERS, "ss_m40_1v62")
+    assert (corner.process, corner.temperature, corner.vdd, corner.res, corner.cap) == ("ss", -40, 1.62, "high",
+                                                                                         "high")
+    assert sweep.read_corner(sweep.LIMITS, "ss_m40").vdd == 1.8
+
+
+@pytest.mark.parametrize("name, message", [
+    ("ss_m40_1v8", "not one of"), ("nokit_27", "cannot be loaded"), ("tt_27_no_supply", "missing"),
+    ("tt_27_worded_supply", "not a number"), ("tt_27_no_supply_at_all", "supply of 0"),
+    ("tt_27_twice", "2 times")])
+def test_unusable_corner_fails(name, message):
+    with pytest.raises(sweep.SweepError, match=message):
+        sweep.read_corner(MADE_UP_CORNERS, name)
+
+
+def test_missing_or_garbled_corner_file_fails(tmp_path):
+    with pytest.raises(sweep.SweepError, match="no corner file"):
+        sweep.read_corner(tmp_path / "absent.toml", "tt_27")
+    (tmp_path / "garbled.toml").write_text("[[corner]\nname = 'tt_27'\n")
+    with pytest.raises(sweep.SweepError, match="not readable"):
+        sweep.read_corner(tmp_path / "garbled.toml", "tt_27")
+    (tmp_path / "empty.toml").write_text("kind = 'analog'\n")
+    with pytest.raises(sweep.SweepError, match="no \\[\\[corner\\]\\] table"):
+        sweep.read_corner(tmp_path / "empty.toml", "tt_27")
+
+
+def test_the_corners_supply_reaches_both_decks():
+    corner = sweep.read_corner(MADE_UP_CORNERS, "tt_27_1v5")
+    levels = sweep.levels(-9.0, 1)
+    deck = sweep.sweep_deck("comparator.spice", corner, "bench", levels)
+    for line in ("VDD vdd 0 1.5", "VCLK clk 0 PULSE(0 1.5 25n", "VINN inn 0 0.75", "VLOAD load 0 1.5",
+                 "PWL(0 0.771000 "):
+        assert line in deck
+    bisection = sweep.bisection_deck("comparator.spice", corner)
+    assert "VDD vdd 0 1.5" in bisection and "VINP inp 0 {0.75+level}" in bisection and "let half = 0.75" in bisection
+    assert not [line for line in deck.split("\n") + bisection.split("\n") if line.startswith("V") and "1.8" in line]
+
+
+def test_standin_at_a_study_corner(tmp_path, capsys):
+    """The study's slow, cold corner at 1.62 V: the supply and the passives' cards reach the run's decks."""
+    found = run(capsys, [standin(tmp_path), "ss_m40_1v62", tmp_path / "run", "--settings", "loop", "--span-mv", "2",
+                         "--corners", STUDY_CORNERS])
+    assert found["sweep.trip_mv"] == -7.125 and found["sweep.memory_mv"] == 0
+    for stage in ("bisection", "sweep"):
+        deck = (tmp_path / "run" / stage / "bench.sp").read_text()
+        assert "VDD vdd 0 1.62" in deck and ".temp -40" in deck and "res_high__cap_high" in deck
+    assert "at ss_m40_1v62 (1.62 V)" in (tmp_path / "run" / sweep.RECORD).read_text()
+
+
+def test_corner_without_models_fails_before_any_run(tmp_path):
+    with pytest.raises(sweep.SweepError, match="cannot be loaded"):
+        sweep.main([str(standin(tmp_path)), "nokit_27", str(tmp_path / "run"), "--settings", "loop",
+                    "--corners", str(MADE_UP_CORNERS)])
+    assert not (tmp_path / "run").exists()
+
+
+def test_unknown_corner_of_the_limits_fails(tmp_path):
+    with pytest.raises(sweep.SweepError, match="not one of"):
+        sweep.main([str(standin(tmp_path)), "ss_m40_1v62", str(tmp_path / "run"), "--settings", "loop"])
 
 
 # records and waveforms
@@ -262,6 +369,16 @@ def test_trip_just_inside_the_search_end_is_found(tmp_path, capsys):
                          "--span-mv", "1"])
     assert found["sweep.bisection_mv"] == pytest.approx(-49.4, abs=0.2)
     assert found["sweep.trip_mv"] == -49.375 and found["sweep.wrong_decisions"] == 0
+
+
+@pytest.mark.parametrize("lean, memory", [("0.001", 2.0), ("-0.001", -2.0)], ids=["towards", "away"])
+def test_standin_that_leans_on_its_last_decision(tmp_path, capsys, lean, memory):
+    """Trip points 1 mV either side of -7.1 mV, at -8.1 and -6.1 mV, between the levels of the 0.25 mV grid."""
+    netlist = standins.filled(LEANING, tmp_path, {"TRIP": "-0.0071", "LEAN": lean})
+    found = run(capsys, [netlist, "tt_27", tmp_path / "run", "--settings", "loop", "--centre-mv", "-7",
+                         "--span-mv", "4"])
+    assert found["sweep.memory_mv"] == memory
+    assert found["sweep.trip_after_high_mv"] == -7.125 - memory / 2
 
 
 @pytest.mark.parametrize("trip, message", [("-0.0505", "decides high at the low end"),

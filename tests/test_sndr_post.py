@@ -554,3 +554,9 @@ def test_words_written(run, tmp_path):
     lines = path.read_text().split("\n")
     assert lines[0].startswith("# Decimated words of the sndr bench's short form")
     assert [int(line) for line in lines[1:] if line] == sndr_post.read_words(run / sndr_post.WORDS)[1]
+
+
+def test_a_crossing_of_the_study_is_a_corner():
+    corner = sndr_post.corner_of("ss_m40_1v62")
+    assert (corner.process, corner.temperature, corner.vdd, corner.res) == ("ss", -40, 1.62, "high")
+    assert sndr_post.corner_of("tt_27").vdd == 1.8
