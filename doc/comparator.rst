@@ -284,6 +284,37 @@ gives the supply only as 1.8 V, so the study takes the kit's customary range for
 ``make crossings`` runs the study and writes the table below.
 
 .. crossing study table comparator: written by study/crossings.py tables, not by hand
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_m40_1v62
+     - ff_125_1v62
+     - ff_m40_1v98
+     - ss_125_passives_low
+     - ff_m40_passives_high
+     - sf_27
+     - fs_27
+     - Worst
+     - Verdict
+   * - comparator_resolve_ns
+     - at most 10 ns
+     - 54.91
+     - 5.774
+     - 3.09
+     - 6
+     - 3.922
+     - 3.965
+     - 5.498
+     - 54.91 (ss_m40_1v62)
+     - missed
+
+Runs at commit c18071f with uncommitted changes, each from the project's root:
+
+- ``signoff sim study/modulator.toml comparator --corner ss_m40_1v62,ff_125_1v62,ff_m40_1v98,ss_125_passives_low,ff_m40_passives_high,sf_27,fs_27 --samples 0 --out build/crossings/modulator_comparator``
+
 .. end of crossing study table comparator
 
 COMPARATOR_CROSSING_TEXT

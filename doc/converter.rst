@@ -296,6 +296,125 @@ vout_per_vin) and the start-up level is that fraction of VIN, exactly 0.8 V at 1
 rows as written. ``make crossings`` writes the table below.
 
 .. crossing study table converter: written by study/crossings.py tables, not by hand
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_m40_1v62
+     - ff_125_1v62
+     - ff_m40_1v98
+     - ss_125_passives_low
+     - ff_m40_passives_high
+     - sf_27
+     - fs_27
+     - Worst
+     - Verdict
+   * - efficiency_pct
+     - at least 70 %
+     - 44.24
+     - 43.23
+     - 40.96
+     - 41.95
+     - 43.77
+     - 43.41
+     - 42.77
+     - 40.96 (ff_m40_1v98)
+     - stretch row, missed
+   * - ripple_mv
+     - at most 20 mV
+     - 8.001
+     - 8.717
+     - 15.61
+     - 9.946
+     - 6.513
+     - 8.389
+     - 4.486
+     - 15.61 (ff_m40_1v98)
+     - stretch row, met
+   * - vout_v
+     - at least 0.8 V
+     - 0.7337
+     - 0.7575
+     - 0.9517
+     - 0.8394
+     - 0.8637
+     - 0.8561
+     - 0.8497
+     -
+     - judged as vout_per_vin at the crossings
+   * - startup_ns
+     - at most 1000 ns
+     - 26.64
+     - 14.27
+     - 10.69
+     - 15.67
+     - 15.59
+     - 16.88
+     - 14.93
+     - 26.64 (ss_m40_1v62)
+     - met
+   * - phase_dead_time_ns
+     - at least 0 ns
+     - 2.929
+     - 1.305
+     - 1.048
+     - 1.885
+     - 1.26
+     - 1.721
+     - 1.486
+     - 1.048 (ff_m40_1v98)
+     - met
+   * - phase_order_mismatches
+     - at most 0
+     - 14
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 14 (ss_m40_1v62)
+     - missed
+   * - stage_delay_least_ns
+     - at least 4.5 ns
+     - 10.33
+     - 6.812
+     - 3.715
+     - 7.599
+     - 5.109
+     - 7.08
+     - 5.768
+     - 3.715 (ff_m40_1v98)
+     - missed
+   * - stage_delay_most_ns
+     - at most 12.5 ns
+     - 13.48
+     - 7.959
+     - 4.504
+     - 8.143
+     - 6.251
+     - 7.587
+     - 6.541
+     - 13.48 (ss_m40_1v62)
+     - missed
+   * - vout_per_vin
+     - at least 0.44445
+     - 0.4529
+     - 0.4676
+     - 0.4807
+     - 0.4663
+     - 0.4798
+     - 0.4756
+     - 0.4721
+     - 0.4529 (ss_m40_1v62)
+     - met
+
+Runs at commit c18071f with uncommitted changes, each from the project's root:
+
+- ``signoff sim study/converter.toml converter --corner ss_m40_1v62,ff_125_1v62,ff_m40_1v98,ss_125_passives_low,ff_m40_passives_high,sf_27,fs_27 --samples 0 --out build/crossings/converter_converter``
+
 .. end of crossing study table converter
 
 CONVERTER_CROSSING_TEXT

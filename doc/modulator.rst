@@ -979,6 +979,149 @@ the loop's time constants most: slow and cold at 1.62 V and the two passive cros
 capacitors move against the transistors. ``make crossings`` writes the table below.
 
 .. crossing study table modulator: written by study/crossings.py tables, not by hand
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_m40_1v62
+     - ff_125_1v62
+     - ff_m40_1v98
+     - ss_125_passives_low
+     - ff_m40_passives_high
+     - sf_27
+     - fs_27
+     - Worst
+     - Verdict
+   * - supply_current_ua
+     - at most 40 uA
+     - 9.453
+     - 16.88
+     - 26.4
+     - 16.89
+     - 17.76
+     - 19.01
+     - 15.23
+     - 26.4 (ff_m40_1v98)
+     - met
+   * - feedback_spread_ns
+     - at most 0.5 ns
+     - 0.6319
+     - 0.0937
+     - 0.1493
+     - 0.1563
+     - 0.2869
+     - 0.2575
+     - 0.0384
+     - 0.6319 (ss_m40_1v62)
+     - missed
+   * - feedback_delay_ns
+     - at most 5 ns
+     - 2.088
+     - 1.17
+     - 0.8354
+     - 1.351
+     - 1.102
+     - 1.268
+     - 1.091
+     - 2.088 (ss_m40_1v62)
+     - met
+   * - gain_error_pct
+     - at most 2 %
+     - 0.605
+     -
+     -
+     - 0.7024
+     - 0.566
+     -
+     -
+     - 0.7024 (ss_125_passives_low)
+     - met
+   * - gain_error_mismatch_pct
+     - at most 2 %
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - missed; no figure at ss_m40_1v62, ss_125_passives_low, ff_m40_passives_high
+   * - sndr_db
+     - at least 40 dB
+     - 63.55
+     -
+     -
+     - 61.65
+     - 68.89
+     -
+     -
+     - 61.65 (ss_125_passives_low)
+     - met
+   * - thd_dbc
+     - at most -40 dBc
+     - -63.55
+     -
+     -
+     - -61.65
+     - -68.89
+     -
+     -
+     - -61.65 (ss_125_passives_low)
+     - met
+   * - word_mismatches
+     - at most 0
+     - 0
+     -
+     -
+     - 0
+     - 0
+     -
+     -
+     - 0 (ss_m40_1v62)
+     - met
+   * - settle_words
+     - at most 8
+     - 5
+     -
+     -
+     - 3
+     - 5
+     -
+     -
+     - 5 (ss_m40_1v62)
+     - met
+   * - model_gap_db
+     - at most 5 dB
+     - 0
+     -
+     -
+     - 0
+     - 0
+     -
+     -
+     - 0 (ss_m40_1v62)
+     - met
+   * - noise_gap_db
+     - at most 4.5 dB
+     - -0.4631
+     -
+     -
+     - -2.769
+     - -3.208
+     -
+     -
+     - -0.4631 (ss_m40_1v62)
+     - met
+
+Runs at commit c18071f with uncommitted changes, each from the project's root:
+
+- ``signoff sim study/modulator.toml supply --corner ss_m40_1v62,ff_125_1v62,ff_m40_1v98,ss_125_passives_low,ff_m40_passives_high,sf_27,fs_27 --samples 0 --out build/crossings/modulator_supply``
+- ``signoff sim study/modulator.toml gain --corner ss_m40_1v62,ss_125_passives_low,ff_m40_passives_high --samples 0 --out build/crossings/modulator_gain``
+- ``signoff sim study/modulator.toml sndr --corner ss_m40_1v62,ss_125_passives_low,ff_m40_passives_high --samples 0 --out build/crossings/modulator_sndr``
+
 .. end of crossing study table modulator
 
 MODULATOR_CROSSING_TEXT

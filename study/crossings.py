@@ -114,9 +114,12 @@ class Row:
 
 
 def rows(config):
-    """{name: row} of the configuration's spec table, in its order."""
+    """{name: row} of the configuration's spec table, in its order, without the mismatch rows, which the study's
+    runs leave out (--samples 0)."""
     found = {}
     for entry in configuration(config).get("spec", []):
+        if entry.get("samples"):
+            continue
         if entry.get("min") is None and entry.get("max") is None:
             raise StudyError(f"{config}: row {entry.get('name')} has no limit")
         found[entry["name"]] = Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
@@ -196,7 +199,7 @@ def table(block, steps, results, commit):
             else:
                 corner, value = worst(row, found) if found else ("", math.nan)
                 closing = [f"{value:.4g} ({corner})" if found else "", verdict(row, found, step.corners)]
-            lines += [f"   * - {row.name}", f"     - {row.limit()}"] + [f"     - {cell}" for cell in cells + closing]
+            lines += [f"   * - {row.name}", f"     - {row.limit()}"] + [f"     - {cell}".rstrip() for cell in cells + closing]
     lines += ["", f"Runs at commit {commit}, each from the project's root:", ""]
     lines += [f"- ``{' '.join(step.command())}``" for step in steps]
     lines += ["", END.format(block=block)]

@@ -67,6 +67,7 @@ def test_the_study_configurations_hold_the_signed_rows():
     modulator = crossings.rows("study/modulator.toml")
     assert {"comparator_resolve_ns", "supply_current_ua", "feedback_delay_ns", "gain_error_pct", "sndr_db"} \
         <= set(modulator)
+    assert "gain_error_mismatch_pct" not in modulator
     converter = crossings.rows("study/converter.toml")
     assert converter["vout_v"].low == 0.8 and converter["vout_per_vin"].low * 1.8 >= 0.8
     assert converter["startup_ns"].high == 1000 and converter["efficiency_pct"].stretch
