@@ -311,13 +311,19 @@ gives the supply only as 1.8 V, so the study takes the kit's customary range for
      - 54.91 (ss_m40_1v62)
      - missed
 
-Runs at commit c18071f with uncommitted changes, each from the project's root:
+Runs at commit dfae75f, each from the project's root:
 
 - ``signoff sim study/modulator.toml comparator --corner ss_m40_1v62,ff_125_1v62,ff_m40_1v98,ss_125_passives_low,ff_m40_passives_high,sf_27,fs_27 --samples 0 --out build/crossings/modulator_comparator``
 
 .. end of crossing study table comparator
 
-COMPARATOR_CROSSING_TEXT
+At six of the seven crossings the comparator resolves 1 mV in 3.1 to 6.0 ns. At ss, -40 C and 1.62 V it misses
+the 10 ns row with Q rising (54.91 ns, with Q falling 9.24 ns). "At the slow-cold crossing" below measures why.
+The bench takes its 1 mV step from a trip point found from the operating point, while the clocked comparator's
+tail recharges only part way during the reset and trips about 1.1 mV higher, so the bench's input 1 mV above its
+trip point lies below the clocked one and is decided low. Even the correct 1 mV decisions take 9.2 to 10.1 ns
+there, because the latch nodes split slowly. The cell is mended by the comparator for the crossings, and the miss
+stays on signoff/pending (study:comparator_crossing).
 
 Planted fault
 -------------

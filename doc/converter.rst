@@ -411,13 +411,21 @@ rows as written. ``make crossings`` writes the table below.
      - 0.4529 (ss_m40_1v62)
      - met
 
-Runs at commit c18071f with uncommitted changes, each from the project's root:
+Runs at commit dfae75f, each from the project's root:
 
 - ``signoff sim study/converter.toml converter --corner ss_m40_1v62,ff_125_1v62,ff_m40_1v98,ss_125_passives_low,ff_m40_passives_high,sf_27,fs_27 --samples 0 --out build/crossings/converter_converter``
 
 .. end of crossing study table converter
 
-CONVERTER_CROSSING_TEXT
+VOUT over VIN (0.453 to 0.481) and the start-up (10.7 to 26.6 ns) hold at every crossing, and the ripple stays
+under the stretch row's 20 mV (15.6 mV at ff, -40 C and 1.98 V). Our own rows on the phases miss at the two
+supply extremes. At ss, -40 C and 1.62 V each stage of the delay line lags the one before by 10.3 to 13.5 ns
+against 12.5 ns, and the stages change phase out of the model's order in 14 of the window's 15 periods. At ff,
+-40 C and 1.98 V a stage lags by only 3.7 ns against 4.5 ns. The starved stage's current comes from a long PMOS
+with its gate at VSS, so the delay moves with supply, process and temperature together: 3.7 to 13.5 ns over the
+crossings against 5.1 to 8.1 ns over the nine corners. The dead time holds (at least 1.05 ns), so the two
+switches of a plate never conduct together. The misses stay on signoff/pending (study:converter_phases_crossing).
+A bias that holds the stage current over the supply is the lever.
 
 Efficiency
 ----------

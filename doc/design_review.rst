@@ -285,3 +285,61 @@ at the coarse settings. With the schematic at reltol 1e-4, the driver after the 
 edge by only 0.130 ns at mid-scale, and the feedback-spread row no longer catches it. That case (S4) is kept as
 an expected failure in tests/test_retiming.py. The feedback-delay row added later catches the same fault by the
 time of the edge rather than its spread.
+
+Fourth round
+------------
+
+The plan's fourth round of review (U1 to U7 of "Design review of the plan") ran the comparator bench and the loop
+benches at low-supply crossings, a Verilog-A test module, an independent loop model and the xhigh_po segment in
+both of the kit's model libraries. This table follows the findings that the crossing study answers. U1 and U2
+belong to the Verilog-A model and U6 to the traced gain gap, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - U3
+     - The kit's two libraries disagree on xhigh_po's temperature, and signoff's corners load the one in which
+       ngspice applies no tc1 or tc2.
+     - high
+     - The passive crossings are ss at 125 C with res and cap low and ff at -40 C with res and cap high
+       (study/corners.toml), and study/classic.py runs the gain bench and the sndr bench's short form under the
+       classic library at ss_m40 and ff_125, with the extracted devices and as the generic xhigh_po, which
+       reaches 1.278 and 0.750 of nominal. The extracted devices themselves reach only 1.107 and 0.869 there,
+       because the classic library's sized xhigh_po keeps a fixed sheet resistance.
+     - The modulator's notes, "The kit's classic library": gain error 0.097 to 0.482 % and SNDR 61.3 to 67.4 dB
+       under the classic library, every row held. sizing:xhigh_po_temperature is a 'tool:' row on
+       signoff/pending with these runs standing in. The passive crossings in the modulator's crossing table
+       (``make crossings``).
+   * - U4
+     - The converter's own rows are absolute (0.8 V), so at VIN 1.62 V a correct converter reads as broken.
+     - medium
+     - The start-up level is 0.8/1.8 of VIN (0.8 V at 1.8 V, so the nine corners are unchanged), the post
+       script prints VOUT over VIN, and the study's converter configuration judges it by a row of its own at
+       0.8/1.8.
+     - tests/test_converter_post.py (the start level follows VIN, and a VOUT just under 0.72 V at 1.62 V never
+       starts). The converter's crossing table: VOUT over VIN 0.453 to 0.481 and start-up 10.7 to 26.6 ns at
+       the seven crossings; the phase rows miss at the supply extremes (study:converter_phases_crossing).
+   * - U5
+     - A study configuration in signoff/ would be taken for a signed configuration and would add its crossings
+       to CI.
+     - medium
+     - The study's corners and configurations live in study/, and ``make crossings`` runs them with
+       ``signoff sim`` outside ``make test``.
+     - The Makefile's signoff target names only primitives, modulator and converter; the timed CI runs list
+       those three configurations.
+   * - U7
+     - At ss, -40 C and 1.62 V the comparator resolves 1 mV in 54.9 ns rising against the 10 ns row.
+     - high
+     - Measured, not mended here: the bench's trip point comes from decisions at the operating point, while the
+       clocked comparator's tail recharges only to 0.21 V in the reset and trips about 1.1 mV higher whatever
+       its last decision, and the latch nodes take 6.64 ns to split by 10 % of VDD. The comparator for the
+       crossings mends the cell.
+     - The comparator's notes, "At the slow-cold crossing", with the decision sweep's trip points after each
+       sign and the node voltages; study:comparator_crossing and study:feedback_spread_crossing on
+       signoff/pending.

@@ -1038,17 +1038,6 @@ capacitors move against the transistors. ``make crossings`` writes the table bel
      -
      - 0.7024 (ss_125_passives_low)
      - met
-   * - gain_error_mismatch_pct
-     - at most 2 %
-     -
-     -
-     -
-     -
-     -
-     -
-     -
-     -
-     - missed; no figure at ss_m40_1v62, ss_125_passives_low, ff_m40_passives_high
    * - sndr_db
      - at least 40 dB
      - 63.55
@@ -1116,7 +1105,7 @@ capacitors move against the transistors. ``make crossings`` writes the table bel
      - -0.4631 (ss_m40_1v62)
      - met
 
-Runs at commit c18071f with uncommitted changes, each from the project's root:
+Runs at commit dfae75f, each from the project's root:
 
 - ``signoff sim study/modulator.toml supply --corner ss_m40_1v62,ff_125_1v62,ff_m40_1v98,ss_125_passives_low,ff_m40_passives_high,sf_27,fs_27 --samples 0 --out build/crossings/modulator_supply``
 - ``signoff sim study/modulator.toml gain --corner ss_m40_1v62,ss_125_passives_low,ff_m40_passives_high --samples 0 --out build/crossings/modulator_gain``
@@ -1124,7 +1113,132 @@ Runs at commit c18071f with uncommitted changes, each from the project's root:
 
 .. end of crossing study table modulator
 
-MODULATOR_CROSSING_TEXT
+The loop holds every row at every crossing it ran but one. At ss, -40 C and 1.62 V the feedback edge spreads by
+0.632 ns against our 0.5 ns row, while its largest delay (2.09 ns) stays inside the 5 ns row. The comparator
+misses its own row at the same crossing (the comparator's notes, "At the slow-cold crossing"), and its slow
+decisions near the trip point are the likely cause of the spread, which is not traced here. The miss stays on
+signoff/pending (study:feedback_spread_crossing). The supply peaks at 26.4 uA at ff, -40 C and 1.98 V, and with
+low passives at ss and 125 C the gain error reaches 0.70 % and the SNDR falls to 61.6 dB, with every word equal
+to the model's.
+
+The kit's classic library
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's corners load the kit's combined library, in which xhigh_po's body is an expression of its voltage and
+ngspice applies no tc1 or tc2 to it: one 5.73 um segment reads 100 kOhm at -40, 27 and 125 C. The classic library
+puts the coefficients on the instance. study/classic.py runs the gain bench and the sndr bench's short form on the
+extracted modulator with the classic library's sections in place of the combined library's, in decks of its own
+outside signoff, at ss_m40 and at ff_125, 1.8 V. The extraction names the sized devices res_xhigh_po_5p73 and
+res_xhigh_po_0p69, which in the classic library take the temperature coefficients but keep a fixed sheet
+resistance and the high_po corner term, so the res corner moves them by about 0.5 % only. With ``--generic`` the
+script writes each as the generic xhigh_po of its width, which takes both, so that the resistors reach the card's
+1.28 and 0.75 of nominal. Each segment below is read at 0.9 V with 10 mV across it, the MiM unit by AC at 1 kHz,
+each against the combined library at tt_27 (99.999 kOhm, 1,077.343 kOhm and 623.04 fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Corner
+     - combined
+     - classic, as extracted
+     - classic, generic
+   * - 5.73 um segment, 283.74 um
+     - ss_m40
+     - 1.150
+     - 1.107
+     - 1.278
+   * - 5.73 um segment, 283.74 um
+     - ff_125
+     - 0.850
+     - 0.869
+     - 0.750
+   * - 0.69 um segment, 341.68 um
+     - ss_m40
+     - 1.150
+     - 1.065
+     - 1.278
+   * - 0.69 um segment, 341.68 um
+     - ff_125
+     - 0.850
+     - 0.777
+     - 0.750
+   * - MiM unit
+     - ss_m40
+     - 1.127
+     - 1.127
+     -
+   * - MiM unit
+     - ff_125
+     - 0.880
+     - 0.879
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Library
+     - gain_error_pct (at most 2)
+     - SNDR, dB (at least 40)
+     - THD, dBc (at most -40)
+     - word mismatches
+     - settle_words (at most 8)
+   * - ss_m40
+     - combined
+     - 0.665
+     - 65.05
+     - -65.05
+     - 0
+     - 5
+   * - ss_m40
+     - classic, as extracted
+     - 0.146
+     - 67.36
+     - -67.36
+     - 0
+     - 4
+   * - ss_m40
+     - classic, generic
+     - 0.482
+     - 62.80
+     - -62.80
+     - 0
+     - 5
+   * - ff_125
+     - combined
+     - 0.685
+     - 65.24
+     - -65.24
+     - 0
+     - 3
+   * - ff_125
+     - classic, as extracted
+     - 0.154
+     - 61.31
+     - -61.31
+     - 0
+     - 3
+   * - ff_125
+     - classic, generic
+     - 0.097
+     - 65.86
+     - -65.86
+     - 0
+     - 3
+
+The loop holds every row it was run against in all three cases. The sndr rows model_gap_db and noise_gap_db need
+the numpy loop, whose R and C the post script measures under the combined library, so the classic runs leave them
+out. One short record scatters by several dB with its start (the sizing study's spread), so the SNDR's moves of 2
+to 4 dB between libraries show no trend. With ``--library combined`` the same decks give signoff's figures exactly
+at ss_m40 (gain and sndr) and at ff_125 (gain), so the differences come from the library alone. The combined rows
+come from ``signoff sim signoff/modulator.toml gain sndr --corner ss_m40,ff_125 --samples 0``, the classic rows
+from ``python study/classic.py BENCH CORNER --netlist build/classic_extract/netlists/modulator.spice --folder
+FOLDER`` with and without ``--generic``, on the netlist of ``signoff sim signoff/modulator.toml gain --corner
+ss_m40 --samples 0 --out build/classic_extract``, all at commit 40f5548 with study/classic.py as it was committed
+in c18071f. A gain run took 34 to 53 s of ngspice's elapsed time and an sndr run 249 to 363 s. Since signoff's
+corners cannot show the coefficient, sizing:xhigh_po_temperature stays on signoff/pending as a 'tool:' row with
+these runs standing in.
 
 Settings of the loop benches
 ----------------------------

@@ -26,6 +26,7 @@ blocks are assembled from the primitives, so every layout and netlist is built f
 | sinc3 decimator (rtl/sinc3.v), its Icarus tests and its Verilator library for d_cosim | built; the RTL gives the sinc3 model's words in Icarus, and the co-simulated words equal the model's on the recorded bitstream at all nine corners (doc/decimator.rst) |
 | modulator's sndr bench (benches/sndr.sp, post script benches/sndr_post.py), its runs outside signoff (benches/sndr_runs.py, `make sndr-long`) and the numpy loop's spread | built; SNDR 62.4 to 67.2 dB and THD the same with its sign at all nine corners after extraction, every word equal to the sinc3 model's, inside the numpy loop's spread or at most 2.7 dB below it; the long form outside CI reads 60.8 to 67.7 dB, within the numpy loop's spread or 0.4 dB under it; on the extraction with wire resistance the bench needs reltol 1e-4 (doc/modulator.rst) |
 | 2:1 switched-capacitor converter (four stages, transistor phase generator, layout, bench, signoff/converter.toml) | built; drc, lvs and pex pass for the converter and its three sub-cells, and our own rows (VOUT at least 0.8 V and start-up to 0.8 V within 1 us at 100 uA, the phases' dead time, order and stage delays) pass at all nine corners after extraction; ripple 4.8 to 9.0 mV against the 20 mV stretch row; efficiency 40.5 to 43.7 % against the 70 % stretch row, open on signoff/pending (doc/converter.rst) |
+| crossing study (study/corners.toml, study/modulator.toml, study/converter.toml, study/crossings.py, `make crossings`; study/classic.py) | run outside CI at seven crossings of process, temperature, supply (1.62 to 1.98 V) and passives; the loop, the converter's VOUT and start-up and the classic-library runs hold their rows; the comparator's resolve time, the feedback spread and the converter's phase rows miss at supply extremes (open on signoff/pending; tables in the blocks' notes) |
 | views | not built yet |
 
 signoff/pending lists every open item with its reason. doc/primitives.rst describes the primitives and their
@@ -53,6 +54,7 @@ make extracted-rc  # the modulator extracted with wire resistance too, into buil
 make sndr-long     # the sndr bench's long form at nine corners beside the numpy loop, about 35 minutes of ngspice a corner
 make converter-load     # the converter's efficiency, VOUT and ripple against the load at tt_27, into doc/converter
 make converter-picture  # the converter's layout as doc/converter/layout.png
+make crossings    # the crossing study outside CI, one bench at a time with JOBS runs at once, and its tables in the blocks' notes
 ```
 
 `.ci/run` installs the Debian packages it needs, runs `make test` and prints signoff/pending.
