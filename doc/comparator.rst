@@ -945,14 +945,14 @@ At the slow-cold crossing
 
 The crossing study runs the comparator bench beyond the nine corners. At ss, -40 C and 1.62 V (the crossing
 ss_m40_1v62 of study/corners.toml, with the high passives of the ss corners) the 1 mV decision with Q rising
-misses the 10 ns row. We measured why, with the cell as it stands. The cell is not changed here, and the miss
-stays open on signoff/pending as study:comparator_crossing.
+misses the 10 ns row. The runs below measure why, with the cell as it stands. The cell is not changed here,
+and the miss stays open on signoff/pending as study:comparator_crossing.
 
-The bench's figures come from ``signoff sim study/modulator.toml comparator --corner ss_m40_1v62 --samples 0
---out build/crossing_comparator -j 1`` and, for comparison at 1.8 V, ``signoff sim signoff/modulator.toml
-comparator --corner ss_m40 --samples 0 --out build/crossing_comparator_ss_m40 -j 1``, both at commit 40f5548,
-extracted with wire resistance and without mismatch. The ss_m40_1v62 crossing is ss_m40 with the supply alone
-lowered.
+The bench's figures come from ``signoff sim study/modulator.toml comparator --corner ss_m40_1v62 --samples 0 --out
+build/crossing_comparator -j 1`` and, for comparison at 1.8 V, ``signoff sim signoff/modulator.toml comparator
+--corner ss_m40 --samples 0 --out build/crossing_comparator_ss_m40 -j 1``, both on the code of commit b936b66 (from
+a side branch whose tree differs from it only in doc/modulator.rst), extracted with wire resistance and without
+mismatch. The ss_m40_1v62 crossing is ss_m40 with the supply alone lowered.
 
 .. list-table::
    :header-rows: 1
@@ -993,12 +993,12 @@ Memory of the last decision
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The decision sweep (under Decisions near the trip point) ran at the bench's settings with ``python
-benches/decision_sweep.py build/extracted/comparator.spice ss_m40_1v62 build/crossing_sweep/ss_m40_1v62
---settings bench --corners study/corners.toml`` and the same command at ss_m40 without ``--corners``, at commit
-40f5548 with the script as changed alongside these notes. The netlist is signoff's extraction (``signoff extract
+benches/decision_sweep.py build/extracted/comparator.spice ss_m40_1v62 build/crossing_sweep/ss_m40_1v62 --settings
+bench --corners study/corners.toml`` and the same command at ss_m40 without ``--corners``, on the code of commit
+b936b66 with the script as changed alongside these notes. The netlist is signoff's extraction (``signoff extract
 signoff/modulator.toml comparator``), the same as the bench's. The two ran side by side with other work on the
-machine. The first trip point column is the bench's, from single decisions that each start at the operating
-point, and the second is the sweep's own bisection of such decisions at reltol 1e-4.
+machine. The first trip point column is the bench's, from single decisions that each start at the operating point,
+and the second is the sweep's own bisection of such decisions at reltol 1e-4.
 
 .. list-table::
    :header-rows: 1
@@ -1029,9 +1029,9 @@ point, and the second is the sweep's own bisection of such decisions at reltol 1
      - 778
 
 Both sweeps are clean, and after a high decision the comparator trips where it trips after a low one, to the
-sweep's step of 0.25 mV. For a finer figure we bisected in 16 steps the decision of the second of two periods,
-the first 100 mV below or above, in a copy of the bench's deck in our own run folder (the run.sp and cells.spice
-that ``signoff sim`` leaves, at commit 40f5548, run with ``ngspice -b``).
+sweep's step of 0.25 mV. For a finer figure, the trip point of the second of two periods, the first 100 mV
+below or above, was bisected in 16 steps in a copy of the bench's deck in a run folder of its own (the run.sp
+and cells.spice that ``signoff sim`` leaves, on the code of commit b936b66, run with ``ngspice -b``).
 
 .. list-table::
    :header-rows: 1
@@ -1259,7 +1259,7 @@ At this crossing the row thus fails for two reasons together. The bench's trip p
 while the tail of a clocked comparator starts 0.2 V lower, which puts its 1 mV step on the wrong side of the
 clocked trip point. And the latch nodes are slow enough that even right decisions at 1 mV take 9.2 to 10.1 ns,
 with 10.14 ns for the rising one when the tail starts at its fresh value. Whether the trial layout's misses at
-125 C under Results come from the same tail we have not checked.
+125 C under Results come from the same tail was not checked.
 
 Run times
 ---------

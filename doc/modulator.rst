@@ -1235,10 +1235,10 @@ at ss_m40 (gain and sndr) and at ff_125 (gain), so the differences come from the
 come from ``signoff sim signoff/modulator.toml gain sndr --corner ss_m40,ff_125 --samples 0``, the classic rows
 from ``python study/classic.py BENCH CORNER --netlist build/classic_extract/netlists/modulator.spice --folder
 FOLDER`` with and without ``--generic``, on the netlist of ``signoff sim signoff/modulator.toml gain --corner
-ss_m40 --samples 0 --out build/classic_extract``, all at commit 40f5548 with study/classic.py as it was committed
-in c18071f. A gain run took 34 to 53 s of ngspice's elapsed time and an sndr run 249 to 363 s. Since signoff's
-corners cannot show the coefficient, sizing:xhigh_po_temperature stays on signoff/pending as a 'tool:' row with
-these runs standing in.
+ss_m40 --samples 0 --out build/classic_extract``, all on the code of commit b936b66 with study/classic.py as it was
+committed in c18071f. A gain run took 34 to 53 s of ngspice's elapsed time and an sndr run 249 to 363 s. Since
+signoff's corners cannot show the coefficient, sizing:xhigh_po_temperature stays on signoff/pending as a 'tool:'
+row with these runs standing in.
 
 Settings of the loop benches
 ----------------------------
