@@ -24,6 +24,8 @@ ALL = ("ss_m40_1v62", "ff_125_1v62", "ff_m40_1v98", "ss_125_passives_low", "ff_m
 # The passive crossings move the loop's time constants; slow and cold at low supply is the comparator's worst.
 LOOP = ("ss_m40_1v62", "ss_125_passives_low", "ff_m40_passives_high")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+# the commit a run was made at, written into its folder when it ends, since the tables may be written later
+RUN_COMMIT = "commit.txt"
 BEGIN = ".. crossing study table {block}: written by study/crossings.py tables, not by hand"
 END = ".. end of crossing study table {block}"
 
@@ -185,8 +187,8 @@ def verdict(row, found, expected):
 
 # tables
 
-def table(block, steps, results, commit):
-    """The rst text of one block's table, between its marker comments."""
+def table(block, steps, results, commits):
+    """The rst text of one block's table between its marker comments; commits is {step: its run's commit}."""
     lines = [BEGIN.format(block=block), "", ".. list-table::", "   :header-rows: 1", ""]
     names = [name for name in ALL if any(name in step.corners for step in steps)]
     lines += ["   * - Row", "     - Limit"] + [f"     - {name}" for name in names] + ["     - Worst", "     - Verdict"]
@@ -200,8 +202,8 @@ def table(block, steps, results, commit):
                 corner, value = worst(row, found) if found else ("", math.nan)
                 closing = [f"{value:.4g} ({corner})" if found else "", verdict(row, found, step.corners)]
             lines += [f"   * - {row.name}", f"     - {row.limit()}"] + [f"     - {cell}".rstrip() for cell in cells + closing]
-    lines += ["", f"Runs at commit {commit}, each from the project's root:", ""]
-    lines += [f"- ``{' '.join(step.command())}``" for step in steps]
+    lines += ["", "Runs, each from the project's root:", ""]
+    lines += [f"- ``{' '.join(step.command())}`` at commit {commits[step]}" for step in steps]
     lines += ["", END.format(block=block)]
     return "\n".join(lines)
 
@@ -213,6 +215,17 @@ def results_of(step):
     if not bench_rows:
         raise StudyError(f"{step.config} has no row on bench {step.bench}")
     return [(row, found.get(row.name, {})) for row in bench_rows]
+
+
+def run_commit(folder):
+    """The commit a finished run was made at, from its folder. A run that names none fails."""
+    path = Path(folder) / RUN_COMMIT
+    if not path.is_file():
+        raise StudyError(f"{path} is missing, so the run's commit is not known")
+    lines = path.read_text().splitlines()
+    if len(lines) != 1 or not lines[0].strip():
+        raise StudyError(f"{path} holds {len(lines)} lines, not one commit")
+    return lines[0].strip()
 
 
 def placed(text, block, written):
@@ -237,17 +250,18 @@ def commit():
 
 
 def write_tables(plan=PLAN):
-    at = commit()
     for block, path in NOTES.items():
         steps = [step for step in plan if step.block == block]
         if not steps:
             continue
         results = {step: results_of(step) for step in steps}
-        path.write_text(placed(path.read_text(), block, table(block, steps, results, at)))
+        commits = {step: run_commit(step.folder) for step in steps}
+        path.write_text(placed(path.read_text(), block, table(block, steps, results, commits)))
         print(f"crossings: the {block} table is in {path.relative_to(ROOT)}")
 
 
 def run(plan=PLAN, jobs=None, only=()):
+    at = commit()
     known = crossings()
     for step in plan:
         unknown = [name for name in step.corners if name not in known]
@@ -257,12 +271,14 @@ def run(plan=PLAN, jobs=None, only=()):
         if only and step.bench not in only:
             continue
         print("crossings: " + " ".join(step.command(jobs)), flush=True)
+        (step.folder / RUN_COMMIT).unlink(missing_ok=True)
         done = subprocess.run(step.command(jobs), cwd=ROOT)
         # signoff sim exits with 1 when a row is missed, which the table then shows; a run that gave no figure
         # shows as a miss as well.
         values(step.folder)
         if done.returncode not in (0, 1):
             raise StudyError(f"signoff sim of {step.bench} exited with {done.returncode}")
+        (step.folder / RUN_COMMIT).write_text(at + "\n")
 
 
 def main(arguments):

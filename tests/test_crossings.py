@@ -155,16 +155,16 @@ def step_and_results(tmp_path):
 
 def test_the_table_shows_each_crossing_and_the_worst(tmp_path):
     step, results = step_and_results(tmp_path)
-    text = crossings.table("comparator", [step], results, "abc1234")
+    text = crossings.table("comparator", [step], results, {step: "abc1234"})
     assert "     - 54.9 (ss_m40_1v62)" in text and "     - missed" in text
     assert "     - at most 10 ns" in text and "     - 3.9" in text
-    assert "Runs at commit abc1234" in text and "``signoff sim study/modulator.toml comparator" in text
+    assert "- ``signoff sim study/modulator.toml comparator" in text and "`` at commit abc1234\n" in text
 
 
 def test_a_row_judged_otherwise_is_shown_without_a_verdict(tmp_path):
     step = crossings.Step("converter", "study/converter.toml", "converter", ("ss_m40_1v62",))
     row = crossings.Row("vout_v", "converter.vout_v", 0.8, None, False, "V")
-    text = crossings.table("converter", [step], {step: [(row, {"ss_m40_1v62": [0.78]})]}, "abc1234")
+    text = crossings.table("converter", [step], {step: [(row, {"ss_m40_1v62": [0.78]})]}, {step: "abc1234"})
     assert "judged as vout_per_vin at the crossings" in text and "missed" not in text
 
 
@@ -188,3 +188,56 @@ def test_a_run_without_values_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings.Step, "folder", property(lambda self: tmp_path / "none"))
     with pytest.raises(crossings.StudyError, match="missing"):
         crossings.results_of(step)
+
+
+# the commit of each run
+
+def test_each_run_is_named_by_its_own_commit():
+    first = crossings.Step("modulator", "study/modulator.toml", "supply", ("sf_27",))
+    second = crossings.Step("modulator", "study/modulator.toml", "gain", ("sf_27",))
+    results = {first: [(AT_MOST, {"sf_27": [1.0]})], second: [(AT_MOST, {"sf_27": [2.0]})]}
+    text = crossings.table("modulator", [first, second], results, {first: "aaa1111", second: "bbb2222"})
+    assert "supply --corner sf_27 --samples 0 --out build/crossings/modulator_supply`` at commit aaa1111" in text
+    assert "gain --corner sf_27 --samples 0 --out build/crossings/modulator_gain`` at commit bbb2222" in text
+
+
+def test_the_run_commit_is_read_from_its_folder(tmp_path):
+    (tmp_path / crossings.RUN_COMMIT).write_text("abc1234 with uncommitted changes\n")
+    assert crossings.run_commit(tmp_path) == "abc1234 with uncommitted changes"
+
+
+@pytest.mark.parametrize("text", [None, "", "\n", "abc1234\ndef5678\n"])
+def test_a_run_without_one_commit_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / crossings.RUN_COMMIT).write_text(text)
+    with pytest.raises(crossings.StudyError):
+        crossings.run_commit(tmp_path)
+
+
+def test_a_run_writes_the_commit_it_started_at(tmp_path, monkeypatch):
+    step = crossings.Step("comparator", "study/modulator.toml", "comparator", ("sf_27",))
+    monkeypatch.setattr(crossings.Step, "folder", property(lambda self: tmp_path / "run"))
+    monkeypatch.setattr(crossings.Step, "command", lambda self, jobs=None: ["signoff", "sim"])
+    monkeypatch.setattr(crossings, "commit", lambda: "abc1234")
+
+    def signoff(words, cwd):
+        values_file(tmp_path, HEADER + "comparator_resolve_ns,sf_27,3.9,ns,x\n")
+        return crossings.subprocess.CompletedProcess(words, 0)
+
+    monkeypatch.setattr(crossings.subprocess, "run", signoff)
+    crossings.run(plan=(step,))
+    assert crossings.run_commit(tmp_path / "run") == "abc1234"
+
+
+def test_a_failed_run_leaves_no_commit(tmp_path, monkeypatch):
+    step = crossings.Step("comparator", "study/modulator.toml", "comparator", ("sf_27",))
+    monkeypatch.setattr(crossings.Step, "folder", property(lambda self: tmp_path / "run"))
+    monkeypatch.setattr(crossings.Step, "command", lambda self, jobs=None: ["signoff", "sim"])
+    monkeypatch.setattr(crossings, "commit", lambda: "abc1234")
+    values_file(tmp_path, HEADER + "comparator_resolve_ns,sf_27,3.9,ns,x\n")
+    (tmp_path / "run" / crossings.RUN_COMMIT).write_text("old1234\n")
+    failed = crossings.subprocess.CompletedProcess(["signoff", "sim"], 2)
+    monkeypatch.setattr(crossings.subprocess, "run", lambda words, cwd: failed)
+    with pytest.raises(crossings.StudyError, match="exited with 2"):
+        crossings.run(plan=(step,))
+    assert not (tmp_path / "run" / crossings.RUN_COMMIT).exists()
