@@ -631,7 +631,18 @@ used cores 2 to 7. Commit 18e13c1 differs from e77340e only in the notes.
      - the same in 240 s
      - 2,743 s (spec 2,388 s, faults 355 s)
      - 267 s (drc, lvs and pex 10 s, spec 266 s)
+   * - 7e3a4b8
+     - two
+     - 5,002 s (83 min 22 s)
+     - 1,933 passed and 6 expected failures in 453 s
+     - 3,998 s (spec 3,485 s, faults 513 s)
+     - 420 s (drc, lvs and pex 27 s, spec 393 s)
 
 Both runs ended with exit code 0 and SIGNOFF PASS for all three configurations; the converter's efficiency row is
 a stretch row, printed as missed, and stays on signoff/pending. On two cores the converter's configuration took
 about 4.5 minutes of the 56, and 4 minutes of the 60 are left for what is still to come.
+
+The run at 7e3a4b8 had the machine to itself and also ended with exit code 0 and SIGNOFF PASS for all three
+configurations, but on a slower machine: the converter's nine runs took 68 to 86 s of ngspice's elapsed time each
+(77.4 s at tt_27 against 49.1 s at 18e13c1), and the whole run 83 minutes, past the 60. The overrun is the
+modulator's loop benches' (the modulator's notes, "Timed CI") and stands on signoff/pending.

@@ -24,7 +24,9 @@ work that will build it; its row on signoff/pending keeps it open.
      - ngspice's own run time of the comparator bench per setting at tt_27, ss_125 and ss_m40 (about 12 s
        a run as chosen, against 62 to 67 s before), and the wall time of a whole ``.ci/run`` pinned to two
        cores (569 s, before the bench was made cheaper), in doc/comparator.rst. The extracted modulator's cost
-       per period and the CI table rebalanced from it are in doc/modulator.rst ("Simulation cost").
+       per period and the CI table rebalanced from it are in doc/modulator.rst ("Simulation cost"). The
+       two-core run at 7e3a4b8 took 5,002 s on a slower machine, past the 60 minutes, and stands on
+       signoff/pending (study:ci_two_cores).
    * - R2
      - sndr from power-on with every decimated word in the FFT reads 8 to 10 dB.
      - high

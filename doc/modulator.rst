@@ -1543,6 +1543,12 @@ outside CI used other cores of the same eight-core machine.
      - 1,476 passed and 4 expected failures in 251 s
      - 2,326 s
      - 357 s
+   * - 7e3a4b8 (the converter, our own checks and the crossing study)
+     - two
+     - 5,002 s (83 min 22 s)
+     - 1,933 passed and 6 expected failures in 453 s
+     - 3,485 s
+     - 513 s
 
 Every run ended with exit code 0 and primitives SIGNOFF PASS. Up to e46f7ad the modulator ended SIGNOFF OPEN,
 with only the sndr_db and thd_dbc rows of signoff/pending failing; at c114f1a every row of its specification and
@@ -1551,3 +1557,12 @@ to 3,250 s, and its figures and the numpy loop left it at 3,070 s, within the 60
 went from 1,100 s to 1,889 s. The post script's numpy loop and passives run add about half a second to each of its nine
 runs. The unit stage on eight cores took 221 s at 2339a3d against 87 s at 99057fe; since fa9bd0e its longest
 test, the DC scale test of the decimated words (tests/test_sndr_dc.py), is handed out first.
+
+The two-core run at 7e3a4b8 had the machine to itself and ended with exit code 0 and SIGNOFF PASS for all three
+configurations, but took 5,002 s, 23 minutes past the 60 that CI may take. The modulator's decks and its layout
+are those of c114f1a; the machine was slower. Its nine sndr runs took 379 to 481 s of ngspice's elapsed time, 74
+to 94 ms per period, against 242 to 292 s (47 to 57 ms) at c114f1a, and a gain run took 53 to 63 s (69 to 82 ms
+per period for its 766). Corner by corner the sndr runs took 1.3 to 1.7 times their time at c114f1a, and the CI
+table's 104 ms per period, which prices the loop benches alone at about 80 minutes of two cores, was the truer
+price. The two-core CI closes only on a machine as fast as that of c114f1a, so the overrun stands on
+signoff/pending (study:ci_two_cores) until a period costs less or the records are shorter (CI table, above).
