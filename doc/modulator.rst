@@ -1131,8 +1131,13 @@ extracted modulator with the classic library's sections in place of the combined
 outside signoff, at ss_m40 and at ff_125, 1.8 V. The extraction names the sized devices res_xhigh_po_5p73 and
 res_xhigh_po_0p69, which in the classic library take the temperature coefficients but keep a fixed sheet
 resistance and the high_po corner term, so the res corner moves them by about 0.5 % only. With ``--generic`` the
-script writes each as the generic xhigh_po of its width, which takes both, so that the resistors reach the card's
-1.28 and 0.75 of nominal. Each segment below is read at 0.9 V with 10 mV across it, the MiM unit by AC at 1 kHz,
+script writes each as the generic xhigh_po of its width, which takes both, so that the resistors reach the classic
+card's 1.28 and 0.75 of nominal. These are not the ends of the combined card: the classic generic body carries tc1
+of -1.47e-3 on its instance, the combined card's body -1.47e-3 - 5e-7 x rsheet, whose hand values in the resistor
+pair's notes (Results) are 1.359 at ss_m40 and 0.676 at ff_125. The loop was not run at those ends. The generic
+factor is held against the classic card by hand in tests/test_classic.py: 1.27712 against 1.27720 at ss_m40 and
+0.74957 against 0.74959 at ff_125, each over tt_27 under the classic library (the test's passives runs on the tree
+of 8946ca0). Each segment below is read at 0.9 V with 10 mV across it, the MiM unit by AC at 1 kHz,
 each against the combined library at tt_27 (99.999 kOhm, 1,077.343 kOhm and 623.04 fF).
 
 .. list-table::

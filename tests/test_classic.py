@@ -154,6 +154,55 @@ def test_passives_deck_holds_each_size_twice():
     assert "combined" not in text
 
 
+# the generic xhigh_po against the classic card by hand
+
+CARD = Path("sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po.model.spice")
+# ngspice takes an instance's tc1 and tc2 about the circuit's tnom, 27 C unless an option moves it
+TNOM = 27.0
+
+
+def body_coefficients():
+    """tc1 and tc2 on the body's instance line of the classic card, as ngspice applies them."""
+    lines = (ngspice.kit_root() / CARD).read_text().split("\n")
+    start = [index for index, line in enumerate(lines) if line.startswith("rbody ")]
+    assert len(start) == 1, "the card holds one body instance"
+    found = {}
+    for line in lines[start[0] + 1:]:
+        if not line.startswith("+"):
+            break
+        coefficient = re.match(r"\+\s*(tc[12])\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if coefficient:
+            found[coefficient.group(1)] = float(coefficient.group(2))
+    assert set(found) == {"tc1", "tc2"}, found
+    return found["tc1"], found["tc2"]
+
+
+def corner_term(passives):
+    text = (classic_files() / "r+c" / f"{passives}__lin.spice").read_text()
+    values = re.findall(r"sky130_fd_pr__res_xhigh_po__var_mult\s*=\s*([-+0-9.eE]+)", text)
+    assert len(values) == 1, passives
+    return float(values[0])
+
+
+@pytest.mark.parametrize("name, passives", [("ss_m40", "res_high__cap_high"), ("ff_125", "res_low__cap_low")])
+def test_generic_factor_against_the_card_by_hand(tmp_path, name, passives):
+    """The generic 5.73 um segment at the corner over the same at tt_27, both under the classic library, against
+    (1 + the corner term) x (1 + tc1 dT + tc2 dT^2) of the card's body. The heads are 0.05 % of the segment, and
+    the body's bias terms are the same at every corner."""
+    place, nominal = classic.corner(name), classic.corner("tt_27")
+    resistors, unit = classic.parts(NETLIST)
+    key = "sky130_fd_pr__res_xhigh_po w=5.73 l=283.74"
+    values = {}
+    for where in (place, nominal):
+        text, names = classic.passives_deck(where, "classic", resistors, unit)
+        assert key in names
+        values[where.name] = classic.passives(where, "classic", NETLIST, tmp_path / where.name)[0][key]
+    tc1, tc2 = body_coefficients()
+    step = place.temperature - TNOM
+    hand = (1 + corner_term(passives)) * (1 + tc1 * step + tc2 * step ** 2)
+    assert values[name] / values["tt_27"] == pytest.approx(hand, rel=1e-3), (values, hand)
+
+
 # rows
 
 def row(least=None, most=None, figure="figure"):
